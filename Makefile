@@ -15,7 +15,7 @@ netlists: $(NETLISTS)
 # xschem runs started together can exit 1 with no netlist unless HOME has .xschem
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../$(@D) $*.sch
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) $*.sch
 	@test -s $@
 
 clean:
