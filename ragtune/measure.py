@@ -1,0 +1,179 @@
+"""Figures of a complex filter from its I-path transfers.
+
+The differential I output is H_II(f) uI + H_QI(f) uQ. A complex input at +f has Q lagging I by 90 degrees
+(uQ = -j uI), one at -f has Q leading.
+"""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _frequencies(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3:
+        raise MeasurementError("a sweep needs at least three frequency points")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive, finite and rising")
+    return frequency
+
+
+def _transfers(frequency, *arrays):
+    found = []
+    for array in arrays:
+        array = np.asarray(array, dtype=complex)
+        if array.shape != frequency.shape:
+            raise MeasurementError(f"a transfer has {array.size} points against {frequency.size} frequencies")
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError("a transfer holds a value that is not finite")
+        found.append(array)
+    return found
+
+
+def positive(h_ii, h_qi):
+    """Differential I output for a unit complex input at +f."""
+    return np.asarray(h_ii) - 1j * np.asarray(h_qi)
+
+
+def negative(h_ii, h_qi):
+    """Differential I output for a unit complex input at -f."""
+    return np.asarray(h_ii) + 1j * np.asarray(h_qi)
+
+
+def _at(frequency, values, where):
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasurementError(f"{where:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return np.interp(math.log(where), np.log(frequency), values)
+
+
+def _magnitude_at(frequency, response, where):
+    return 10 ** (_at(frequency, 20 * np.log10(np.maximum(np.abs(response), 1e-300)), where) / 20)
+
+
+def image_rejection_db(frequency, h_ii, h_qi, at=2e6):
+    """Wanted over image at the given frequency, in dB. Negative when the filter passes -f instead."""
+    frequency = _frequencies(frequency)
+    h_ii, h_qi = _transfers(frequency, h_ii, h_qi)
+    wanted = _magnitude_at(frequency, positive(h_ii, h_qi), at)
+    image = _magnitude_at(frequency, negative(h_ii, h_qi), at)
+    if wanted == 0 or image == 0:
+        raise MeasurementError("a response is exactly zero")
+    return 20 * math.log10(wanted / image)
+
+
+def gain_db(frequency, h_ii, h_qi, at=2e6):
+    """Output for a complex +f input over the input amplitude of one path."""
+    frequency = _frequencies(frequency)
+    h_ii, h_qi = _transfers(frequency, h_ii, h_qi)
+    return 20 * math.log10(_magnitude_at(frequency, positive(h_ii, h_qi), at))
+
+
+def _edge(frequency, level_db, threshold, start, step):
+    index = start
+    while 0 <= index + step < len(frequency):
+        here, there = level_db[index], level_db[index + step]
+        if here >= threshold > there:
+            share = (here - threshold) / (here - there)
+            return math.exp(math.log(frequency[index]) + share * (math.log(frequency[index + step]) - math.log(frequency[index])))
+        index += step
+    raise MeasurementError("the response does not fall 3 dB below its peak on both sides within the sweep")
+
+
+def edges(frequency, response):
+    """The -3 dB edges around the peak of one response."""
+    frequency = _frequencies(frequency)
+    (response,) = _transfers(frequency, response)
+    level = 20 * np.log10(np.maximum(np.abs(response), 1e-300))
+    peak = int(np.argmax(level))
+    threshold = level[peak] - 10 * math.log10(2)
+    return _edge(frequency, level, threshold, peak, -1), _edge(frequency, level, threshold, peak, 1)
+
+
+def centre_frequency(frequency, h_ii, h_qi):
+    """Middle of the -3 dB edges. Signed: negative when the passband lies at -f."""
+    frequency = _frequencies(frequency)
+    h_ii, h_qi = _transfers(frequency, h_ii, h_qi)
+    wanted, image = positive(h_ii, h_qi), negative(h_ii, h_qi)
+    sign = 1 if np.max(np.abs(wanted)) >= np.max(np.abs(image)) else -1
+    low, high = edges(frequency, wanted if sign > 0 else image)
+    return sign * (low + high) / 2
+
+
+def input_noise(noise_density, h_ii, h_qi):
+    """Output noise density over the root-sum-square of the gains from the I and the Q input."""
+    gain = math.hypot(abs(complex(h_ii)), abs(complex(h_qi)))
+    if not (math.isfinite(noise_density) and noise_density >= 0):
+        raise MeasurementError(f"noise density {noise_density!r} is not a finite, non-negative number")
+    if gain == 0 or not math.isfinite(gain):
+        raise MeasurementError("the filter has no finite gain at the noise frequency")
+    return noise_density / gain
+
+
+def resistor_noise(resistance, kelvin):
+    return math.sqrt(4 * BOLTZMANN * kelvin * resistance)
+
+
+def loop_gain(frequency, forward, backward):
+    """Largest magnitude of the product of the two stage transfers of a loop."""
+    frequency = _frequencies(frequency)
+    forward, backward = _transfers(frequency, forward, backward)
+    return float(np.max(np.abs(forward * backward)))
+
+
+def complex_pole(frequency, response, span=0.5e6):
+    """Fit G/(j f - p) to a complex response around its peak. Returns p in Hz (real part negative if damped)."""
+    frequency = _frequencies(frequency)
+    (response,) = _transfers(frequency, response)
+    if np.any(response == 0):
+        raise MeasurementError("a response is exactly zero")
+    peak = frequency[int(np.argmax(np.abs(response)))]
+    chosen = np.abs(frequency - peak) <= span
+    if np.count_nonzero(chosen) < 3:
+        raise MeasurementError("fewer than three points lie near the peak")
+    # 1/H = a + b (j f) is linear in the unknowns, and p = -a/b
+    matrix = np.column_stack([np.ones(np.count_nonzero(chosen)), 1j * frequency[chosen]])
+    (a, b), *_ = np.linalg.lstsq(matrix, 1 / response[chosen], rcond=None)
+    if b == 0:
+        raise MeasurementError("the fit found no pole")
+    return complex(-a / b)
+
+
+def tone_amplitude(time, signal, frequency, periods=None):
+    """Amplitude of a sine of known frequency, fitted over the last whole periods of a record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
+        raise MeasurementError("a record needs matching time and signal arrays of at least eight points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("a record must be finite with rising time")
+    if frequency <= 0:
+        raise MeasurementError("the tone frequency must be positive")
+    whole = math.floor((time[-1] - time[0]) * frequency)
+    periods = whole if periods is None else periods
+    if periods < 1 or periods > whole:
+        raise MeasurementError(f"the record holds {whole} whole periods, and {periods} were asked for")
+    start = time[-1] - periods / frequency
+    uniform = np.linspace(start, time[-1], 64 * periods, endpoint=False)
+    values = np.interp(uniform, time, signal)
+    phase = 2 * math.pi * frequency * uniform
+    matrix = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return math.hypot(cosine, sine)
+
+
+def rising_edges(time, signal, threshold):
+    """Times where the signal crosses the threshold upwards, interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2 or not np.all(np.isfinite(signal)):
+        raise MeasurementError("a record needs matching, finite time and signal arrays")
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])

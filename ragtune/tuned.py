@@ -1,0 +1,193 @@
+"""Trim search, then the tuned response, in one ngspice session.
+
+Run by signoff as the command of bench tuned. It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD,
+and prints 'name = value' lines.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim
+from .ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CENTRE_HZ = 2e6
+SWEEP = "dec 200 0.5meg 5meg"
+TRIAL_STOP_S = 7.0e-6
+TRIAL_STEP_S = 2e-9
+TIMEOUT_S = 6.0e-6
+REPLICA_UNITS, LOW_UNITS, HIGH_UNITS = 17, 14, 20
+
+OUTPUT = "v(out_ip)-v(out_in)"
+MIDDLE = "v(xdut.xfilter.mid_ip)-v(xdut.xfilter.mid_in)"
+
+
+def deck(folder, header, netlist):
+    path = folder / "tuned.sp"
+    body = (ROOT / "benches" / "tuned.sp").read_text().split("\n", 1)[1]
+    path.write_text("\n".join([
+        "* ragtune tuned response",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "ragtune.spice"}"',
+        body,
+        ".end",
+    ]) + "\n")
+    return path
+
+
+def tail_drains(netlist):
+    """Hierarchical names of the drains of every pfet whose gate is the vtail port, in the filter sections."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = []
+    for section, instance in (("cpole_lo", "xdut.xfilter.xlo"), ("cpole_hi", "xdut.xfilter.xhi")):
+        body = re.search(rf"(?ims)^\.subckt\s+{section}\s(.*?)^\.ends", text)
+        if not body:
+            raise SimulationError(f"the netlist has no subcircuit {section}")
+        for line in body[1].split("\n"):
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "xXmM" and "pfet" in words[5].lower() and words[2].lower() == "vtail":
+                found.append(f"{instance}.{words[1]}")
+    if not found:
+        raise SimulationError("no tail pfet on vtail was found in the sections")
+    return found
+
+
+class Bench:
+    def __init__(self, session):
+        self.session = session
+        self.rings = {}
+
+    def set_code(self, code):
+        for bit in range(trim.BITS):
+            self.session.command(f"alter vbit{bit} dc = {code >> bit & 1}")
+
+    def ring(self, code):
+        """Rising edges of rep_out after the clamp release at this code."""
+        self.set_code(code)
+        before = self.session.plot()
+        self.session.command(f"tran {TRIAL_STEP_S:g} {TRIAL_STOP_S:g} 0 {TRIAL_STEP_S:g}")
+        if self.session.plot() == before:
+            raise SimulationError(f"the transient at code {code} made no new plot")
+        time = self.session.vector("time")
+        output = self.session.vector("rep_out")
+        supply = self.session.vector("avdd")
+        edges = measure.rising_edges(time, output, float(np.mean(supply)) / 2)
+        self.rings[code] = edges
+        self.session.command("destroy")
+        return edges
+
+    def count(self, code):
+        value = trim.count(self.ring(code), trim.CLAMP_S, TIMEOUT_S)
+        print(f"trial code {code}: count {value}", file=sys.stderr)
+        return value
+
+    def ac(self, code, path):
+        """(frequency, output, middle) for a unit differential input on path I or Q alone."""
+        self.set_code(code)
+        drive = {"I": ("vip", "vin"), "Q": ("vqp", "vqn")}
+        for source in drive["I"] + drive["Q"]:
+            self.session.command(f"alter {source} acmag = {0.5 if source in drive[path] else 0}")
+        before = self.session.plot()
+        self.session.command(f"ac {SWEEP}")
+        if self.session.plot() == before:
+            raise SimulationError(f"the AC run at code {code} made no new plot")
+        frequency = self.session.vector("frequency").real
+        self.session.command(f"let tuned_out = {OUTPUT}")
+        self.session.command(f"let tuned_mid = {MIDDLE}")
+        result = frequency, self.session.vector("tuned_out"), self.session.vector("tuned_mid")
+        self.session.command("destroy")
+        return result
+
+    def response(self, code):
+        frequency, out_i, mid_i = self.ac(code, "I")
+        _, out_q, mid_q = self.ac(code, "Q")
+        return frequency, out_i, out_q, mid_i, mid_q
+
+    def noise(self, code):
+        self.set_code(code)
+        for source, magnitude in (("vip", 0.5), ("vin", 0.5), ("vqp", 0), ("vqn", 0)):
+            self.session.command(f"alter {source} acmag = {magnitude}")
+        self.session.command("noise v(out_ip,out_in) vip lin 1 2meg 2meg")
+        self.session.command("setplot noise1")
+        density = self.session.vector("onoise_spectrum")
+        return float(np.abs(density[0]))
+
+    def tail_vsd(self, drains):
+        self.set_code(trim.NOMINAL)
+        self.session.command("op")
+        supply = float(self.session.vector("avdd")[0])
+        return min(supply - float(self.session.vector(drain)[0]) for drain in drains)
+
+
+def figures(folder, header, netlist):
+    log = open(folder / "ngspice.log", "w")
+    session = Session(log)
+    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
+        session.command(line)
+    session.command(f"source {deck(folder, header, netlist)}")
+    session.command("save v(rep_out) v(avdd)")
+    bench = Bench(session)
+    found = {}
+
+    code, counts = trim.search(bench.count)
+    found["code"] = code
+    for trial, value in counts.items():
+        print(f"count at code {trial} = {value}", file=sys.stderr)
+
+    session.command("save all")
+    frequency, out_i, out_q, mid_i, mid_q = bench.response(code)
+    found["centre_mhz"] = measure.centre_frequency(frequency, out_i, out_q) / 1e6
+    found["centre_error_pct"] = (found["centre_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
+    found["gain_db"] = measure.gain_db(frequency, out_i, out_q, CENTRE_HZ)
+    found["image_rejection_db"] = measure.image_rejection_db(frequency, out_i, out_q, CENTRE_HZ)
+
+    low = measure.complex_pole(frequency, measure.positive(mid_i, mid_q))
+    high = measure.complex_pole(frequency, measure.positive(out_i, out_q) / measure.positive(mid_i, mid_q))
+    found |= {"lo_sigma_mhz": -low.real / 1e6, "lo_pole_mhz": low.imag / 1e6,
+              "hi_sigma_mhz": -high.real / 1e6, "hi_pole_mhz": high.imag / 1e6}
+    edges = bench.rings.get(code)
+    if edges is None or len(edges) < trim.SKIPPED + trim.COUNTED:
+        raise SimulationError(f"the replica gave no full count at code {code}, so tracking can't be read")
+    ring = trim.COUNTED / (edges[trim.SKIPPED + trim.COUNTED - 1] - edges[trim.SKIPPED - 1])
+    expected = (low.imag * REPLICA_UNITS / LOW_UNITS + high.imag * REPLICA_UNITS / HIGH_UNITS) / 2
+    found["ring_mhz"] = ring / 1e6
+    found["tracking_pct"] = (ring / expected - 1) * 100
+
+    for name, other in (("centre_before_mhz", trim.NOMINAL), ("centre_code0_mhz", 0), ("centre_code31_mhz", 31)):
+        sweep, other_i, other_q, _, _ = bench.response(other)
+        found[name] = measure.centre_frequency(sweep, other_i, other_q) / 1e6
+    found["centre_error_before_pct"] = (found["centre_before_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
+
+    found["tail_vsd_min_v"] = bench.tail_vsd(tail_drains(netlist))
+
+    h_ii, h_qi = (np.interp(CENTRE_HZ, frequency, part.real) + 1j * np.interp(CENTRE_HZ, frequency, part.imag) for part in (out_i, out_q))
+    found["noise_nv"] = measure.input_noise(bench.noise(code), h_ii, h_qi) * 1e9
+    return found
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"error: {missing} is not set; this command runs under signoff")
+    try:
+        found = figures(folder, header, netlist)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
+    for name, value in found.items():
+        if not (isinstance(value, int) or math.isfinite(value)):
+            print(f"error: {name} is not finite")
+            sys.exit(1)
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

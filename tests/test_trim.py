@@ -1,0 +1,62 @@
+import pytest
+
+from ragtune import trim
+
+
+def replica_counts(target_code):
+    """Counts of a replica whose frequency rises as ((18 + code)/30)^0.9 and is 2 MHz at target_code."""
+
+    def frequency(code):
+        return 2e6 * ((18 + code) / (18 + target_code)) ** 0.9
+
+    return lambda code: round(trim.TARGET * 2e6 / frequency(code))
+
+
+@pytest.mark.parametrize("answer", [0, 1, 7, 12, 30, 31])
+def test_search_lands_on_the_code_at_the_target(answer):
+    code, counts = trim.search(replica_counts(answer))
+    assert code == answer
+
+
+def test_search_saturates_at_the_top():
+    code, counts = trim.search(lambda code: 200)
+    assert code == 31
+    assert 0 not in counts
+
+
+def test_search_measures_code_zero_when_every_bit_clears():
+    code, counts = trim.search(lambda code: 100)
+    assert code == 0
+    assert 0 in counts
+    assert sorted(counts) == [0, 1, 2, 4, 8, 16]
+
+
+def test_search_keeps_the_nearer_code_in_both_orders():
+    # n slower by 3 counts and n + 1 faster by 4: n wins; then n slower by 5 and n + 1 faster by 2
+    table = {16: 110, 8: 135, 12: 120, 10: 124, 9: 131}
+    code, _ = trim.search(lambda code: table.get(code, 140 if code < 9 else 100))
+    assert code == 9
+    table = {16: 110, 8: 135, 12: 120, 10: 126, 9: 133}
+    code, _ = trim.search(lambda code: table.get(code, 140 if code < 9 else 100))
+    assert code == 10
+
+
+def test_count_of_a_2mhz_ring_is_the_target():
+    edges = [0.3e-6 + 0.1e-6 + period * 0.5e-6 for period in range(12)]
+    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(128, abs=1)
+
+
+def test_count_of_a_4mhz_ring_is_half():
+    edges = [0.3e-6 + 0.05e-6 + period * 0.25e-6 for period in range(12)]
+    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(64, abs=1)
+
+
+def test_count_ignores_edges_before_release():
+    edges = [0.1e-6, 0.2e-6] + [0.3e-6 + 0.1e-6 + period * 0.5e-6 for period in range(12)]
+    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(128, abs=1)
+
+
+def test_count_saturates_without_edges_or_past_timeout():
+    assert trim.count([], 0.3e-6, 6e-6) == trim.SATURATED
+    slow = [0.3e-6 + 0.1e-6 + period * 1.0e-6 for period in range(12)]
+    assert trim.count(slow, 0.3e-6, 6e-6) == trim.SATURATED
