@@ -63,6 +63,8 @@ module ragtune_ctrl (
             sample_fall <= {sample_fall[0], rep_out};
 
     // edge qualification, older sample first
+    logic       level_early;
+    logic       level_late;
     logic [1:0] low_run;
     logic [1:0] low_middle;
     logic [1:0] low_next;
@@ -70,17 +72,20 @@ module ragtune_ctrl (
     logic       rise_late;
     logic       rise;
 
+    assign level_early = sample_rise[1];
+    assign level_late  = sample_fall[1];
+
     always_comb begin
-        rise_early = sample_rise[1] && (low_run == LOW_SAMPLES);
-        if (sample_rise[1])
+        rise_early = level_early && (low_run == LOW_SAMPLES);
+        if (level_early)
             low_middle = 2'd0;
         else if (low_run == LOW_SAMPLES)
             low_middle = LOW_SAMPLES;
         else
             low_middle = low_run + 2'd1;
 
-        rise_late = sample_fall[1] && (low_middle == LOW_SAMPLES);
-        if (sample_fall[1])
+        rise_late = level_late && (low_middle == LOW_SAMPLES);
+        if (level_late)
             low_next = 2'd0;
         else if (low_middle == LOW_SAMPLES)
             low_next = LOW_SAMPLES;
@@ -106,27 +111,29 @@ module ragtune_ctrl (
     logic       extra_trial;
     logic [8:0] kept_count;
     logic [8:0] cleared_count;
-    logic       kept_valid;
     logic       cleared_valid;
 
     // end of a trial
     logic [8:0] count_step;
     logic [9:0] count_final;
+    logic [8:0] count_capped;
     logic       trial_end;
     logic [8:0] measured;
     logic       slow;
     logic [4:0] result_next;
     logic [9:0] count_sum;
 
+    assign count_final  = {1'b0, count} + {9'd0, rise_late};
+    assign count_capped = (count_final > {1'b0, COUNT_SLOW}) ? COUNT_SLOW : count_final[8:0];
+
     always_comb begin
-        count_step  = (count >= COUNT_SLOW - 9'd1) ? COUNT_SLOW : count + 9'd2;
-        count_final = {1'b0, count} + {9'd0, rise_late};
+        count_step = (count >= COUNT_SLOW - 9'd1) ? COUNT_SLOW : count + 9'd2;
 
         trial_end = 1'b0;
         measured  = COUNT_SLOW;
         if (rise && edges == LAST_EDGE - 4'd1) begin
             trial_end = 1'b1;
-            measured  = count_final[9] ? COUNT_SLOW : count_final[8:0];
+            measured  = count_capped;
         end else if (!rise && timer == GAP_CLOCKS - 6'd1) begin
             trial_end = 1'b1;
         end else if (edges >= 4'd2 && count == COUNT_SLOW) begin
@@ -149,7 +156,6 @@ module ragtune_ctrl (
             extra_trial   <= 1'b0;
             kept_count    <= 9'd0;
             cleared_count <= 9'd0;
-            kept_valid    <= 1'b0;
             cleared_valid <= 1'b0;
             code          <= CODE_NOMINAL;
             rep_en        <= 1'b0;
@@ -166,7 +172,6 @@ module ragtune_ctrl (
             extra_trial   <= 1'b0;
             kept_count    <= 9'd0;
             cleared_count <= 9'd0;
-            kept_valid    <= 1'b0;
             cleared_valid <= 1'b0;
             code          <= CODE_NOMINAL;
             rep_en        <= 1'b0;
@@ -226,7 +231,6 @@ module ragtune_ctrl (
                             result <= result_next;
                             if (slow) begin
                                 kept_count <= measured;
-                                kept_valid <= 1'b1;
                             end else begin
                                 cleared_count <= measured;
                                 cleared_valid <= 1'b1;
