@@ -6,18 +6,20 @@ TARGET = 128
 SKIPPED = 2
 COUNTED = 8
 CLAMP_S = 0.3e-6
-SATURATED = 255
+SATURATED = 511
+GAP_S = 40 / CLOCK_HZ
 BITS = 5
 NOMINAL = 12
 
 
-def count(edges, release_s, timeout_s):
+def count(edges, release_s):
     """Half clock periods between the 2nd and 10th rising edge after release, as the both-edge synchroniser sees them.
 
-    A trial whose edges do not all come before its timeout reads as saturated, the slow end.
+    A trial ends as saturated, the slow end, when no edge comes within GAP_S of the release or of the edge before.
     """
-    edges = sorted(edge for edge in edges if edge > release_s)
-    if len(edges) < SKIPPED + COUNTED or edges[SKIPPED + COUNTED - 1] > release_s + timeout_s:
+    edges = sorted(edge for edge in edges if edge > release_s)[:SKIPPED + COUNTED]
+    gaps = [later - earlier for earlier, later in zip([release_s] + edges, edges)]
+    if len(edges) < SKIPPED + COUNTED or max(gaps) > GAP_S:
         return SATURATED
 
     def tick(time):

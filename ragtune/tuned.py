@@ -18,9 +18,8 @@ from .ngspice import Session, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 2e6
 SWEEP = "dec 200 0.5meg 5meg"
-TRIAL_STOP_S = 7.0e-6
+TRIAL_STOPS_S = (6.5e-6, 12.0e-6)
 TRIAL_STEP_S = 2e-9
-TIMEOUT_S = 6.0e-6
 REPLICA_UNITS, LOW_UNITS, HIGH_UNITS = 17, 14, 20
 
 OUTPUT = "v(out_ip)-v(out_in)"
@@ -70,20 +69,23 @@ class Bench:
     def ring(self, code):
         """Rising edges of rep_out after the clamp release at this code."""
         self.set_code(code)
-        before = self.session.plot()
-        self.session.command(f"tran {TRIAL_STEP_S:g} {TRIAL_STOP_S:g} 0 {TRIAL_STEP_S:g}")
-        if self.session.plot() == before:
-            raise SimulationError(f"the transient at code {code} made no new plot")
-        time = self.session.vector("time")
-        output = self.session.vector("rep_out")
-        supply = self.session.vector("avdd")
-        edges = measure.rising_edges(time, output, float(np.mean(supply)) / 2)
+        for stop in TRIAL_STOPS_S:
+            before = self.session.plot()
+            self.session.command(f"tran {TRIAL_STEP_S:g} {stop:g} 0 {TRIAL_STEP_S:g}")
+            if self.session.plot() == before:
+                raise SimulationError(f"the transient at code {code} made no new plot")
+            time = self.session.vector("time")
+            edges = measure.rising_edges(time, self.session.vector("rep_out"), float(np.mean(self.session.vector("avdd"))) / 2)
+            self.session.command("destroy")
+            # a longer run only where the trial could still end in a full count
+            last = max([trim.CLAMP_S, *edges])
+            if len(edges[edges > trim.CLAMP_S]) >= trim.SKIPPED + trim.COUNTED or stop - last > trim.GAP_S:
+                break
         self.rings[code] = edges
-        self.session.command("destroy")
         return edges
 
     def count(self, code):
-        value = trim.count(self.ring(code), trim.CLAMP_S, TIMEOUT_S)
+        value = trim.count(self.ring(code), trim.CLAMP_S)
         print(f"trial code {code}: count {value}", file=sys.stderr)
         return value
 

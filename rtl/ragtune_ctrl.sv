@@ -34,6 +34,9 @@ module ragtune_ctrl (
     localparam logic [2:0] FINISH  = 3'd4;
     localparam logic [2:0] DONE    = 3'd5;
 
+    // rst_n is released without a synchroniser, because every flop holds its
+    // reset value until the synchronised en rises.
+
     // enable synchroniser
     logic [1:0] en_sync;
     logic       enabled;
@@ -47,22 +50,24 @@ module ragtune_ctrl (
     assign enabled = en_sync[1];
 
     // rep_out samplers on both clock edges
-    logic [1:0] sample_rise;
-    logic [1:0] sample_fall;
+    logic [1:0] posedge_samples;
+    logic [1:0] negedge_samples;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            sample_rise <= 2'b00;
+            posedge_samples <= 2'b00;
         else
-            sample_rise <= {sample_rise[0], rep_out};
+            posedge_samples <= {posedge_samples[0], rep_out};
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
-            sample_fall <= 2'b00;
+            negedge_samples <= 2'b00;
         else
-            sample_fall <= {sample_fall[0], rep_out};
+            negedge_samples <= {negedge_samples[0], rep_out};
 
-    // edge qualification, older sample first
+    // edge qualification
+    // The posedge pair lags the negedge pair by half a clock, so level_early is the
+    // older sample, and an edge found in level_late ends half a clock later.
     logic       level_early;
     logic       level_late;
     logic [1:0] low_run;
@@ -72,8 +77,8 @@ module ragtune_ctrl (
     logic       rise_late;
     logic       rise;
 
-    assign level_early = sample_rise[1];
-    assign level_late  = sample_fall[1];
+    assign level_early = posedge_samples[1];
+    assign level_late  = negedge_samples[1];
 
     always_comb begin
         rise_early = level_early && (low_run == LOW_SAMPLES);
@@ -241,7 +246,7 @@ module ragtune_ctrl (
                                 code  <= result_next | (trial >> 1);
                                 state <= CLAMP;
                             end else if (result_next == 5'd0) begin
-                                // every bit cleared, so code 0 is measured on its own
+                                // sixth trial at code 0 when every bit cleared
                                 extra_trial <= 1'b1;
                                 code        <= 5'd0;
                                 state       <= CLAMP;

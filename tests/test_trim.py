@@ -43,20 +43,27 @@ def test_search_keeps_the_nearer_code_in_both_orders():
 
 def test_count_of_a_2mhz_ring_is_the_target():
     edges = [0.3e-6 + 0.1e-6 + period * 0.5e-6 for period in range(12)]
-    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(128, abs=1)
+    assert trim.count(edges, 0.3e-6) == pytest.approx(128, abs=1)
 
 
 def test_count_of_a_4mhz_ring_is_half():
     edges = [0.3e-6 + 0.05e-6 + period * 0.25e-6 for period in range(12)]
-    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(64, abs=1)
+    assert trim.count(edges, 0.3e-6) == pytest.approx(64, abs=1)
 
 
 def test_count_ignores_edges_before_release():
     edges = [0.1e-6, 0.2e-6] + [0.3e-6 + 0.1e-6 + period * 0.5e-6 for period in range(12)]
-    assert trim.count(edges, 0.3e-6, 6e-6) == pytest.approx(128, abs=1)
+    assert trim.count(edges, 0.3e-6) == pytest.approx(128, abs=1)
 
 
 def test_count_saturates_without_edges_or_past_timeout():
-    assert trim.count([], 0.3e-6, 6e-6) == trim.SATURATED
-    slow = [0.3e-6 + 0.1e-6 + period * 1.0e-6 for period in range(12)]
-    assert trim.count(slow, 0.3e-6, 6e-6) == trim.SATURATED
+    assert trim.count([], 0.3e-6) == trim.SATURATED
+    late = [0.3e-6 + 2.6e-6 + period * 0.5e-6 for period in range(12)]
+    assert trim.count(late, 0.3e-6) == trim.SATURATED
+    gap = [0.3e-6 + 0.1e-6 + period * 0.5e-6 for period in range(5)] + [5e-6 + period * 0.5e-6 for period in range(6)]
+    assert trim.count(gap, 0.3e-6) == trim.SATURATED
+
+
+def test_count_of_a_slow_ring_within_the_gap():
+    edges = [0.3e-6 + 0.1e-6 + period * 1.1e-6 for period in range(12)]
+    assert trim.count(edges, 0.3e-6) == pytest.approx(round(8 * 1.1e-6 * 32e6), abs=1)

@@ -33,6 +33,7 @@ module ragtune_ctrl_tb;
     realtime en_rise = 0.0;
     realtime rep_en_rise = 0.0;
     logic    rep_model = 1'b0;
+    int      seen_count [0:31];
 
     ragtune_ctrl dut (
         .clk        (clk),
@@ -50,7 +51,7 @@ module ragtune_ctrl_tb;
 
     task automatic fail(input string message);
         failures++;
-        $display("FAIL %0t ns: %s", $realtime, message);
+        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
     endtask
 
     // behavioural replica
@@ -84,6 +85,12 @@ module ragtune_ctrl_tb;
                 real half;
                 half = 500.0 / replica_mhz(code);
                 #(start_phase * 2.0 * half);
+
+                // the first period after release runs long while the ring builds up
+                rep_model = 1'b1;
+                #(1.25 * half) rep_model = 1'b0;
+                #(1.25 * half);
+
                 forever begin
                     if (mode == GLITCHY) begin
                         rep_model = 1'b1;
@@ -138,10 +145,16 @@ module ragtune_ctrl_tb;
             fail("replica left running after done");
     end
 
+    // trial record
     always @(posedge clk) begin
-        if (show_trials && dut.state == 3'd3 && dut.trial_end)
-            $display("    trial code %2d  count %3d  ideal %6.1f  %0s", code, dut.measured,
-                     ideal_count(code), dut.slow ? "slow" : "fast");
+        if (dut.state == 3'd3 && dut.trial_end) begin
+            seen_count[code] = dut.measured;
+            if (checking && (mode == RUNNING || mode == GLITCHY) && dut.measured == 9'd511)
+                fail($sformatf("trial at code %0d cut at %0.2f MHz", code, replica_mhz(code)));
+            if (show_trials)
+                $display("    trial code %2d  count %3d  ideal %6.1f  %0s", code, dut.measured,
+                         ideal_count(code), dut.slow ? "slow" : "fast");
+        end
     end
 
     // reference decision
@@ -175,13 +188,30 @@ module ragtune_ctrl_tb;
                            name, code, rep_en, rep_clamp, bias_short, done));
     endtask
 
+    // the nearer of two neighbours by the counts the controller measured itself
+    task automatic check_measured(input string name);
+        int taken;
+        taken = code;
+        if (taken > 0 && seen_count[taken] >= 0 && seen_count[taken - 1] > 128 && seen_count[taken] <= 128
+                && 128 - seen_count[taken] > seen_count[taken - 1] - 128)
+            fail($sformatf("%s: %0d taken with counts %0d and %0d", name, taken, seen_count[taken - 1],
+                           seen_count[taken]));
+        if (taken < 31 && seen_count[taken + 1] >= 0 && seen_count[taken] > 128 && seen_count[taken + 1] <= 128
+                && 128 - seen_count[taken + 1] <= seen_count[taken] - 128)
+            fail($sformatf("%s: %0d taken with counts %0d and %0d", name, taken, seen_count[taken],
+                           seen_count[taken + 1]));
+    endtask
+
     task automatic start_enable();
+        foreach (seen_count[setting])
+            seen_count[setting] = -1;
         repeat (4) @(posedge clk);
         #(11.0) en = 1'b1;
         en_rise = $realtime;
     endtask
 
-    task automatic finish_case(input string name, input int expected, input bit near_tie_allowed);
+    task automatic finish_case(input string name, input int expected, input bit near_tie_allowed,
+                               input bit limit_applies = 1'b1);
         realtime took;
         while (done !== 1'b1 && $realtime - en_rise < WAIT_NS)
             @(posedge clk);
@@ -190,8 +220,9 @@ module ragtune_ctrl_tb;
         if (done !== 1'b1) begin
             fail($sformatf("%s: no done after %0.1f us", name, WAIT_NS / 1000.0));
         end else begin
-            if (took > LIMIT_NS)
+            if (limit_applies && took > LIMIT_NS)
                 fail($sformatf("%s: done after %0.2f us", name, took / 1000.0));
+            check_measured(name);
             if (code != expected) begin
                 // a near tie can fall either way by the count quantisation of each trial
                 if (near_tie_allowed && distance(code) <= distance(expected) + 2.0)
@@ -202,9 +233,9 @@ module ragtune_ctrl_tb;
         end
         $display("case %-22s f0 %6.3f MHz  code %2d  expected %2d  done %6.2f us", name, f0, code,
                  expected, took / 1000.0);
-        en = 1'b0;
-        repeat (3) @(posedge clk);
-        check_idle(name);
+        #(11.0) en = 1'b0;
+        repeat (4) @(posedge clk);
+        #(1.0) check_idle(name);
     endtask
 
     task automatic calibrate(input string name, input real base_mhz, input real phase);
@@ -253,11 +284,17 @@ module ragtune_ctrl_tb;
         for (int step = 0; step < 16; step++)
             calibrate($sformatf("sweep %0d", step), 1.25 + 0.125 * step, 0.05 + 0.06 * step);
 
+        // replica below range, 0.9 MHz at the first trial, slower than the limit allows
+        f0 = 0.9 / ((34.0 / 30.0) ** 0.9);
+        start_phase = 0.95;
+        start_enable();
+        finish_case("0.9 MHz at code 16", rule_code(), 1'b1, 1'b0);
+
         // faulty replica
         calibrate_faulty("stuck low", STUCK_LOW, 31);
         calibrate_faulty("stuck high", STUCK_HIGH, 31);
 
-        f0 = f0_for_count(9, 126.0);
+        f0 = f0_for_count(9, 127.0);
         mode = GLITCHY;
         start_phase = 0.3;
         start_enable();
@@ -272,8 +309,8 @@ module ragtune_ctrl_tb;
         start_phase = 0.2;
         start_enable();
         #(12000.0) en = 1'b0;
-        repeat (3) @(posedge clk);
-        check_idle("en dropped");
+        repeat (4) @(posedge clk);
+        #(1.0) check_idle("en dropped");
         #(1500.0);
         check_idle("en dropped");
         start_enable();

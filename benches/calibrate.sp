@@ -1,0 +1,89 @@
+* ragtune whole circuit: calibration from enable with ragtune_ctrl in d_cosim, then a 2 MHz complex tone
+
+.include ../spice/ragtune.spice
+
+.param amplitude=0.25m
+
+vavdd avdd 0 {vdd}
+iref avdd iref 10u
+
+* clock, reset and enable with real edges through their source resistance
+vclk clock_source 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
+rclk clock_source clk 50
+vrst reset_source 0 pwl(0 0 200n 0 202n {vdd})
+rrst reset_source rst_n 1k
+ven enable_source 0 pwl(0 0 500n 0 502n {vdd})
+ren enable_source en 1k
+Cwire_clk clk 0 20f
+Cwire_rst_n rst_n 0 10f
+Cwire_en_bench en 0 10f
+
+* complex +2 MHz tone, Q lagging I, through 1 kOhm per pin
+vip sip 0 sin(0.9 {amplitude} 2meg 0 0 0)
+vin sin 0 sin(0.9 {amplitude} 2meg 0 0 180)
+vqp sqp 0 sin(0.9 {amplitude} 2meg 0 0 -90)
+vqn sqn 0 sin(0.9 {amplitude} 2meg 0 0 90)
+rip sip in_ip 1k
+rin sin in_in 1k
+rqp sqp in_qp 1k
+rqn sqn in_qn 1k
+cip out_ip 0 0.5p
+cin out_in 0 0.5p
+cqp out_qp 0 0.5p
+cqn out_qn 0 0.5p
+
+xdut avdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn iref en bias_short
++ code0 code1 code2 code3 code4 rep_en rep_clamp rep_out ragtune
+
+* controller: a single threshold keeps slow edges from reaching Verilog as x
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=80p fall_delay=80p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=120p t_fall=100p
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ragtune_ctrl_cosim.vvp"] delay=0.35n
+adigital [clk rst_n en rep_out] [clk_d rst_n_d en_d rep_out_d] to_digital
+acontrol [clk_d rst_n_d en_d rep_out_d]
++ [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d] control
+aanalog [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d]
++ [code4_drive code3_drive code2_drive code1_drive code0_drive rep_en_drive rep_clamp_drive bias_short_drive done_drive] to_analog
+
+* output drivers of about a buf_2
+rcode4 code4_drive code4 1k
+rcode3 code3_drive code3 1k
+rcode2 code2_drive code2 1k
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
+rrepen rep_en_drive rep_en 1k
+rclamp rep_clamp_drive rep_clamp 1k
+rshort bias_short_drive bias_short 1k
+rdone done_drive done 1k
+Cwire_code4 code4 0 15f
+Cwire_code3 code3 0 15f
+Cwire_code2 code2 0 15f
+Cwire_code1 code1 0 15f
+Cwire_code0 code0 0 15f
+Cwire_rep_en rep_en 0 30f
+Cwire_rep_clamp rep_clamp 0 30f
+Cwire_bias_short bias_short 0 40f
+Cwire_done done 0 20f
+Cwire_rep_out rep_out 0 20f
+
+.control
+save v(out_ip) v(out_in) v(sip) v(sin) v(avdd) i(vavdd) v(en) v(done) v(rep_out) v(rep_clamp)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_ip) v(xdut.rep_in)
+tran 2n 48u 0 5n
+meas tran enabled when v(en)=0.9 rise=1
+meas tran finished when v(done)=0.9 rise=1
+let done_us = (finished - enabled) * 1e6
+meas tran current avg i(vavdd) from=44u to=48u
+meas tran supply avg v(avdd) from=44u to=48u
+let power_mw = -current * supply * 1e3
+meas tran level0 avg v(code0) from=44u to=48u
+meas tran level1 avg v(code1) from=44u to=48u
+meas tran level2 avg v(code2) from=44u to=48u
+meas tran level3 avg v(code3) from=44u to=48u
+meas tran level4 avg v(code4) from=44u to=48u
+let code = floor(level0 / supply + 0.5) + 2 * floor(level1 / supply + 0.5) + 4 * floor(level2 / supply + 0.5) + 8 * floor(level3 / supply + 0.5) + 16 * floor(level4 / supply + 0.5)
+print done_us power_mw code
+wrdata tone.data v(out_ip)-v(out_in) v(sip)-v(sin)
+wrdata trials.data v(rep_clamp) v(xdut.rep_ip)-v(xdut.rep_in) v(rep_out) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
+.end

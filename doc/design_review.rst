@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design by working concrete cases through it. Each finding that held is kept here
+with the test or run that covers it. Status is as of the last commit that touched this table.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR1
+     - With equal current, C and real part, cpole_hi's 20 M_IM units leave r = 1.8 and T = 2.07, so the cell
+       latches. Equal r instead puts its pole at -0.245 + j1.63 MHz.
+     - serious
+     - Every cell keeps k + 1 + 2r = 16.05 at the same current and MIM per unit of g_eff, and differs only in
+       scale and load split.
+     - cmloop (T of each cell at every code) and the pole fits of tuned (lo_sigma_mhz, hi_sigma_mhz). Both run.
+   * - DR2
+     - A limit-cycle replica runs where the compressed load gm cancels gds, so its frequency follows gds/C and
+       would tune the filter near 3 MHz at tt.
+     - serious
+     - The replica's real part is held near zero and it rings from a small clamp step in every trial. The
+       comparator hysteresis is about 3 mV.
+     - tuned.tracking_pct at every corner. Runs, figure in the README table.
+   * - DR3
+     - A DC-coupled PMOS pair at 0.55 V leaves the tail no headroom at 1.62 V and -40 C.
+     - serious
+     - Every section input is AC-coupled through MIM to a 0.25 V gate bias through res_high_po, shorted while
+       bias_short is high.
+     - tuned.tail_vsd_min_v at ss_cold (printed, no row binds it) and calibrate at ss_cold.
+   * - DR4
+     - A count cut short at 129 makes every slow code look one count away, code 0 is never measured, n + 1
+       wraps at 31, and a one-edge synchroniser doubles the count step.
+     - serious
+     - Every trial counts eight periods in full, n + 1 is kept when at most half a step above, 31 saturates,
+       code 0 is measured when every bit clears, and rep_out is sampled on both clock edges.
+     - The logic testbench (cases at codes 0, 1, 30, 31 and halfway) and the trim tests in
+       tests/test_trim.py. The logic rows stay pending until their bench is configured.
+   * - DR5
+     - Half a step, count, tracking and mismatch added to 6.1%, and with gm following I^0.7 the DAC's floor
+       did not reach the fast corner.
+     - serious
+     - Weak-inversion loads (exponent 0.85 or more), a 0.8% count, tracking within 0.5% and mismatch within
+       1.3% at 3 sigma.
+     - tuned.centre_code0_mhz and centre_code31_mhz at every corner, and the centre_frequency row with
+       mismatch.
+   * - DR6
+     - The 0.5 pF pin load adds 4.5% to cpole_hi alone and moves the centre to 1.957 MHz, which calibration
+       can't see.
+     - serious
+     - Each node's MIM plus its real load equals the replica's node capacitance per unit of g_eff.
+     - tuned.tracking_pct and tuned.centre_mhz, with the pin load in the bench.
+   * - DR7
+     - Dividing the output noise by abs(H) reads equal input noise 3 dB low, and the budget left out the
+       loads.
+     - serious
+     - Divide by the root-sum-square of abs(H_II) and abs(H_QI), with noiseless source resistors, and size
+       gm_in to 450 uS with about 1,200 um2 of load gate per node.
+     - tests/test_measure.py (equal resistor noise reads back sqrt(4kTR)) and the noise row.
+   * - DR8
+     - Tuned noise goes as T/C, so the low capacitor corner at 85 C is the noisiest and was missing.
+     - serious
+     - A corner ss_hot_lowcap.
+     - The noise row at ss_hot and ss_hot_lowcap.
+   * - DR9
+     - At code 0 at ss_hot the eighth rising edge comes after 7 us, and a replica powered down gives no start
+       step.
+     - serious
+     - The start-up figure counts to the fourth transition of rep_out, and the replica tail is on before the
+       clamp releases.
+     - startup at codes 0 and 31 at every corner.
+   * - DR10
+     - A failed measure keeps its old value, so one trial can read the last.
+     - minor
+     - The trim search reads each trial from the vectors of its own plot, checks that the plot is new, and
+       treats a missing vector as a failed run.
+     - tuned; its run log lists one count for each trial.
+   * - DR11
+     - A 2% mismatch between the Q-to-I and I-to-Q M_IM devices costs about 2 dB of image rejection.
+     - minor
+     - The budget carries it, and the M_IM pairs are laid out common-centroid.
+     - The image_rejection row with mismatch. The layout is not drawn yet.
+   * - DR12
+     - A PMOS comparator pair at the replica's 0.55 V output needs 1.81 V at ss and -40 C.
+     - serious
+     - An NMOS input pair in weak inversion, DC-coupled.
+     - startup at ss_cold at codes 0 and 31, and calibrate at ss_cold.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R2.1
+     - Every row can pass while the controller settles on a wrong code, because tuned runs its own copy of the
+       rule and a 2 MHz tone loses only 6 to 8 dB when the filter is 50% off centre.
+     - serious
+     - The calibrate bench times each trial's ring at the replica's analog output, applies the rule to those
+       counts, and prints the difference from the controller's code.
+     - Row calibrate_agrees of signoff/ragtune.toml.
+   * - R2.2
+     - A replica real part of a tenth of the filter's changes the ring threefold over a trial. Growing, it
+       compresses the loads and reads 4% slow; decaying below the hysteresis plus offset, it stops the count
+       and done never rises.
+     - serious
+     - A trial timeout in the controller bounds the calibration time whatever the replica does. The clamp
+       step, the replica's real part and the comparator offset are sized against the remaining error.
+     - The logic testbench (dead replica) and calibrate at every corner.
+   * - R2.3
+     - Rows that bind on the extracted core are planned on schematics, and a replica without wiring
+       capacitance would track sections that have it.
+     - serious
+     - tuned simulates both sections' extracted netlists and fails where they are missing, and the replica
+       gets the extracted wiring capacitance per unit of g_eff.
+     - Not built yet: the layout of the sections is pending.
+   * - R2.4
+     - No signal tells the analog side when to open the bias shorting switches, and rep_clamp or rep_en would
+       short the inputs at the wrong times.
+     - serious
+     - ragtune_ctrl drives bias_short, high in reset, while en is low and over the 1 us settle.
+     - calibrate at every corner, and the logic testbench.
