@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, trim
 
 TONE_HZ = 2e6
 WINDOW_S = (44e-6, 48e-6)
@@ -44,11 +44,60 @@ def tone_gain_db(time, output, source, start=WINDOW_S[0], stop=WINDOW_S[1]):
     return 20 * math.log10(wanted / given)
 
 
+def trials(time, clamp, replica, bits):
+    """(code, count) of every trial, timed at the replica's analog output from each clamp release."""
+    supply = float(np.max(clamp))
+    if supply <= 0:
+        raise measure.MeasurementError("rep_clamp never rises")
+    releases = measure.rising_edges(time, -clamp, -supply / 2)
+    holds = measure.rising_edges(time, clamp, supply / 2)
+    found = []
+    for release in releases:
+        later = holds[holds > release]
+        end = later[0] if len(later) else time[-1]
+        at = int(np.searchsorted(time, release))
+        code = sum(1 << bit for bit, level in enumerate(bits) if level[at] > supply / 2)
+        chosen = (time >= release) & (time <= end)
+        edges = measure.rising_edges(time[chosen], replica[chosen], 0.0)
+        found.append((code, trim.count(edges, release)))
+    if not found:
+        raise measure.MeasurementError("no trial was released")
+    return found
+
+
+def rule_code(found):
+    """The code that the calibration rule gives for these counts.
+
+    A code that the controller never tried is read from a power law fitted to the unsaturated counts, so a
+    decision that went the other way shows up as a code error rather than as a missing count.
+    """
+    counts = dict(found)
+    fitted = [(code, value) for code, value in counts.items() if value < trim.SATURATED]
+
+    def estimate(code):
+        if code in counts:
+            return counts[code]
+        if len(fitted) < 2:
+            raise measure.MeasurementError(f"code {code} was not tried and too few counts were unsaturated to estimate it")
+        slope, offset = np.polyfit(np.log([18 + one for one, _ in fitted]), np.log([value for _, value in fitted]), 1)
+        return min(trim.SATURATED, round(float(np.exp(offset + slope * math.log(18 + code)))))
+
+    return trim.search(estimate)[0]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, (output, source) = read_wrdata(folder / "tone.data")
         print(f"tone_gain_db = {tone_gain_db(time, output, source):.4f}")
+        time, (clamp, replica, _, *bits) = read_wrdata(folder / "trials.data")
+        found = trials(time, clamp, replica, bits)
+        for code, value in found:
+            print(f"trial at code {code}: count {value}")
+        final = sum(1 << bit for bit, level in enumerate(bits) if level[-1] > float(np.max(clamp)) / 2)
+        expected = rule_code(found)
+        print(f"rule_code = {expected}")
+        print(f"code_error = {abs(final - expected)}")
     except (measure.MeasurementError, ValueError) as error:
         print(f"error: {error}")
         sys.exit(1)
