@@ -51,6 +51,11 @@ irep_qp 0 xdut.rep_qp dc 0 ac 0
 irep_qn 0 xdut.rep_qn dc 0 ac 0
 
 .control
+set cells = ( lo hi rep )
+set ips = ( xdut.xfilter.mid_ip out_ip xdut.rep_ip )
+set ins = ( xdut.xfilter.mid_in out_in xdut.rep_in )
+set qps = ( xdut.xfilter.mid_qp out_qp xdut.rep_qp )
+set qns = ( xdut.xfilter.mid_qn out_qn xdut.rep_qn )
 let code = 0
 while code < 32
   setplot const
@@ -65,25 +70,12 @@ while code < 32
   alter vbit3 dc = $&bit3
   alter vbit4 dc = $&bit4
 
-  foreach cell lo hi rep
-    if $cell eq lo
-      set ip = xdut.xfilter.mid_ip
-      set in = xdut.xfilter.mid_in
-      set qp = xdut.xfilter.mid_qp
-      set qn = xdut.xfilter.mid_qn
-    end
-    if $cell eq hi
-      set ip = out_ip
-      set in = out_in
-      set qp = out_qp
-      set qn = out_qn
-    end
-    if $cell eq rep
-      set ip = xdut.rep_ip
-      set in = xdut.rep_in
-      set qp = xdut.rep_qp
-      set qn = xdut.rep_qn
-    end
+  foreach index 1 2 3
+    set cell = $cells[$index]
+    set ip = $ips[$index]
+    set in = $ins[$index]
+    set qp = $qps[$index]
+    set qn = $qns[$index]
 
     * into the I nodes, read Q over I
     alter i{$cell}_ip acmag = 1

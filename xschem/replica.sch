@@ -1,0 +1,193 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=avss}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=vtail}
+C {ipin.sym} -400 -180 0 0 {name=p4 lab=vgate}
+C {ipin.sym} -400 -140 0 0 {name=p5 lab=rep_en}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=rep_clamp}
+C {opin.sym} -400 -60 0 0 {name=p7 lab=out_ip}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=out_in}
+C {opin.sym} -400 20 0 0 {name=p9 lab=out_qp}
+C {opin.sym} -400 60 0 0 {name=p10 lab=out_qn}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M_TAIL_I W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=avdd}
+C {lab_pin.sym} 20 -270 0 1 {name=l12 lab=tail_i}
+C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=tail_gate}
+C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=avdd}
+T {10 dac units (25 uA), L as in the dac diode} -40 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 -330 0 1 {name=l15 lab=tail_i}
+C {lab_pin.sym} 340 -270 0 1 {name=l16 lab=out_in}
+C {lab_pin.sym} 300 -300 0 0 {name=l17 lab=vgate}
+C {lab_pin.sym} 340 -300 0 1 {name=l18 lab=tail_i}
+T {as in cpole_hi, so the tails see the same Vsd} 280 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=tail_i}
+C {lab_pin.sym} 660 -270 0 1 {name=l20 lab=out_ip}
+C {lab_pin.sym} 620 -300 0 0 {name=l21 lab=vgate}
+C {lab_pin.sym} 660 -300 0 1 {name=l22 lab=tail_i}
+T {as in cpole_hi, so the tails see the same Vsd} 600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=M_TAIL_Q W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 -330 0 1 {name=l23 lab=avdd}
+C {lab_pin.sym} 980 -270 0 1 {name=l24 lab=tail_q}
+C {lab_pin.sym} 940 -300 0 0 {name=l25 lab=tail_gate}
+C {lab_pin.sym} 980 -300 0 1 {name=l26 lab=avdd}
+T {10 dac units (25 uA), L as in the dac diode} 920 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 -330 0 1 {name=l27 lab=tail_q}
+C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=out_qn}
+C {lab_pin.sym} 1260 -300 0 0 {name=l29 lab=vgate}
+C {lab_pin.sym} 1300 -300 0 1 {name=l30 lab=tail_q}
+T {as in cpole_hi, so the tails see the same Vsd} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 -330 0 1 {name=l31 lab=tail_q}
+C {lab_pin.sym} 1620 -270 0 1 {name=l32 lab=out_qp}
+C {lab_pin.sym} 1580 -300 0 0 {name=l33 lab=vgate}
+C {lab_pin.sym} 1620 -300 0 1 {name=l34 lab=tail_q}
+T {as in cpole_hi, so the tails see the same Vsd} 1560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=out_ip}
+C {lab_pin.sym} 20 30 0 1 {name=l36 lab=avss}
+C {lab_pin.sym} -20 0 0 0 {name=l37 lab=out_ip}
+C {lab_pin.sym} 20 0 0 1 {name=l38 lab=avss}
+T {diode, sized with M_NEG for a real part near zero} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M_IM_IP W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 -30 0 1 {name=l39 lab=out_ip}
+C {lab_pin.sym} 340 30 0 1 {name=l40 lab=avss}
+C {lab_pin.sym} 300 0 0 0 {name=l41 lab=out_qp}
+C {lab_pin.sym} 340 0 0 1 {name=l42 lab=avss}
+T {17 of 48 units sets the ring at 2 MHz} 280 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 -30 0 1 {name=l43 lab=out_ip}
+C {lab_pin.sym} 660 30 0 1 {name=l44 lab=avss}
+C {lab_pin.sym} 620 0 0 0 {name=l45 lab=out_in}
+C {lab_pin.sym} 660 0 0 1 {name=l46 lab=avss}
+T {M_RE plus the node gds and drain-charge term, real part near zero} 600 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 270 0 1 {name=l47 lab=out_in}
+C {lab_pin.sym} 20 330 0 1 {name=l48 lab=avss}
+C {lab_pin.sym} -20 300 0 0 {name=l49 lab=out_in}
+C {lab_pin.sym} 20 300 0 1 {name=l50 lab=avss}
+T {diode, sized with M_NEG for a real part near zero} -40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=M_IM_IN W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 270 0 1 {name=l51 lab=out_in}
+C {lab_pin.sym} 340 330 0 1 {name=l52 lab=avss}
+C {lab_pin.sym} 300 300 0 0 {name=l53 lab=out_qn}
+C {lab_pin.sym} 340 300 0 1 {name=l54 lab=avss}
+T {17 of 48 units sets the ring at 2 MHz} 280 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 270 0 1 {name=l55 lab=out_in}
+C {lab_pin.sym} 660 330 0 1 {name=l56 lab=avss}
+C {lab_pin.sym} 620 300 0 0 {name=l57 lab=out_ip}
+C {lab_pin.sym} 660 300 0 1 {name=l58 lab=avss}
+T {M_RE plus the node gds and drain-charge term, real part near zero} 600 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l59 lab=out_qp}
+C {lab_pin.sym} 20 630 0 1 {name=l60 lab=avss}
+C {lab_pin.sym} -20 600 0 0 {name=l61 lab=out_qp}
+C {lab_pin.sym} 20 600 0 1 {name=l62 lab=avss}
+T {diode, sized with M_NEG for a real part near zero} -40 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M_IM_QP W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 570 0 1 {name=l63 lab=out_qp}
+C {lab_pin.sym} 340 630 0 1 {name=l64 lab=avss}
+C {lab_pin.sym} 300 600 0 0 {name=l65 lab=out_in}
+C {lab_pin.sym} 340 600 0 1 {name=l66 lab=avss}
+T {17 of 48 units sets the ring at 2 MHz} 280 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 570 0 1 {name=l67 lab=out_qp}
+C {lab_pin.sym} 660 630 0 1 {name=l68 lab=avss}
+C {lab_pin.sym} 620 600 0 0 {name=l69 lab=out_qn}
+C {lab_pin.sym} 660 600 0 1 {name=l70 lab=avss}
+T {M_RE plus the node gds and drain-charge term, real part near zero} 600 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 870 0 1 {name=l71 lab=out_qn}
+C {lab_pin.sym} 20 930 0 1 {name=l72 lab=avss}
+C {lab_pin.sym} -20 900 0 0 {name=l73 lab=out_qn}
+C {lab_pin.sym} 20 900 0 1 {name=l74 lab=avss}
+T {diode, sized with M_NEG for a real part near zero} -40 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 900 0 0 {name=M_IM_QN W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 870 0 1 {name=l75 lab=out_qn}
+C {lab_pin.sym} 340 930 0 1 {name=l76 lab=avss}
+C {lab_pin.sym} 300 900 0 0 {name=l77 lab=out_ip}
+C {lab_pin.sym} 340 900 0 1 {name=l78 lab=avss}
+T {17 of 48 units sets the ring at 2 MHz} 280 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 870 0 1 {name=l79 lab=out_qn}
+C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
+C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
+C {lab_pin.sym} 660 900 0 1 {name=l82 lab=avss}
+T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
+C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
+T {half of the path capacitor, sets the ring at 2.00 MHz} 1060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
+C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
+T {half of the path capacitor, sets the ring at 2.00 MHz} 1380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
+C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
+T {half of the path capacitor, sets the ring at 2.00 MHz} 1700 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
+C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
+T {half of the path capacitor, sets the ring at 2.00 MHz} 2020 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_EN_PASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1270 0 1 {name=l91 lab=vtail}
+C {lab_pin.sym} 20 1330 0 1 {name=l92 lab=tail_gate}
+C {lab_pin.sym} -20 1300 0 0 {name=l93 lab=rep_en}
+C {lab_pin.sym} 20 1300 0 1 {name=l94 lab=avss}
+T {passes vtail to the tails while enabled} -40 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1300 0 0 {name=M_EN_OFF W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 1270 0 1 {name=l95 lab=avdd}
+C {lab_pin.sym} 340 1330 0 1 {name=l96 lab=tail_gate}
+C {lab_pin.sym} 300 1300 0 0 {name=l97 lab=rep_en}
+C {lab_pin.sym} 340 1300 0 1 {name=l98 lab=avdd}
+T {pulls the tail gates to avdd while disabled} 280 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=M_STEP_SRC W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 1270 0 1 {name=l99 lab=avdd}
+C {lab_pin.sym} 660 1330 0 1 {name=l100 lab=step}
+C {lab_pin.sym} 620 1300 0 0 {name=l101 lab=tail_gate}
+C {lab_pin.sym} 660 1300 0 1 {name=l102 lab=avdd}
+T {1 uA at the nominal code} 600 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=M_STEP_SW W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 1270 0 1 {name=l103 lab=step}
+C {lab_pin.sym} 980 1330 0 1 {name=l104 lab=out_ip}
+C {lab_pin.sym} 940 1300 0 0 {name=l105 lab=rep_clamp}
+C {lab_pin.sym} 980 1300 0 1 {name=l106 lab=avss}
+T {steers the step current into out_ip} 920 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1300 0 0 {name=M_CLAMP_I W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 1270 0 1 {name=l107 lab=out_ip}
+C {lab_pin.sym} 1300 1330 0 1 {name=l108 lab=clamp_i}
+C {lab_pin.sym} 1260 1300 0 0 {name=l109 lab=rep_clamp}
+C {lab_pin.sym} 1300 1300 0 1 {name=l110 lab=avss}
+T {clamp switch, low ohms against R_CLAMP_I} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1300 0 0 {name=R_CLAMP_I W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1270 0 1 {name=l111 lab=clamp_i}
+C {lab_pin.sym} 1600 1330 0 1 {name=l112 lab=out_in}
+C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=avss}
+T {sets the I step near 11 mV with the step current} 1560 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=M_CLAMP_Q W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1940 1270 0 1 {name=l114 lab=out_qp}
+C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
+C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
+C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
+T {holds the Q pair at zero} 1880 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1300 0 0 {name=M_DUMMY_QP W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2260 1270 0 1 {name=l118 lab=avss}
+C {lab_pin.sym} 2260 1330 0 1 {name=l119 lab=avss}
+C {lab_pin.sym} 2220 1300 0 0 {name=l120 lab=out_qp}
+C {lab_pin.sym} 2260 1300 0 1 {name=l121 lab=avss}
+T {matches the comparator input on the Q side} 2200 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 1300 0 0 {name=M_DUMMY_QN W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2580 1270 0 1 {name=l122 lab=avss}
+C {lab_pin.sym} 2580 1330 0 1 {name=l123 lab=avss}
+C {lab_pin.sym} 2540 1300 0 0 {name=l124 lab=out_qn}
+C {lab_pin.sym} 2580 1300 0 1 {name=l125 lab=avss}
+T {matches the comparator input on the Q side} 2520 1350 0 0 0.2 0.2 {}
