@@ -23,37 +23,37 @@ C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=tail_i}
 C {lab_pin.sym} -20 -300 0 0 {name=l16 lab=vtail}
 C {lab_pin.sym} 20 -300 0 1 {name=l17 lab=avdd}
 T {10 dac units (25 uA), L as in the dac diode} -40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 -330 0 1 {name=l18 lab=tail_i}
 C {lab_pin.sym} 340 -270 0 1 {name=l19 lab=out_in}
 C {lab_pin.sym} 300 -300 0 0 {name=l20 lab=gate_ip}
 C {lab_pin.sym} 340 -300 0 1 {name=l21 lab=tail_i}
-T {wide for weak inversion, gm/I near its ceiling} 280 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {short L for tail Vsd at ss_cold, its gds is in the trim} 280 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -330 0 1 {name=l22 lab=tail_i}
 C {lab_pin.sym} 660 -270 0 1 {name=l23 lab=out_ip}
 C {lab_pin.sym} 620 -300 0 0 {name=l24 lab=gate_in}
 C {lab_pin.sym} 660 -300 0 1 {name=l25 lab=tail_i}
-T {wide for weak inversion, gm/I near its ceiling} 600 -250 0 0 0.2 0.2 {}
+T {short L for tail Vsd at ss_cold, its gds is in the trim} 600 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=M_TAIL_Q W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 -330 0 1 {name=l26 lab=avdd}
 C {lab_pin.sym} 980 -270 0 1 {name=l27 lab=tail_q}
 C {lab_pin.sym} 940 -300 0 0 {name=l28 lab=vtail}
 C {lab_pin.sym} 980 -300 0 1 {name=l29 lab=avdd}
 T {10 dac units (25 uA), L as in the dac diode} 920 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 -330 0 1 {name=l30 lab=tail_q}
 C {lab_pin.sym} 1300 -270 0 1 {name=l31 lab=out_qn}
 C {lab_pin.sym} 1260 -300 0 0 {name=l32 lab=gate_qp}
 C {lab_pin.sym} 1300 -300 0 1 {name=l33 lab=tail_q}
-T {wide for weak inversion, gm/I near its ceiling} 1240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {short L for tail Vsd at ss_cold, its gds is in the trim} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -330 0 1 {name=l34 lab=tail_q}
 C {lab_pin.sym} 1620 -270 0 1 {name=l35 lab=out_qp}
 C {lab_pin.sym} 1580 -300 0 0 {name=l36 lab=gate_qn}
 C {lab_pin.sym} 1620 -300 0 1 {name=l37 lab=tail_q}
-T {wide for weak inversion, gm/I near its ceiling} 1560 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=63.09 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2961 as=18.2961 pd=126.76 ps=126.76 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0}
+T {short L for tail Vsd at ss_cold, its gds is in the trim} 1560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=62.81 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2149 as=18.2149 pd=126.2 ps=126.2 nrd=0.00462 nrs=0.00462 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l38 lab=out_ip}
 C {lab_pin.sym} 20 30 0 1 {name=l39 lab=avss}
 C {lab_pin.sym} -20 0 0 0 {name=l40 lab=out_ip}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 340 30 0 1 {name=l43 lab=avss}
 C {lab_pin.sym} 300 0 0 0 {name=l44 lab=out_qp}
 C {lab_pin.sym} 340 0 0 1 {name=l45 lab=avss}
 T {20 of 48 units sets k = 6.65} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=48.91 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.1839 as=14.1839 pd=98.4 ps=98.4 nrd=0.00593 nrs=0.00593 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=49.19 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.2651 as=14.2651 pd=98.96 ps=98.96 nrd=0.0059 nrs=0.0059 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -30 0 1 {name=l46 lab=out_ip}
 C {lab_pin.sym} 660 30 0 1 {name=l47 lab=avss}
 C {lab_pin.sym} 620 0 0 0 {name=l48 lab=out_in}
 C {lab_pin.sym} 660 0 0 1 {name=l49 lab=avss}
 T {cross-coupled, r units less the same trim} 600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=63.09 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2961 as=18.2961 pd=126.76 ps=126.76 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=62.81 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2149 as=18.2149 pd=126.2 ps=126.2 nrd=0.00462 nrs=0.00462 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l50 lab=out_in}
 C {lab_pin.sym} 20 330 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} -20 300 0 0 {name=l52 lab=out_in}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 340 330 0 1 {name=l55 lab=avss}
 C {lab_pin.sym} 300 300 0 0 {name=l56 lab=out_qn}
 C {lab_pin.sym} 340 300 0 1 {name=l57 lab=avss}
 T {20 of 48 units sets k = 6.65} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=48.91 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.1839 as=14.1839 pd=98.4 ps=98.4 nrd=0.00593 nrs=0.00593 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=49.19 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.2651 as=14.2651 pd=98.96 ps=98.96 nrd=0.0059 nrs=0.0059 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 270 0 1 {name=l58 lab=out_in}
 C {lab_pin.sym} 660 330 0 1 {name=l59 lab=avss}
 C {lab_pin.sym} 620 300 0 0 {name=l60 lab=out_ip}
 C {lab_pin.sym} 660 300 0 1 {name=l61 lab=avss}
 T {cross-coupled, r units less the same trim} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=63.09 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2961 as=18.2961 pd=126.76 ps=126.76 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=62.81 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2149 as=18.2149 pd=126.2 ps=126.2 nrd=0.00462 nrs=0.00462 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l62 lab=out_qp}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=avss}
 C {lab_pin.sym} -20 600 0 0 {name=l64 lab=out_qp}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 340 630 0 1 {name=l67 lab=avss}
 C {lab_pin.sym} 300 600 0 0 {name=l68 lab=out_in}
 C {lab_pin.sym} 340 600 0 1 {name=l69 lab=avss}
 T {20 of 48 units sets k = 6.65} 280 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=48.91 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.1839 as=14.1839 pd=98.4 ps=98.4 nrd=0.00593 nrs=0.00593 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=49.19 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.2651 as=14.2651 pd=98.96 ps=98.96 nrd=0.0059 nrs=0.0059 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 570 0 1 {name=l70 lab=out_qp}
 C {lab_pin.sym} 660 630 0 1 {name=l71 lab=avss}
 C {lab_pin.sym} 620 600 0 0 {name=l72 lab=out_qn}
 C {lab_pin.sym} 660 600 0 1 {name=l73 lab=avss}
 T {cross-coupled, r units less the same trim} 600 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=63.09 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2961 as=18.2961 pd=126.76 ps=126.76 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=62.81 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.2149 as=18.2149 pd=126.2 ps=126.2 nrd=0.00462 nrs=0.00462 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 870 0 1 {name=l74 lab=out_qn}
 C {lab_pin.sym} 20 930 0 1 {name=l75 lab=avss}
 C {lab_pin.sym} -20 900 0 0 {name=l76 lab=out_qn}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 340 930 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 300 900 0 0 {name=l80 lab=out_ip}
 C {lab_pin.sym} 340 900 0 1 {name=l81 lab=avss}
 T {20 of 48 units sets k = 6.65} 280 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=48.91 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.1839 as=14.1839 pd=98.4 ps=98.4 nrd=0.00593 nrs=0.00593 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=49.19 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=14.2651 as=14.2651 pd=98.96 ps=98.96 nrd=0.0059 nrs=0.0059 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 870 0 1 {name=l82 lab=out_qn}
 C {lab_pin.sym} 660 930 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l84 lab=out_qp}

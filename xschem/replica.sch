@@ -20,37 +20,37 @@ C {lab_pin.sym} 20 -270 0 1 {name=l12 lab=tail_i}
 C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=tail_gate}
 C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=avdd}
 T {10 dac units (25 uA), L as in the dac diode} -40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 -330 0 1 {name=l15 lab=tail_i}
 C {lab_pin.sym} 340 -270 0 1 {name=l16 lab=out_in}
 C {lab_pin.sym} 300 -300 0 0 {name=l17 lab=vgate}
 C {lab_pin.sym} 340 -300 0 1 {name=l18 lab=tail_i}
-T {as in cpole_hi, so the tails see the same Vsd} 280 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {as in cpole_hi, so the tails see the same Vsd and gds} 280 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=tail_i}
 C {lab_pin.sym} 660 -270 0 1 {name=l20 lab=out_ip}
 C {lab_pin.sym} 620 -300 0 0 {name=l21 lab=vgate}
 C {lab_pin.sym} 660 -300 0 1 {name=l22 lab=tail_i}
-T {as in cpole_hi, so the tails see the same Vsd} 600 -250 0 0 0.2 0.2 {}
+T {as in cpole_hi, so the tails see the same Vsd and gds} 600 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=M_TAIL_Q W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 -330 0 1 {name=l23 lab=avdd}
 C {lab_pin.sym} 980 -270 0 1 {name=l24 lab=tail_q}
 C {lab_pin.sym} 940 -300 0 0 {name=l25 lab=tail_gate}
 C {lab_pin.sym} 980 -300 0 1 {name=l26 lab=avdd}
 T {10 dac units (25 uA), L as in the dac diode} 920 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 -330 0 1 {name=l27 lab=tail_q}
 C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=out_qn}
 C {lab_pin.sym} 1260 -300 0 0 {name=l29 lab=vgate}
 C {lab_pin.sym} 1300 -300 0 1 {name=l30 lab=tail_q}
-T {as in cpole_hi, so the tails see the same Vsd} 1240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {as in cpole_hi, so the tails see the same Vsd and gds} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -330 0 1 {name=l31 lab=tail_q}
 C {lab_pin.sym} 1620 -270 0 1 {name=l32 lab=out_qp}
 C {lab_pin.sym} 1580 -300 0 0 {name=l33 lab=vgate}
 C {lab_pin.sym} 1620 -300 0 1 {name=l34 lab=tail_q}
-T {as in cpole_hi, so the tails see the same Vsd} 1560 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+T {as in cpole_hi, so the tails see the same Vsd and gds} 1560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=out_ip}
 C {lab_pin.sym} 20 30 0 1 {name=l36 lab=avss}
 C {lab_pin.sym} -20 0 0 0 {name=l37 lab=out_ip}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 340 30 0 1 {name=l40 lab=avss}
 C {lab_pin.sym} 300 0 0 0 {name=l41 lab=out_qp}
 C {lab_pin.sym} 340 0 0 1 {name=l42 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -30 0 1 {name=l43 lab=out_ip}
 C {lab_pin.sym} 660 30 0 1 {name=l44 lab=avss}
 C {lab_pin.sym} 620 0 0 0 {name=l45 lab=out_in}
 C {lab_pin.sym} 660 0 0 1 {name=l46 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l47 lab=out_in}
 C {lab_pin.sym} 20 330 0 1 {name=l48 lab=avss}
 C {lab_pin.sym} -20 300 0 0 {name=l49 lab=out_in}
@@ -80,13 +80,13 @@ C {lab_pin.sym} 340 330 0 1 {name=l52 lab=avss}
 C {lab_pin.sym} 300 300 0 0 {name=l53 lab=out_qn}
 C {lab_pin.sym} 340 300 0 1 {name=l54 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 270 0 1 {name=l55 lab=out_in}
 C {lab_pin.sym} 660 330 0 1 {name=l56 lab=avss}
 C {lab_pin.sym} 620 300 0 0 {name=l57 lab=out_ip}
 C {lab_pin.sym} 660 300 0 1 {name=l58 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l59 lab=out_qp}
 C {lab_pin.sym} 20 630 0 1 {name=l60 lab=avss}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=out_qp}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 340 630 0 1 {name=l64 lab=avss}
 C {lab_pin.sym} 300 600 0 0 {name=l65 lab=out_in}
 C {lab_pin.sym} 340 600 0 1 {name=l66 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 570 0 1 {name=l67 lab=out_qp}
 C {lab_pin.sym} 660 630 0 1 {name=l68 lab=avss}
 C {lab_pin.sym} 620 600 0 0 {name=l69 lab=out_qn}
 C {lab_pin.sym} 660 600 0 1 {name=l70 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=62.68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.1772 as=18.1772 pd=125.94 ps=125.94 nrd=0.00463 nrs=0.00463 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 870 0 1 {name=l71 lab=out_qn}
 C {lab_pin.sym} 20 930 0 1 {name=l72 lab=avss}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=out_qn}
@@ -116,28 +116,28 @@ C {lab_pin.sym} 340 930 0 1 {name=l76 lab=avss}
 C {lab_pin.sym} 300 900 0 0 {name=l77 lab=out_ip}
 C {lab_pin.sym} 340 900 0 1 {name=l78 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=61.32 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.7828 as=17.7828 pd=123.22 ps=123.22 nrd=0.00473 nrs=0.00473 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 870 0 1 {name=l79 lab=out_qn}
 C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
 C {lab_pin.sym} 660 900 0 1 {name=l82 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
-T {half of the path capacitor, sets the ring at 2.00 MHz} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+T {half of the path capacitor, trimmed with a comparator on each pair} 1060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
-T {half of the path capacitor, sets the ring at 2.00 MHz} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+T {half of the path capacitor, trimmed with a comparator on each pair} 1380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
-T {half of the path capacitor, sets the ring at 2.00 MHz} 1700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=19.36 MF=1 spiceprefix=X}
+T {half of the path capacitor, trimmed with a comparator on each pair} 1700 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
-T {half of the path capacitor, sets the ring at 2.00 MHz} 2020 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, trimmed with a comparator on each pair} 2020 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_EN_PASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1270 0 1 {name=l91 lab=vtail}
 C {lab_pin.sym} 20 1330 0 1 {name=l92 lab=tail_gate}
@@ -179,15 +179,3 @@ C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
 C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
 C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
 T {holds the Q pair at zero} 1880 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1300 0 0 {name=M_DUMMY_QP W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 1270 0 1 {name=l118 lab=avss}
-C {lab_pin.sym} 2260 1330 0 1 {name=l119 lab=avss}
-C {lab_pin.sym} 2220 1300 0 0 {name=l120 lab=out_qp}
-C {lab_pin.sym} 2260 1300 0 1 {name=l121 lab=avss}
-T {matches the comparator input on the Q side} 2200 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1300 0 0 {name=M_DUMMY_QN W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2580 1270 0 1 {name=l122 lab=avss}
-C {lab_pin.sym} 2580 1330 0 1 {name=l123 lab=avss}
-C {lab_pin.sym} 2540 1300 0 0 {name=l124 lab=out_qn}
-C {lab_pin.sym} 2580 1300 0 1 {name=l125 lab=avss}
-T {matches the comparator input on the Q side} 2520 1350 0 0 0.2 0.2 {}

@@ -1,6 +1,8 @@
 replica_ring: replica released from its clamp, ring frequency and amplitude over ten periods
 
-.include /work/runs/cells/replica.spice
+.include ../../build/xschem/replica.spice
+.include ../../build/xschem/comparator.spice
+.include ../../build/xschem/bias.spice
 * corner runs replace the section, the supply and the temperature below
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8 idac=30u release=1u
@@ -11,19 +13,21 @@ vdd avdd 0 {supply}
 vdd_dac avdd_dac 0 {supply}
 vss avss 0 0
 
-* dac diode and bias lines
+* dac diode, bias and tail lines
 xdac vtail vtail avdd_dac avdd_dac sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 idac vtail avss {idac}
-vgate_src gate_src 0 0.25
-rgate gate_src vgate 10k
+iref avdd_dac iref 10u
+ven en 0 {supply}
+xbias avdd_dac avss iref en vbn vbcn vgate bias
 vrep_en rep_en 0 {supply}
 vrep_clamp rep_clamp 0 pwl(0 {supply} {release} {supply} {release + 2n} 0)
 
 xrep avdd avss vtail vgate rep_en rep_clamp out_ip out_in out_qp out_qn replica
 
-* comparator inputs, the same devices as the q-side dummies
-xcmp_ip avss out_ip avss avss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmp_in avss out_in avss avss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* comparator on the I nodes and its dummy on the Q nodes, as at the top level
+xcomparator avdd_dac avss vbn vbcn rep_en out_ip out_in rep_out comparator
+xcomparator_dummy avdd_dac avss vbn vbcn rep_en out_qp out_qn rep_out_dummy comparator
+crep_out rep_out avss 20f
 
 * common-mode injection, idle unless the loop gain is measured
 icm_ip avss out_ip dc 0 ac 0
