@@ -1,7 +1,7 @@
 bias and idac from a 10 uA reference, code sweep at vtail
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/idac.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
 

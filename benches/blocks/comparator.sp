@@ -1,7 +1,7 @@
 comparator on a 2 MHz replica ring, then a slow triangle for the trip points
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/comparator.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
 .param common=0.55

@@ -3,7 +3,7 @@ cpole_ac: cpole_lo into cpole_hi, complex response, image rejection, noise and c
 .include ../../build/xschem/cpole_lo.spice
 .include ../../build/xschem/cpole_hi.spice
 * corner runs replace the section, the supply and the temperature below
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8 idac=30u
 .temp 27
 

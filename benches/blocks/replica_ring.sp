@@ -4,7 +4,7 @@ replica_ring: replica released from its clamp, ring frequency and amplitude over
 .include ../../build/xschem/comparator.spice
 .include ../../build/xschem/bias.spice
 * corner runs replace the section, the supply and the temperature below
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8 idac=30u release=1u
 .temp 27
 .option reltol=1e-4
