@@ -76,3 +76,15 @@ Controller restarted by a second transient
 A deck with both a .tran line and a run command in its control block ran the transient twice. An Icarus instance
 under d_cosim cannot restart, so the second run was meaningless. Benches that co-simulate the controller run a single
 transient from their control block.
+
+Comparator second pass not adopted
+----------------------------------
+
+The first-cut comparator has 43 to 46 ns of delay against the plan's 20 ns, a systematic offset of -6 mV at ss and
+-40 C with a 0.55 V input common mode, and only 0.03 V across its tail there (block bench, schematic). A second
+design AC-coupled the inputs through 1 pF to a shifted common mode during a hold after rep_en, with a low-gain
+preamp and a separate pfet latch. It cut the input capacitance from 0.5 pF to about 0.25 pF, but at 1.62 V the pair,
+load and latch left no room for any gate common mode, so it missed edges on 4 mV rings at ss_cold and at ss_hot
+with 0.62 V, and its mismatch offset was about 5 mV at 3 sigma. It was not adopted. The first cut squares the ring
+in every whole-circuit run so far, and its delay is the same on every edge of a trial, so it cancels in the count.
+A folded or current-mode latch stage is the next candidate.
