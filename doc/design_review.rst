@@ -35,15 +35,16 @@ Plan review
      - serious
      - Every section input is AC-coupled through MIM to a 0.25 V gate bias through res_high_po, shorted while
        bias_short is high.
-     - tuned.tail_vsd_min_v at ss_cold (printed, no row binds it) and calibrate at ss_cold.
+     - tuned.tail_vsd_min_v at ss_cold (0.30 V on the schematic, printed, no row binds it) and calibrate at
+       ss_cold, which passes.
    * - DR4
      - A count cut short at 129 makes every slow code look one count away, code 0 is never measured, n + 1
        wraps at 31, and a one-edge synchroniser doubles the count step.
      - serious
      - Every trial counts eight periods in full, n + 1 is kept when at most half a step above, 31 saturates,
        code 0 is measured when every bit clears, and rep_out is sampled on both clock edges.
-     - The logic testbench (cases at codes 0, 1, 30, 31 and halfway) and the trim tests in
-       tests/test_trim.py. The logic rows stay pending until their bench is configured.
+     - The logic bench (cases at codes 0, 1, 30, 31 and halfway, dead and stuck replicas), the trim tests in
+       tests/test_trim.py, and calibrate at ff_cold. Met.
    * - DR5
      - Half a step, count, tracking and mismatch added to 6.1%, and with gm following I^0.7 the DAC's floor
        did not reach the fast corner.
@@ -118,9 +119,12 @@ Second review
        compresses the loads and reads 4% slow; decaying below the hysteresis plus offset, it stops the count
        and done never rises.
      - serious
-     - A trial timeout in the controller bounds the calibration time whatever the replica does. The clamp
-       step, the replica's real part and the comparator offset are sized against the remaining error.
-     - The logic testbench (dead replica) and calibrate at every corner.
+     - A trial ends as slow when rep_out shows no edge for 2.5 us, so a dead replica still ends within 40 us.
+       The clamp step is 8 to 16 mV over the DAC range, and the replica's ten-period amplitude ratio stays within
+       0.77 to 1.35 at every corner and code. The comparator's offset is not yet within 2 mV (a systematic -6 mV at
+       ss_cold with a 0.55 V common mode in its block bench).
+     - The logic bench (dead and stuck replicas), calibrate and calibrate_agrees at every corner with mismatch.
+       The comparator offset is still open and listed in signoff/pending.
    * - R2.3
      - Rows that bind on the extracted core are planned on schematics, and a replica without wiring
        capacitance would track sections that have it.
