@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test clean
+.PHONY: all setup netlists rtl logic sim check test plots clean
 
 all: netlists rtl
 
@@ -57,6 +57,11 @@ check: setup all test
 	@status=0; for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# datasheet plots, from the tuned bench at every corner without mismatch
+plots: setup all
+	signoff sim signoff/ragtune.toml tuned --samples 0
+	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
 
 clean:
 	rm -rf build

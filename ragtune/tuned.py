@@ -127,6 +127,15 @@ class Bench:
         return min(supply - float(self.session.vector(drain)[0]) for drain in drains)
 
 
+def write_response(path, frequency, curves):
+    """Wanted (+f) and image (-f) gain in dB of each curve, for the datasheet's plots."""
+    columns = {"frequency_hz": frequency}
+    for name, (h_ii, h_qi) in curves.items():
+        columns[f"{name}_wanted_db"] = 20 * np.log10(np.abs(measure.positive(h_ii, h_qi)))
+        columns[f"{name}_image_db"] = 20 * np.log10(np.abs(measure.negative(h_ii, h_qi)))
+    np.savetxt(path, np.column_stack(list(columns.values())), delimiter=",", header=",".join(columns), comments="")
+
+
 def figures(folder, header, netlist):
     log = open(folder / "ngspice.log", "w")
     session = Session(log)
@@ -161,9 +170,12 @@ def figures(folder, header, netlist):
     found["ring_mhz"] = ring / 1e6
     found["tracking_pct"] = (ring / expected - 1) * 100
 
+    curves = {"tuned": (out_i, out_q)}
     for name, other in (("centre_before_mhz", trim.NOMINAL), ("centre_code0_mhz", 0), ("centre_code31_mhz", 31)):
         sweep, other_i, other_q, _, _ = bench.response(other)
         found[name] = measure.centre_frequency(sweep, other_i, other_q) / 1e6
+        curves.setdefault("nominal" if other == trim.NOMINAL else f"code{other}", (other_i, other_q))
+    write_response(folder / "response.csv", frequency, curves)
     found["centre_error_before_pct"] = (found["centre_before_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
 
     found["tail_vsd_min_v"] = bench.tail_vsd(tail_drains(netlist))

@@ -60,6 +60,8 @@ installed there, and the Python packages come from PyPI):
 | `make sim` | builds the netlists and the controller, and runs the whole circuit from enable through calibration to a 2 MHz tone at the typical corner |
 | `make check` | builds everything, runs the tests of the Python measurements and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
+The block benches in `benches/blocks/` were used to design each block and are not run by `make check`.
+
 `.ci/run` calls `make check`.
 
 `signoff` is the project's sign-off tool, which the project needs and does not contain. It runs the project's
@@ -78,7 +80,7 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ragtune/` | measurements, the controller's rule for the trim search, and the tuned command |
 | `tests/` | tests of the measurements and the rule |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet with its plots (`make plots`), design review table and design notes |
 
 ## Benches
 
