@@ -150,39 +150,30 @@ module ragtune_ctrl (
         count_sum   = {1'b0, kept_count} + {1'b0, cleared_count};
     end
 
+    // reset state, also taken while en is low
+    task automatic go_idle;
+        state         <= IDLE;
+        timer         <= 6'd0;
+        edges         <= 4'd0;
+        count         <= 9'd0;
+        result        <= 5'd0;
+        trial         <= 5'd0;
+        extra_trial   <= 1'b0;
+        kept_count    <= 9'd0;
+        cleared_count <= 9'd0;
+        cleared_valid <= 1'b0;
+        code          <= CODE_NOMINAL;
+        rep_en        <= 1'b0;
+        rep_clamp     <= 1'b1;
+        bias_short    <= 1'b1;
+        done          <= 1'b0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            timer         <= 6'd0;
-            edges         <= 4'd0;
-            count         <= 9'd0;
-            result        <= 5'd0;
-            trial         <= 5'd0;
-            extra_trial   <= 1'b0;
-            kept_count    <= 9'd0;
-            cleared_count <= 9'd0;
-            cleared_valid <= 1'b0;
-            code          <= CODE_NOMINAL;
-            rep_en        <= 1'b0;
-            rep_clamp     <= 1'b1;
-            bias_short    <= 1'b1;
-            done          <= 1'b0;
+            go_idle();
         end else if (!enabled) begin
-            state         <= IDLE;
-            timer         <= 6'd0;
-            edges         <= 4'd0;
-            count         <= 9'd0;
-            result        <= 5'd0;
-            trial         <= 5'd0;
-            extra_trial   <= 1'b0;
-            kept_count    <= 9'd0;
-            cleared_count <= 9'd0;
-            cleared_valid <= 1'b0;
-            code          <= CODE_NOMINAL;
-            rep_en        <= 1'b0;
-            rep_clamp     <= 1'b1;
-            bias_short    <= 1'b1;
-            done          <= 1'b0;
+            go_idle();
         end else begin
             case (state)
                 IDLE: begin
