@@ -28,6 +28,16 @@ def read(path):
     return table
 
 
+def finish(figure, axes, path, **settings):
+    axes.set(xscale="log", xlabel="frequency (MHz)", ylabel="gain (dB)", **settings)
+    axes.set_xticks([0.5, 1, 2, 3, 5], ["0.5", "1", "2", "3", "5"])
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def typical(run, output):
     table = read(run / "spec" / "tuned" / "tt" / "response.csv")
     frequency = table["frequency_hz"] / 1e6
@@ -39,14 +49,7 @@ def typical(run, output):
     axes.plot(frequency, table["tuned_image_db"], label="image (-f), calibrated")
     axes.plot(frequency, table["nominal_wanted_db"], "--", label="wanted at code 12")
     axes.plot(frequency, reference, ":", color="black", label="ideal, same peak")
-    axes.set(xscale="log", xlabel="frequency (MHz)", ylabel="gain (dB)", ylim=(peak - 40, peak + 3),
-             title="ragtune at tt, schematic")
-    axes.set_xticks([0.5, 1, 2, 3, 5], ["0.5", "1", "2", "3", "5"])
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "response_tt.png")
+    finish(figure, axes, output / "response_tt.png", ylim=(peak - 40, peak + 3), title="ragtune at tt, schematic")
 
 
 def corners(run, output):
@@ -57,14 +60,8 @@ def corners(run, output):
         colour = f"C{index}"
         axes.plot(frequency, table["tuned_wanted_db"], color=colour, label=corner)
         axes.plot(frequency, table["nominal_wanted_db"], "--", color=colour, linewidth=0.8)
-    axes.set(xscale="log", xlabel="frequency (MHz)", ylabel="gain (dB)", ylim=(10, 42),
-             title="calibrated (solid) and at code 12 (dashed), schematic")
-    axes.set_xticks([0.5, 1, 2, 3, 5], ["0.5", "1", "2", "3", "5"])
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output / "response_corners.png")
+    finish(figure, axes, output / "response_corners.png", ylim=(10, 42),
+           title="calibrated (solid) and at code 12 (dashed), schematic")
 
 
 def main():
