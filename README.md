@@ -20,8 +20,8 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet), from one run of `signoff run
-signoff/ragtune.toml` (the whole of `make check`) on the commit that added this table. Rows with mismatch give the
+Every figure below is from the schematics (no layout is drawn yet), from one run of `make check`, that is
+`signoff run signoff/ragtune.toml`, whose figures are in `build/signoff/ragtune/spec/values.csv`. Rows with mismatch give the
 range over the fixed-seed samples at each corner (5 for tuned, 3 for calibrate). The limits are the specification's.
 
 | figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | bench |
