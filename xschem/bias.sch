@@ -112,3 +112,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 440 0 0 {name=C3 model=cap_mim_m3_1 W=20 
 T {0.8 pF against switching kicks} 1580 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 410 0 1 {name=l64 lab=vbcn}
 C {lab_pin.sym} 1600 470 0 1 {name=l65 lab=avss}
+C {capa.sym} -40 1700 0 0 {name=Cwire_vbn m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -40 1670 0 1 {name=lw_vbn_top lab=vbn}
+C {lab_pin.sym} -40 1730 0 1 {name=lw_vbn_bottom lab=avss}
+T {bias line, estimate} -80 1750 0 0 0.2 0.2 {}
+C {capa.sym} 280 1700 0 0 {name=Cwire_vbcn m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 280 1670 0 1 {name=lw_vbcn_top lab=vbcn}
+C {lab_pin.sym} 280 1730 0 1 {name=lw_vbcn_bottom lab=avss}
+T {bias line, estimate} 240 1750 0 0 0.2 0.2 {}
+C {capa.sym} 600 1700 0 0 {name=Cwire_vgate m=1 value=100f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1670 0 1 {name=lw_vgate_top lab=vgate}
+C {lab_pin.sym} 600 1730 0 1 {name=lw_vgate_bottom lab=avss}
+T {bias line, estimate} 560 1750 0 0 0.2 0.2 {}

@@ -217,3 +217,19 @@ C {lab_pin.sym} 2900 1330 0 1 {name=l135 lab=vgate}
 C {lab_pin.sym} 2860 1300 0 0 {name=l136 lab=bias_short}
 C {lab_pin.sym} 2900 1300 0 1 {name=l137 lab=avss}
 T {fast settling switch, off in operation} 2840 1350 0 0 0.2 0.2 {}
+C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=66f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
+C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}
+T {route to cpole_hi, estimate at 2.2 times scale} -80 1750 0 0 0.2 0.2 {}
+C {capa.sym} 280 1700 0 0 {name=Cwire_out_in m=1 value=66f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 280 1670 0 1 {name=lw_out_in_top lab=out_in}
+C {lab_pin.sym} 280 1730 0 1 {name=lw_out_in_bottom lab=avss}
+T {route to cpole_hi, estimate at 2.2 times scale} 240 1750 0 0 0.2 0.2 {}
+C {capa.sym} 600 1700 0 0 {name=Cwire_out_qp m=1 value=66f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1670 0 1 {name=lw_out_qp_top lab=out_qp}
+C {lab_pin.sym} 600 1730 0 1 {name=lw_out_qp_bottom lab=avss}
+T {route to cpole_hi, estimate at 2.2 times scale} 560 1750 0 0 0.2 0.2 {}
+C {capa.sym} 920 1700 0 0 {name=Cwire_out_qn m=1 value=66f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 920 1670 0 1 {name=lw_out_qn_top lab=out_qn}
+C {lab_pin.sym} 920 1730 0 1 {name=lw_out_qn_bottom lab=avss}
+T {route to cpole_hi, estimate at 2.2 times scale} 880 1750 0 0 0.2 0.2 {}

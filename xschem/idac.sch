@@ -212,3 +212,7 @@ C {lab_pin.sym} 660 1070 0 1 {name=l129 lab=avdd}
 C {lab_pin.sym} 620 1100 0 0 {name=l130 lab=code4_b}
 C {lab_pin.sym} 660 1130 0 1 {name=l131 lab=drain4}
 C {lab_pin.sym} 660 1100 0 1 {name=l132 lab=avss}
+C {capa.sym} -40 1700 0 0 {name=Cwire_vtail m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -40 1670 0 1 {name=lw_vtail_top lab=vtail}
+C {lab_pin.sym} -40 1730 0 1 {name=lw_vtail_bottom lab=avss}
+T {vtail line to every tail, estimate} -80 1750 0 0 0.2 0.2 {}
