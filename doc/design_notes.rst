@@ -6,7 +6,8 @@ Failures met while designing the first cut, with their cause and fix. Figures ar
 Section real parts came out low
 -------------------------------
 
-The first sections had real parts of 0.304 MHz (cpole_lo) and 0.249 MHz (cpole_hi) instead of 0.354 MHz. The
+In the block bench cpole_ac the first sections had real parts of 0.304 MHz (cpole_lo) and 0.249 MHz (cpole_hi)
+instead of 0.354 MHz. The
 drain charge of M_IM, driven in quadrature, acts through the model's transcapacitance as a negative conductance of
 about 5 uS at the pole frequency. Width was moved from M_NEG to M_RE in each cell until the fitted real parts sat at
 0.354 MHz, and the schematics note the trim beside M_RE and M_NEG.
@@ -19,12 +20,12 @@ the tuned bench. The loads carry the whole pair current and give about three qua
 nfet channel noise in weak inversion is about 1.7 times 2qI, so the plan's 16kT gamma/gm estimate was low. cpole_lo
 was scaled to 2.2 times its current (2 x 110 uA) with its MIM and coupling capacitors, keeping k + 1 + 2r = 16.05
 and the same current and MIM per unit of g_eff. The input pair went to L = 0.5 um to hold its gate capacitance, and
-the M_NEG trim was refitted for the pair's larger gds. Noise is then 12.2 nV/rtHz at ss_hot_lowcap.
+the M_NEG trim was refitted for the pair's larger gds. Noise is then 12.0 nV/rtHz at ss_hot_lowcap (tuned bench, after the wire loads were added).
 
 cpole_lo pole high after scaling
 --------------------------------
 
-With the same MIM per unit of g_eff, the scaled cpole_lo came out 2.6% high against cpole_hi, because cpole_hi's
+With the same MIM per unit of g_eff, the scaled cpole_lo came out 2.6% high against cpole_hi in the tuned bench, because cpole_hi's
 input network is a fixed load and a smaller share of the larger node. The cpole_lo MIM was raised until its fitted
 pole sat at 1.646 MHz.
 
@@ -40,20 +41,20 @@ Replica step too large
 ----------------------
 
 The clamp step current follows the DAC while its resistor is fixed, so the step was 15 mV at code 12 and 19.5 mV
-at code 31. A step that large compresses the load gm and moves the ring frequency. The clamp resistor was
+at code 31 in the block bench replica_ring. A step that large compresses the load gm and moves the ring frequency. The clamp resistor was
 shortened so the step is 8 to 16 mV over the DAC range.
 
 Replica ring decaying at ss_hot
 -------------------------------
 
 With the replica pair at L = 0.5 um its gds tripled, and a trim estimated from gds alone let the ring fall to half
-over ten periods at ss_hot, code 0. The M_NEG trim was centred across the corners, which keeps the ten-period
+over ten periods at ss_hot, code 0 (block bench replica_ring). The M_NEG trim was centred across the corners, which keeps the ten-period
 amplitude ratio within 0.77 to 1.35.
 
 Comparator regenerating too slowly
 ----------------------------------
 
-The first comparator used cross-coupled preamp loads in a 7:8 ratio. It gave 11 mV of hysteresis and regenerated so
+The first comparator used cross-coupled preamp loads in a 7:8 ratio. In the block bench comparator it gave 11 mV of hysteresis and regenerated so
 slowly near balance that rep_out lagged the ring by about 125 ns and missed periods. The preamp now has diode
 loads, and the hysteresis comes from a small current steered by rep_out.
 

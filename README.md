@@ -26,24 +26,24 @@ range over the fixed-seed samples at each corner (5 for tuned, 3 for calibrate).
 
 | figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
-| code found by ragtune_ctrl | | 17 | 24 | 18 | 14 | 10 | calibrate |
-| calibration time (us) | at most 40 | 26.4 | 29.7 | 27.4 | 28.9 | 27.4 | calibrate |
-| 2 MHz tone gain (dB) | at least 24 | 36.9 | 37.7 | 37.7 | 37.5 | 37.1 | calibrate |
-| 2 MHz tone gain with mismatch (dB) | at least 24 | 36.7 to 37.0 | 37.6 to 37.9 | 37.6 to 37.8 | 37.4 to 37.7 | 37.0 to 37.4 | calibrate |
-| controller code against the rule on analog counts (codes) | at most 1 | 1 | 0 | 0 | 0 | 0 | calibrate |
-| power after calibration (mW) | at most 1.2 at tt | 0.61 | 0.65 | 0.57 | 0.49 | 0.53 | calibrate |
-| centre frequency at code 12, before calibration (MHz) | reported | 1.748 | 1.444 | 1.667 | 1.884 | 2.160 | tuned |
-| centre frequency at code 0 and 31 (MHz) | | 1.062, 2.787 | 0.876, 2.305 | 1.014, 2.658 | 1.145, 2.992 | 1.312, 3.442 | tuned |
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.028 | 1.994 | 1.987 | 2.004 | 2.020 | tuned |
-| the same with mismatch (MHz) | 1.90 to 2.10 | 1.982 to 2.020 | 1.967 to 2.012 | 1.973 to 2.018 | 1.968 to 2.022 | 1.994 to 2.053 | tuned |
-| replica tracking (%) | | -0.03 | +0.69 | -0.37 | +0.08 | -0.91 | tuned |
+| code found by ragtune_ctrl | | 17 | 24 | 19 | 14 | 10 | calibrate |
+| calibration time (us) | at most 40 | 26.6 | 29.7 | 27.6 | 29.0 | 27.6 | calibrate |
+| 2 MHz tone gain (dB) | at least 24 | 36.9 | 37.7 | 37.8 | 37.5 | 37.2 | calibrate |
+| 2 MHz tone gain with mismatch (dB) | at least 24 | 36.8 to 37.0 | 37.6 to 37.9 | 37.6 to 37.9 | 37.4 to 37.8 | 37.1 to 37.5 | calibrate |
+| controller code against the rule on analog counts (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | calibrate |
+| power after calibration (mW) | at most 1.2 at tt | 0.61 | 0.65 | 0.59 | 0.49 | 0.53 | calibrate |
+| centre frequency at code 12, before calibration (MHz) | reported | 1.743 | 1.440 | 1.662 | 1.878 | 2.153 | tuned |
+| centre frequency at code 0 and 31 (MHz) | | 1.058, 2.779 | 0.874, 2.299 | 1.011, 2.650 | 1.141, 2.984 | 1.307, 3.431 | tuned |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.021 | 1.988 | 2.033 | 1.999 | 2.014 | tuned |
+| the same with mismatch (MHz) | 1.90 to 2.10 | 1.990 to 2.033 | 1.971 to 2.009 | 1.987 to 2.024 | 1.973 to 2.027 | 1.988 to 2.046 | tuned |
+| replica tracking (%) | | -0.13 | +0.60 | -0.49 | -0.00 | -0.99 | tuned |
 | least tail Vsd, code 12 (V) | | 0.65 | 0.54 | 0.61 | 0.30 | 0.74 | tuned |
 | gain at 2 MHz (dB) | at least 24 | 36.4 | 37.3 | 37.3 | 36.7 | 36.4 | tuned |
-| image rejection at 2 MHz (dB) | at least 27 | 35.9 | 35.7 | 36.1 | 35.9 | 36.1 | tuned |
-| the same with mismatch (dB) | at least 27 | 34.4 to 38.9 | 34.5 to 37.9 | 34.8 to 38.4 | 34.1 to 39.5 | 34.3 to 40.1 | tuned |
-| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.2 | 12.2 | 8.8 | 9.7 | tuned |
+| image rejection at 2 MHz (dB) | at least 27 | 35.9 | 35.8 | 35.9 | 36.0 | 36.2 | tuned |
+| the same with mismatch (dB) | at least 27 | 34.4 to 38.9 | 34.6 to 37.9 | 34.6 to 38.5 | 34.2 to 39.6 | 34.3 to 40.2 | tuned |
+| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.2 | 12.0 | 8.8 | 9.7 | tuned |
 | common-mode loop gain, worst cell and code | at most 0.7 | 0.503 | 0.503 | 0.503 | 0.504 | 0.502 | cmloop |
-| replica start-up at code 0 and 31 (us) | at most 5 | 2.61, 1.79 | 2.85, 1.88 | 2.70, 1.82 | 2.50, 1.75 | 2.38, 1.71 | startup |
+| replica start-up at code 0 and 31 (us) | at most 5 | 2.61, 1.79 | 2.86, 1.89 | 2.71, 1.82 | 2.50, 1.75 | 2.39, 1.71 | startup |
 
 The logic testbench reports 0 failures over 32 cases and the reset test 0 unknown outputs. The rows that are not met
 are those of parts not built yet: the Python model, the OpenROAD flow of ragtune_ctrl, and the layout of both
