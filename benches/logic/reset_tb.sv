@@ -81,6 +81,15 @@ module reset_tb;
         end
     endtask
 
+    // clean inputs, reset released, then en
+    task automatic start_calibration();
+        scramble = 1'b0;
+        en = 1'b0;
+        rep_out = 1'b0;
+        #(13.0) rst_n = 1'b1;
+        #(500.0) en = 1'b1;
+    endtask
+
     initial begin
         // everything unknown, then reset with no clock
         #(200.0);
@@ -98,11 +107,7 @@ module reset_tb;
         hold_reset("reset after x", 10);
 
         // reset during a calibration
-        scramble = 1'b0;
-        en = 1'b0;
-        rep_out = 1'b0;
-        #(13.0) rst_n = 1'b1;
-        #(500.0) en = 1'b1;
+        start_calibration();
         ringing = 1'b1;
         #(9000.0);
         ringing = 1'b0;
@@ -113,11 +118,7 @@ module reset_tb;
         hold_reset("reset during calibration", 20);
 
         // reset after done, inputs unknown
-        scramble = 1'b0;
-        en = 1'b0;
-        rep_out = 1'b0;
-        #(13.0) rst_n = 1'b1;
-        #(500.0) en = 1'b1;
+        start_calibration();
         #(50000.0);
         if (done !== 1'b1)
             $display("note: no done before reset (done=%b)", done);
