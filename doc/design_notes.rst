@@ -49,7 +49,8 @@ Replica ring decaying at ss_hot
 
 With the replica pair at L = 0.5 um its gds tripled, and a trim estimated from gds alone let the ring fall to half
 over ten periods at ss_hot, code 0 (block bench replica_ring). The M_NEG trim was centred across the corners, which keeps the ten-period
-amplitude ratio within 0.77 to 1.35.
+amplitude ratio within 0.77 to 1.35 at every corner and at codes 0, 12 and 31 (block bench replica_ring, schematic,
+before the output wire loads were added).
 
 Comparator regenerating too slowly
 ----------------------------------

@@ -121,7 +121,7 @@ Second review
      - serious
      - A trial ends as slow when rep_out shows no edge for 2.5 us, so a dead replica still ends within 40 us.
        The clamp step is 8 to 16 mV over the DAC range, and the replica's ten-period amplitude ratio stays within
-       0.77 to 1.35 at every corner and code. The comparator's offset is not yet within 2 mV (a systematic -6 mV at
+       0.77 to 1.35 at every corner and code (block bench replica_ring, schematic). The comparator's offset is not yet within 2 mV (a systematic -6 mV at
        ss_cold with a 0.55 V common mode in its block bench).
      - The logic bench (dead and stuck replicas), calibrate and calibrate_agrees at every corner with mismatch.
        The comparator offset is still open and listed in signoff/pending.
