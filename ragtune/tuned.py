@@ -120,8 +120,8 @@ class Bench:
         density = self.session.vector("onoise_spectrum")
         return float(np.abs(density[0]))
 
-    def tail_vsd(self, drains):
-        self.set_code(trim.NOMINAL)
+    def tail_vsd(self, code, drains):
+        self.set_code(code)
         self.session.command("op")
         supply = float(self.session.vector("avdd")[0])
         return min(supply - float(self.session.vector(drain)[0]) for drain in drains)
@@ -178,7 +178,7 @@ def figures(folder, header, netlist):
     write_response(folder / "response.csv", frequency, curves)
     found["centre_error_before_pct"] = (found["centre_before_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
 
-    found["tail_vsd_min_v"] = bench.tail_vsd(tail_drains(netlist))
+    found["tail_vsd_min_v"] = bench.tail_vsd(code, tail_drains(netlist))
 
     h_ii, h_qi = (np.interp(CENTRE_HZ, frequency, part.real) + 1j * np.interp(CENTRE_HZ, frequency, part.imag) for part in (out_i, out_q))
     found["noise_nv"] = measure.input_noise(bench.noise(code), h_ii, h_qi) * 1e9
