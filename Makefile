@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test plots clean
+.PHONY: all setup netlists rtl logic sim check test plots mismatch clean
 
 all: netlists rtl
 
@@ -62,6 +62,10 @@ check: setup all test
 plots: setup all
 	signoff sim signoff/ragtune.toml tuned --samples 0
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
+
+# fresh mismatch draws at the corners where the tuned rows are tightest, on a seed that CI does not use
+mismatch: setup all
+	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch
 
 clean:
 	rm -rf build
