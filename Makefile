@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test plots clean
+.PHONY: all setup netlists rtl logic sim check test plots crossed crossed-calibrate clean
 
 all: netlists rtl
 
@@ -62,6 +62,28 @@ check: setup all test
 plots: setup all
 	signoff sim signoff/ragtune.toml tuned --samples 0
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
+
+# crossed corners, outside CI, two simulations at a time
+# each corner has its own run folder, so a corner can be rerun alone (CROSSED_CORNERS=fs_cold)
+CROSSED := benches/crossed/crossed.toml
+CROSSED_CORNERS ?= $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSED))
+CROSSED_BENCHES ?= cmloop startup tuned bias_idac
+CROSSED_CALIBRATE ?= sf_cold ss_cold_lowcap ff_hot_lowvdd
+
+crossed: setup all
+	@mkdir -p build/crossed/short
+	-for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossed/short/$$corner \
+	    > build/crossed/short/$$corner.log 2>&1; done
+	$(PYTHON) benches/crossed/table.py $(CROSSED) build/crossed/short/*/spec > build/crossed/table.md
+	@cat build/crossed/table.md
+
+crossed-calibrate: setup all
+	@mkdir -p build/crossed/calibrate
+	-printf '%s\n' $(CROSSED_CALIBRATE) | xargs -P 2 -I @ sh -c \
+	  'signoff sim $(CROSSED) calibrate --corner @ --samples 0 -j 1 --out build/crossed/calibrate/@ > build/crossed/calibrate/@.log 2>&1'
+	$(PYTHON) benches/crossed/table.py $(CROSSED) build/crossed/calibrate/*/spec > build/crossed/calibrate.md
+	@cat build/crossed/calibrate.md
 
 clean:
 	rm -rf build

@@ -1,19 +1,20 @@
 bias and idac from a 10 uA reference, code sweep at vtail
-.include ../../build/xschem/bias.spice
-.include ../../build/xschem/idac.spice
+* run from the project's root: ngspice -b benches/blocks/bias_idac.sp (tt, 1.8 V, 27 C)
+* or at a corner: signoff sim benches/crossed/crossed.toml bias_idac --corner NAME
+.include build/xschem/bias.spice
+.include build/xschem/idac.spice
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param supply=1.8
-.temp 27
+.param vdd=1.8
 
 * supplies, split to read each block
-vbias_supply avdd_bias 0 {supply}
-vdac_supply avdd_dac 0 {supply}
-vtail_supply avdd_tail 0 {supply}
-vdrain tail_drain 0 {supply-0.3}
-vref_supply avdd_ref 0 {supply}
+vbias_supply avdd_bias 0 {vdd}
+vdac_supply avdd_dac 0 {vdd}
+vtail_supply avdd_tail 0 {vdd}
+vdrain tail_drain 0 {vdd-0.3}
+vref_supply avdd_ref 0 {vdd}
 iref avdd_ref iref 10u
 
-ven en_source 0 pwl(0 0 200n 0 201n 1.8)
+ven en_source 0 pwl(0 0 200n 0 201n {vdd})
 ren en_source en 1k
 
 xbias avdd_bias 0 iref en vbn vbcn vgate bias
@@ -28,11 +29,11 @@ xtail_one tail_drain vtail tail_top avdd_tail sky130_fd_pr__pfet_01v8 W=5 L=2 nf
 xtail_rest tail_drain vtail avdd_tail avdd_tail sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=39 m=39
 
 * code counter from the controller, 0.5 us a code from 5 us on
-vcode0 code0_source 0 pulse(0 1.8 5.5u 1n 1n 0.499u 1u)
-vcode1 code1_source 0 pulse(0 1.8 6u 1n 1n 0.999u 2u)
-vcode2 code2_source 0 pulse(0 1.8 7u 1n 1n 1.999u 4u)
-vcode3 code3_source 0 pulse(0 1.8 9u 1n 1n 3.999u 8u)
-vcode4 code4_source 0 pulse(0 1.8 13u 1n 1n 7.999u 16u)
+vcode0 code0_source 0 pulse(0 {vdd} 5.5u 1n 1n 0.499u 1u)
+vcode1 code1_source 0 pulse(0 {vdd} 6u 1n 1n 0.999u 2u)
+vcode2 code2_source 0 pulse(0 {vdd} 7u 1n 1n 1.999u 4u)
+vcode3 code3_source 0 pulse(0 {vdd} 9u 1n 1n 3.999u 8u)
+vcode4 code4_source 0 pulse(0 {vdd} 13u 1n 1n 7.999u 16u)
 rcode0 code0_source code0 500
 rcode1 code1_source code1 500
 rcode2 code2_source code2 500
@@ -41,7 +42,7 @@ rcode4 code4_source code4 500
 
 * second dac at code 31, vtail ramped down before the code sweep for the sink compliance
 xcompliance avdd_compliance 0 vbn vbcn high high high high high force idac
-vhigh high 0 {supply}
+vhigh high 0 {vdd}
 * its supply sits at 0.6 V so its own diode stays off and vforce reads the sinks alone
 vcompliance_supply avdd_compliance 0 0.6
 vforce force 0 pwl(0 0.6 2u 0.6 5u 0.1)
@@ -138,26 +139,26 @@ let settle_worst = settle_worst * 1e6
 let settle_wrap = settle_wrap * 1e6
 let bias_current = bias_current * 1e6
 let idac_all = idac_all * 1e6
-echo "vtail_code0_v $&vtail_code0"
-echo "vtail_code12_v $&vtail_code12"
-echo "vtail_code31_v $&vtail_code31"
-echo "diode_code0_ua $&diode_code0"
-echo "diode_code12_ua $&diode_code12"
-echo "diode_code31_ua $&diode_code31"
-echo "tail_unit_code0_ua $&itail_code0"
-echo "tail_unit_code12_ua $&itail_code12"
-echo "tail_unit_code31_ua $&itail_code31"
-echo "monotonic $&monotonic"
-echo "settle_worst_us $&settle_worst"
-echo "settle_wrap_us $&settle_wrap"
-echo "vgate_v $&vgate_now"
-echo "vbn_off_v $&vbn_off"
-echo "vbcn_off_v $&vbcn_off"
-echo "bias_current_ua $&bias_current"
-echo "dac_current_ua $&idac_all"
-echo "vds_mirror_code31_v $&vds_mirror"
-echo "vds_cascode_code31_v $&vds_cascode"
-echo "sink_compliance_v $&compliance"
-echo "sink_headroom_v $&headroom"
+echo "vtail_code0_v = $&vtail_code0"
+echo "vtail_code12_v = $&vtail_code12"
+echo "vtail_code31_v = $&vtail_code31"
+echo "diode_code0_ua = $&diode_code0"
+echo "diode_code12_ua = $&diode_code12"
+echo "diode_code31_ua = $&diode_code31"
+echo "tail_unit_code0_ua = $&itail_code0"
+echo "tail_unit_code12_ua = $&itail_code12"
+echo "tail_unit_code31_ua = $&itail_code31"
+echo "monotonic = $&monotonic"
+echo "settle_worst_us = $&settle_worst"
+echo "settle_wrap_us = $&settle_wrap"
+echo "vgate_v = $&vgate_now"
+echo "vbn_off_v = $&vbn_off"
+echo "vbcn_off_v = $&vbcn_off"
+echo "bias_current_ua = $&bias_current"
+echo "dac_current_ua = $&idac_all"
+echo "vds_mirror_code31_v = $&vds_mirror"
+echo "vds_cascode_code31_v = $&vds_cascode"
+echo "sink_compliance_v = $&compliance"
+echo "sink_headroom_v = $&headroom"
 .endc
 .end

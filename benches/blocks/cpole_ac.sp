@@ -1,7 +1,8 @@
 cpole_ac: cpole_lo into cpole_hi, complex response, image rejection, noise and common-mode loop gain
+* run from the project's root after make netlists: ngspice -b benches/blocks/cpole_ac.sp
 
-.include ../../build/xschem/cpole_lo.spice
-.include ../../build/xschem/cpole_hi.spice
+.include build/xschem/cpole_lo.spice
+.include build/xschem/cpole_hi.spice
 * corner runs replace the section, the supply and the temperature below
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8 idac=30u

@@ -1,7 +1,7 @@
 ragtune_ctrl in ngspice through d_cosim and Icarus
 
-* run from the folder that holds ragtune_ctrl_cosim.vvp
-.model ctrl d_cosim simulation="ivlng" sim_args=["ragtune_ctrl_cosim.vvp"] delay=0.35n
+* run from the project's root after make rtl: ngspice -b benches/blocks/ctrl_cosim.sp
+.model ctrl d_cosim simulation="ivlng" sim_args=["build/rtl/ragtune_ctrl_cosim.vvp"] delay=0.35n
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 

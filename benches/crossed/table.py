@@ -1,0 +1,57 @@
+"""Figures of signoff sim runs, one table a bench with a row a corner."""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURES = {
+    "cmloop": ["loop_gain"],
+    "startup": ["replica_us"],
+    "tuned": ["code", "centre_mhz", "centre_before_mhz", "centre_code0_mhz", "centre_code31_mhz", "tracking_pct",
+              "tail_vsd_min_v", "gain_db", "image_rejection_db", "noise_nv"],
+    "bias_idac": ["vtail_code0_v", "vtail_code31_v", "tail_unit_code0_ua", "tail_unit_code31_ua", "monotonic",
+                  "settle_worst_us", "vgate_v", "sink_headroom_v"],
+    "calibrate": ["done_us", "code", "code_error", "tone_gain_db", "power_mw"],
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(log):
+    values = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", log.read_text(errors="replace")):
+        values.setdefault(name, []).append(float(value))
+    return values
+
+
+def cell(numbers):
+    if not numbers:
+        return "none"
+    worst = max(numbers, key=abs)
+    return f"{worst:.4g}" + (f" ({len(numbers)} values, {min(numbers):.4g} to {max(numbers):.4g})" * (len(set(numbers)) > 1))
+
+
+def main(config, *runs):
+    corners = [corner["name"] for corner in tomllib.loads(Path(config).read_text())["corner"]]
+    for bench, names in FIGURES.items():
+        rows = []
+        for point in (point for run in runs if Path(run, bench).is_dir() for point in Path(run, bench).iterdir()):
+            corner = max((name for name in corners if point.name == name or point.name.startswith(name + "_")), key=len, default=point.name)
+            condition = point.name[len(corner):].strip("_").replace("_", " = ", 1)
+            order = corners.index(corner) if corner in corners else len(corners)
+            rows.append((order, point.name, f"{corner} ({condition})" if condition else corner, point))
+        if not rows:
+            continue
+
+        print(f"## {bench}\n")
+        print("| corner | " + " | ".join(names) + " |")
+        print("|---" * (len(names) + 1) + "|")
+        for _, _, label, point in sorted(rows, key=lambda row: row[:2]):
+            logs = [log for log in (point / "run.log", point / "command.log") if log.exists()]
+            values = printed(logs[0]) if logs else {}
+            print(f"| {label} | " + " | ".join(cell(values.get(name)) for name in names) + " |")
+        print()
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
