@@ -68,7 +68,7 @@ plots: setup all
 CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS ?= $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSED))
 CROSSED_BENCHES ?= cmloop startup tuned bias_idac
-CROSSED_CALIBRATE ?= sf_cold ss_cold_lowcap ff_hot_lowvdd
+CROSSED_CALIBRATE ?= sf_cold sf_cold_lowcap fs_hot_highvdd
 
 crossed: setup all
 	@mkdir -p build/crossed/short

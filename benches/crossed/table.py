@@ -47,8 +47,10 @@ def main(config, *runs):
         print("| corner | " + " | ".join(names) + " |")
         print("|---" * (len(names) + 1) + "|")
         for _, _, label, point in sorted(rows, key=lambda row: row[:2]):
-            logs = [log for log in (point / "run.log", point / "command.log") if log.exists()]
-            values = printed(logs[0]) if logs else {}
+            values = {}
+            for log in (point / "run.log", point / "command.log", point / "post.log"):
+                if log.exists():
+                    values |= printed(log)
             print(f"| {label} | " + " | ".join(cell(values.get(name)) for name in names) + " |")
         print()
 
