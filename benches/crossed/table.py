@@ -27,8 +27,8 @@ def printed(log):
 def cell(numbers):
     if not numbers:
         return "none"
-    worst = max(numbers, key=abs)
-    return f"{worst:.4g}" + (f" ({len(numbers)} values, {min(numbers):.4g} to {max(numbers):.4g})" * (len(set(numbers)) > 1))
+    largest = max(numbers, key=abs)
+    return f"{largest:.4g}" + (f" ({len(numbers)} values, {min(numbers):.4g} to {max(numbers):.4g})" * (len(set(numbers)) > 1))
 
 
 def main(config, *runs):
