@@ -65,3 +65,12 @@ plots: setup all
 
 clean:
 	rm -rf build
+
+# complex-pole cells drawn in Magic from the kit's device generators
+.PHONY: layout layout-pictures
+layout: netlists
+	$(PYTHON) layout/cpole.py
+
+# layout pictures for the datasheet
+layout-pictures: layout
+	$(PYTHON) layout/cpole.py --pictures

@@ -125,30 +125,26 @@ C {lab_pin.sym} 660 930 0 1 {name=l83 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l84 lab=out_qp}
 C {lab_pin.sym} 660 900 0 1 {name=l85 lab=avss}
 T {cross-coupled, r units less the same trim} 600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=42.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=21.25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l86 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l87 lab=out_in}
-T {half of the path capacitor, sets the pole frequency} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=42.5 MF=2 spiceprefix=X}
+T {half of the path capacitor, four units of the drawn array} 1060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=21.25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l88 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l89 lab=out_ip}
-T {half of the path capacitor, sets the pole frequency} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=42.5 MF=2 spiceprefix=X}
+T {half of the path capacitor, four units of the drawn array} 1380 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=21.25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l90 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l91 lab=out_qn}
-T {half of the path capacitor, sets the pole frequency} 1700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=42.5 MF=2 spiceprefix=X}
+T {half of the path capacitor, four units of the drawn array} 1700 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=21.25 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l92 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l93 lab=out_qp}
-T {half of the path capacitor, sets the pole frequency} 2020 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, four units of the drawn array} 2020 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C_CPL_IP model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l94 lab=gate_ip}
 C {lab_pin.sym} 0 1330 0 1 {name=l95 lab=in_ip}
 T {over ten times the pair gate capacitance} -40 1350 0 0 0.2 0.2 {}
-C {capa.sym} 160 1300 0 0 {name=Cwire_bottom_ip m=1 value=200fF footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 1270 0 1 {name=l96 lab=in_ip}
-C {lab_pin.sym} 160 1330 0 1 {name=l97 lab=avss}
-T {bottom plate to substrate, estimate} 120 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 1300 0 0 {name=R_BIAS_IP W=0.35 L=437 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 1270 0 1 {name=l98 lab=gate_ip}
 C {lab_pin.sym} 320 1330 0 1 {name=l99 lab=vgate}
@@ -164,10 +160,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1300 0 0 {name=C_CPL_IN model=cap_mim_m3_1
 C {lab_pin.sym} 800 1270 0 1 {name=l105 lab=gate_in}
 C {lab_pin.sym} 800 1330 0 1 {name=l106 lab=in_in}
 T {over ten times the pair gate capacitance} 760 1350 0 0 0.2 0.2 {}
-C {capa.sym} 960 1300 0 0 {name=Cwire_bottom_in m=1 value=200fF footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1270 0 1 {name=l107 lab=in_in}
-C {lab_pin.sym} 960 1330 0 1 {name=l108 lab=avss}
-T {bottom plate to substrate, estimate} 920 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1120 1300 0 0 {name=R_BIAS_IN W=0.35 L=437 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 1270 0 1 {name=l109 lab=gate_in}
 C {lab_pin.sym} 1120 1330 0 1 {name=l110 lab=vgate}
@@ -183,10 +175,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1300 0 0 {name=C_CPL_QP model=cap_mim_m3_
 C {lab_pin.sym} 1600 1270 0 1 {name=l116 lab=gate_qp}
 C {lab_pin.sym} 1600 1330 0 1 {name=l117 lab=in_qp}
 T {over ten times the pair gate capacitance} 1560 1350 0 0 0.2 0.2 {}
-C {capa.sym} 1760 1300 0 0 {name=Cwire_bottom_qp m=1 value=200fF footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1270 0 1 {name=l118 lab=in_qp}
-C {lab_pin.sym} 1760 1330 0 1 {name=l119 lab=avss}
-T {bottom plate to substrate, estimate} 1720 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 1300 0 0 {name=R_BIAS_QP W=0.35 L=437 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 1270 0 1 {name=l120 lab=gate_qp}
 C {lab_pin.sym} 1920 1330 0 1 {name=l121 lab=vgate}
@@ -202,10 +190,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1300 0 0 {name=C_CPL_QN model=cap_mim_m3_
 C {lab_pin.sym} 2400 1270 0 1 {name=l127 lab=gate_qn}
 C {lab_pin.sym} 2400 1330 0 1 {name=l128 lab=in_qn}
 T {over ten times the pair gate capacitance} 2360 1350 0 0 0.2 0.2 {}
-C {capa.sym} 2560 1300 0 0 {name=Cwire_bottom_qn m=1 value=200fF footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 1270 0 1 {name=l129 lab=in_qn}
-C {lab_pin.sym} 2560 1330 0 1 {name=l130 lab=avss}
-T {bottom plate to substrate, estimate} 2520 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 1300 0 0 {name=R_BIAS_QN W=0.35 L=437 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1270 0 1 {name=l131 lab=gate_qn}
 C {lab_pin.sym} 2720 1330 0 1 {name=l132 lab=vgate}
@@ -217,19 +201,3 @@ C {lab_pin.sym} 2900 1330 0 1 {name=l135 lab=vgate}
 C {lab_pin.sym} 2860 1300 0 0 {name=l136 lab=bias_short}
 C {lab_pin.sym} 2900 1300 0 1 {name=l137 lab=avss}
 T {fast settling switch, off in operation} 2840 1350 0 0 0.2 0.2 {}
-C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=66f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
-C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}
-T {route to cpole_hi, estimate at 2.2 times scale} -80 1750 0 0 0.2 0.2 {}
-C {capa.sym} 280 1700 0 0 {name=Cwire_out_in m=1 value=66f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 280 1670 0 1 {name=lw_out_in_top lab=out_in}
-C {lab_pin.sym} 280 1730 0 1 {name=lw_out_in_bottom lab=avss}
-T {route to cpole_hi, estimate at 2.2 times scale} 240 1750 0 0 0.2 0.2 {}
-C {capa.sym} 600 1700 0 0 {name=Cwire_out_qp m=1 value=66f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1670 0 1 {name=lw_out_qp_top lab=out_qp}
-C {lab_pin.sym} 600 1730 0 1 {name=lw_out_qp_bottom lab=avss}
-T {route to cpole_hi, estimate at 2.2 times scale} 560 1750 0 0 0.2 0.2 {}
-C {capa.sym} 920 1700 0 0 {name=Cwire_out_qn m=1 value=66f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 1670 0 1 {name=lw_out_qn_top lab=out_qn}
-C {lab_pin.sym} 920 1730 0 1 {name=lw_out_qn_bottom lab=avss}
-T {route to cpole_hi, estimate at 2.2 times scale} 880 1750 0 0 0.2 0.2 {}

@@ -1,0 +1,399 @@
+"""Magic layout of the complex-pole cells, drawn from the kit's device generators.
+
+python3 layout/cpole.py [CELL ...] [--png]
+"""
+
+import os
+import shutil
+import subprocess
+import sys
+
+import klayout.db as kdb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
+
+PORTS = ["avdd", "avss", "vtail", "vgate", "bias_short",
+         "in_ip", "in_in", "in_qp", "in_qn", "out_ip", "out_in", "out_qp", "out_qn"]
+NODES = ["ip", "in", "qp", "qn"]
+
+# finger width and count are for one common-centroid half, so each device is two of them
+CELLS = {
+    "cpole_hi": {
+        "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
+        "re": (31.405, 3, 1), "im": (40.0, 3, 1), "neg": (24.595, 3, 1),
+        "switch": (1.0, 0.5, 1),
+        "load": (30, 18.03, 1, 1), "coupling": (30, 30, 5), "bias": (0.35, 48.25, 20),
+    },
+    "cpole_lo": {
+        "pair": (55.0, 0.5, 8), "tail": (27.5, 2, 4),
+        "re": (40.55, 3, 4), "im": (30.8, 3, 4), "neg": (34.25, 3, 4),
+        "switch": (1.0, 0.5, 1),
+        "load": (30, 21.25, 2, 2), "coupling": (30, 30, 11), "bias": (0.35, 54.625, 8),
+    },
+}
+
+GRID = 0.005
+BUS_PITCH = 1.0
+BUS_WIDTH = 0.4
+PIN_WIDTH = 0.32
+TRUNK_PITCH = 1.2
+TRUNK_WIDTH = 0.4
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Tcl:
+    def __init__(self):
+        self.lines = []
+
+    def box(self, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.lines.append(f"box {x1}um {y1}um {x2}um {y2}um")
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.box(x1, y1, x2, y2)
+        self.lines.append(f"paint {layer}")
+
+    def square(self, layer, x, y, size):
+        self.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("m1", x, y, 0.36)
+        self.square("m2", x, y, 0.36)
+        self.square("via1", x, y, 0.26)
+
+    def via2(self, x, y):
+        self.square("m2", x, y, 0.5)
+        self.square("m3", x, y, 0.5)
+        self.square("via2", x, y, 0.28)
+
+    def via3(self, x, y):
+        self.square("m3", x, y, 0.5)
+        self.square("m4", x, y, 0.5)
+        self.square("via3", x, y, 0.32)
+
+    def mcon(self, x, y):
+        self.square("li", x, y, 0.33)
+        self.square("m1", x, y, 0.36)
+        self.square("mcon", x, y, 0.17)
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def magic(script, cwd):
+    path = os.path.join(cwd, "run.tcl")
+    with open(path, "w") as handle:
+        handle.write("snap internal\n" + script + "quit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, path],
+                            cwd=cwd, capture_output=True, text=True)
+    with open(os.path.join(cwd, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stderr:
+        sys.exit(f"magic failed in {cwd}, see run.log")
+    return result.stdout
+
+
+# device generator calls
+
+def mos_params(kind, width, length, fingers):
+    device = "sky130_fd_pr__pfet_01v8" if kind == "p" else "sky130_fd_pr__nfet_01v8"
+    params = (f"w {width} l {length} nf {fingers} m 1 guard 1 topc 0 botc 1 "
+              f"viasrc 100 viadrn 100 viagate 100 viagl 100 viagr 0 viagt 0 viagb 0")
+    return device, params
+
+
+def cap_params(width, length, count):
+    return "sky130_fd_pr__cap_mim_m3_1", f"w {width} l {length} nx 1 ny {count} bconnect 1 tconnect 1"
+
+
+def res_params(width, length, segments):
+    return "sky130_fd_pr__res_high_po_0p35", f"w {width} l {length} nx {segments} snake 1 guard 1"
+
+
+def generate(devices, folder):
+    """Draw every distinct device once and return its cell name and shapes."""
+    tcl = ["cellname rename (UNNAMED) scratch"]
+    for index, (key, (device, params)) in enumerate(devices.items()):
+        tcl += [
+            "box 0 0 0 0",
+            f"magic::gencell sky130::{device} d{index} {params}",
+            f"set def [instance list celldef d{index}]",
+            f'puts "DEVICE {key} $def"',
+        ]
+    tcl += ["select top cell", "expand", "writeall force", "gds write devices.gds"]
+    output = magic("\n".join(tcl) + "\n", folder)
+    names = {}
+    for line in output.splitlines():
+        if line.startswith("DEVICE "):
+            _, key, name = line.split()
+            names[key] = name
+    layout = kdb.Layout()
+    layout.read(os.path.join(folder, "devices.gds"))
+    shapes = {}
+    for key, name in names.items():
+        shapes[key] = (name, read_shapes(layout, layout.cell(name)))
+    return shapes
+
+
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "li": (67, 20), "m1": (68, 20),
+          "m3": (70, 20), "m4": (71, 20)}
+
+
+def read_shapes(layout, cell):
+    result = {"bbox": cell.dbbox()}
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        boxes = []
+        if index is not None:
+            region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+            boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+        result[name] = boxes
+    return result
+
+
+# pins: (net, x, y, direction) where a vertical metal2 strap leaves the device
+
+def mos_pins(tcl, shapes, x0, y0, nets):
+    diff = shapes["diff"][0]
+    for box in shapes["diff"][1:]:
+        diff = diff + box
+    strips = sorted((b for b in shapes["m1"]
+                     if b.left >= diff.left - 0.01 and b.right <= diff.right + 0.01
+                     and b.bottom >= diff.bottom - 0.01 and b.height() > 0.5 * diff.height()),
+                    key=lambda b: b.left)
+    gates = sorted((b for b in shapes["m1"] if b.top < diff.bottom), key=lambda b: b.left)
+    ring = min((b for b in shapes["m1"] if b.right < diff.left), key=lambda b: b.left)
+    pins = []
+
+    # source and drain strips alternate
+    for index, strip in enumerate(strips):
+        x = x0 + strip.center().x
+        top = y0 + strip.top
+        tcl.paint("m1", x - 0.18, top - 0.36, x + 0.18, top)
+        tcl.square("via1", x, top - 0.18, 0.26)
+        tcl.paint("m2", x - PIN_WIDTH / 2, top - 0.36, x + PIN_WIDTH / 2, top)
+        pins.append((nets["s"] if index % 2 == 0 else nets["d"], x, top - 0.18, "up"))
+
+    # gate contacts strapped along the bottom
+    bar_top = y0 + gates[0].top
+    bar_bottom = y0 + gates[0].bottom
+    tcl.paint("m1", x0 + gates[0].left, bar_bottom, x0 + gates[-1].right, bar_top)
+    x = x0 + (gates[0].left + gates[-1].right) / 2
+    tcl.paint("m1", x - 0.18, bar_top - 0.36, x + 0.18, bar_top)
+    tcl.square("via1", x, bar_top - 0.18, 0.26)
+    tcl.paint("m2", x - PIN_WIDTH / 2, bar_top - 0.36, x + PIN_WIDTH / 2, bar_top)
+    pins.append((nets["g"], x, bar_top - 0.18, "down"))
+
+    # body through the guard ring's left side
+    x = x0 + ring.center().x
+    y = y0 + ring.top - 0.3
+    tcl.via1(x, y)
+    pins.append((nets["b"], x, y, "up"))
+    return pins
+
+
+def cap_pins(tcl, shapes, x0, y0, nets):
+    plates = sorted(shapes["m4"], key=lambda b: b.width())
+    bottom, top = plates[0], plates[-1]
+    y = y0 + shapes["bbox"].bottom - 2.0
+
+    # top plate metal4 run down to a via stack below the column
+    x = x0 + top.center().x
+    tcl.paint("m4", x - 0.5, y - 0.25, x + 0.5, y0 + top.bottom + 0.5)
+    tcl.via3(x, y)
+    tcl.via2(x, y)
+
+    # bottom plate through the generator's metal4 strip
+    xb = x0 + bottom.center().x
+    tcl.paint("m4", x0 + bottom.left, y - 0.25, x0 + bottom.right, y0 + bottom.bottom + 0.5)
+    tcl.via3(xb, y)
+    tcl.via2(xb, y)
+    return [(nets["top"], x, y, "down"), (nets["bottom"], xb, y, "down")]
+
+
+def res_pins(tcl, shapes, x0, y0, nets):
+    ends = sorted((b for b in shapes["li"] if b.height() < 5 and b.width() < 1),
+                  key=lambda b: b.left)
+    pins = []
+    for net, end in zip((nets["a"], nets["b"]), ends):
+        x = x0 + end.center().x
+        y = y0 + end.bottom + 0.3
+        tcl.mcon(x, y)
+        tcl.via1(x, y)
+        pins.append((net, x, y, "down"))
+    return pins
+
+
+PIN_DRAWERS = {"mos": mos_pins, "cap": cap_pins, "res": res_pins}
+
+
+def groups_of(sizes):
+    """The placement of a complex-pole cell, bottom row first."""
+    other = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
+    opposite = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+    pair_drain = {"ip": "in", "in": "ip", "qp": "qn", "qn": "qp"}
+    centroid = ["ip", "in", "qp", "qn", "qn", "qp", "in", "ip"]
+
+    def nmos(node, gate):
+        return {"d": f"out_{node}", "g": gate, "s": "avss", "b": "avss"}
+
+    dummy_n = {"d": "avss", "g": "avss", "s": "avss", "b": "avss"}
+    dummy_p = {"d": "avdd", "g": "avdd", "s": "avdd", "b": "avdd"}
+    groups = []
+
+    # coupling capacitors, bottom plate on the input
+    coupling = [("coupling", {"top": "avss", "bottom": "avss"})]
+    for node in ["ip", "qp", "qn", "in"]:
+        coupling.append(("coupling", {"top": f"gate_{node}", "bottom": f"in_{node}"}))
+    coupling.append(("coupling", {"top": "avss", "bottom": "avss"}))
+    groups.append(("cap", 3.0, coupling))
+
+    # gate bias resistors
+    groups.append(("res", 1.0, [("bias", {"a": "vgate", "b": f"gate_{node}"})
+                                for node in ["ip", "qp", "qn", "in"]]))
+
+    # bias shorting switches
+    row = [("switch", dummy_n)]
+    row += [("switch", {"d": f"gate_{node}", "g": "bias_short", "s": "vgate", "b": "avss"})
+            for node in ["ip", "qp", "qn", "in"]]
+    row += [("switch", dummy_n)]
+    groups.append(("mos", 0.6, row))
+
+    # tails and input pairs in their own wells
+    row = [("tail", dummy_p)]
+    row += [("tail", {"d": f"tail_{path}", "g": "vtail", "s": "avdd", "b": "avdd"})
+            for path in ["i", "q", "q", "i"]]
+    row += [("tail", dummy_p)]
+    groups.append(("mos", 1.5, row))
+    row = [("pair", dummy_p)]
+    row += [("pair", {"d": f"out_{pair_drain[node]}", "g": f"gate_{node}",
+                      "s": f"tail_{node[0]}", "b": f"tail_{node[0]}"}) for node in centroid]
+    row += [("pair", dummy_p)]
+    groups.append(("mos", 1.5, row))
+
+    # load rows
+    for kind, gate in [("re", lambda n: f"out_{n}"), ("im", lambda n: f"out_{other[n]}"),
+                       ("neg", lambda n: f"out_{opposite[n]}")]:
+        row = [(kind, dummy_n)] + [(kind, nmos(node, gate(node))) for node in centroid]
+        row += [(kind, dummy_n)]
+        groups.append(("mos", 0.6, row))
+
+    # load capacitors, half A with the top plate on the + node and half B swapped
+    halves = {
+        "i_a": {"top": "out_ip", "bottom": "out_in"}, "i_b": {"top": "out_in", "bottom": "out_ip"},
+        "q_a": {"top": "out_qp", "bottom": "out_qn"}, "q_b": {"top": "out_qn", "bottom": "out_qp"},
+    }
+    columns = sizes["load"][3]
+    order = ["i_a", "q_a", "q_b", "i_b"] if columns == 1 else \
+        ["i_a", "q_a", "i_b", "q_b", "q_b", "i_b", "q_a", "i_a"]
+    dummy_c = {"top": "avss", "bottom": "avss"}
+    load = [("load", dummy_c)] + [("load", halves[half]) for half in order] + [("load", dummy_c)]
+    groups.append(("cap", 3.0, load))
+    return groups
+
+
+def device_calls(sizes):
+    devices = {}
+    for kind in ["pair", "tail"]:
+        devices[kind] = mos_params("p", *sizes[kind])
+    for kind in ["re", "im", "neg", "switch"]:
+        devices[kind] = mos_params("n", *sizes[kind])
+    width, length, count, _ = sizes["load"]
+    devices["load"] = cap_params(width, length, count)
+    devices["coupling"] = cap_params(*sizes["coupling"])
+    devices["bias"] = res_params(*sizes["bias"])
+    return devices
+
+
+def draw(cell):
+    sizes = CELLS[cell]
+    folder = os.path.join(ROOT, "build", "layout", cell)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    shapes = generate(device_calls(sizes), folder)
+    groups = groups_of(sizes)
+    nets = sorted({net for _, _, row in groups for _, tile in row for net in tile.values()},
+                  key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else n))
+    trunk_x = {net: TRUNK_PITCH * (index + 1) for index, net in enumerate(nets)}
+    left = TRUNK_PITCH * (len(nets) + 2)
+
+    tcl = Tcl()
+    tcl.lines += [f"load {cell}", "tech unlock *"]
+    buses = {}
+    y = 0.0
+
+    # rows of devices, with their buses below and above
+    for drawer, gap, row in groups:
+        pins_of = PIN_DRAWERS[drawer]
+        below = sorted({net for kind, tile in row for net in
+                        ([tile["g"]] if drawer == "mos" else tile.values())})
+        above = sorted({tile[t] for kind, tile in row for t in "dsb"}) if drawer == "mos" else []
+        below_y = {net: y + BUS_PITCH * (len(below) - index) for index, net in enumerate(below)}
+        bottom = y + BUS_PITCH * (len(below) + 1.5)
+        height = max(shapes[kind][1]["bbox"].height() for kind, _ in row)
+        x = left
+        pins = []
+        for kind, tile in row:
+            name, geometry = shapes[kind]
+            box = geometry["bbox"]
+            x0 = x - box.left
+            y0 = bottom - box.bottom + (height - box.height()) / 2
+            if drawer == "cap":
+                y0 += 3.0
+            tcl.box(0, 0, 0, 0)
+            tcl.lines.append(f"getcell {name} child 0 0 parent {snap(x0)}um {snap(y0)}um")
+            pins += pins_of(tcl, geometry, snap(x0), snap(y0), tile)
+            x += box.width() + gap
+        top = bottom + height + (3.0 if drawer == "cap" else 0) + 1.5
+        above_y = {net: top + BUS_PITCH * index for index, net in enumerate(above)}
+        for net, px, py, direction in pins:
+            by = below_y[net] if direction == "down" else above_y[net]
+            tcl.paint("m2", px - PIN_WIDTH / 2, py, px + PIN_WIDTH / 2,
+                      by + (-0.18 if direction == "down" else 0.18))
+            tcl.square("via1", px, by, 0.26)
+            tcl.square("m1", px, by, 0.36)
+            buses.setdefault(net, []).append((by, px))
+        y = top + BUS_PITCH * (len(above) + 1)
+
+    # horizontal buses in metal1 and vertical trunks in metal2
+    rows = {}
+    for net, points in buses.items():
+        for by, px in points:
+            rows.setdefault((net, by), []).append(px)
+    for (net, by), xs in rows.items():
+        tcl.paint("m1", trunk_x[net] - 0.2, by - BUS_WIDTH / 2, max(xs) + 0.18, by + BUS_WIDTH / 2)
+        tcl.via1(trunk_x[net], by)
+    for net in nets:
+        ys = [by for by, _ in buses[net]]
+        low, high = min(ys) - 0.2, max(ys) + 0.2
+        tcl.paint("m2", trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
+
+        # every net named on its trunk, the ports made in schematic order
+        tcl.box(trunk_x[net] - 0.1, (low + high) / 2 - 0.1, trunk_x[net] + 0.1, (low + high) / 2 + 0.1)
+        tcl.lines.append(f"label {net} c m2")
+        if net in PORTS:
+            tcl.lines.append(f"port make {PORTS.index(net) + 1}")
+            tcl.lines.append("port use " + ("power" if net == "avdd" else
+                                            "ground" if net == "avss" else "signal"))
+
+    tcl.lines += ["select top cell", f"save {cell}", f"gds write {cell}.gds"]
+    magic(tcl.text(), folder)
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    os.replace(os.path.join(folder, f"{cell}.gds"), gds)
+    print(f"wrote {os.path.relpath(gds, ROOT)}")
+
+
+def main(argv):
+    cells = [arg for arg in argv if not arg.startswith("--")] or list(CELLS)
+    for cell in cells:
+        draw(cell)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
