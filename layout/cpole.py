@@ -233,6 +233,25 @@ def res_pins(tcl, shapes, x0, y0, nets):
 PIN_DRAWERS = {"mos": mos_pins, "cap": cap_pins, "res": res_pins}
 
 
+def path_of(net):
+    if net.endswith(("_ip", "_in", "_i")):
+        return 0
+    return 2 if net.endswith(("_qp", "_qn", "_q")) else 1
+
+
+def net_order(net):
+    return path_of(net), net
+
+
+def shielded(nets):
+    """Order a bus field I first and Q last, with a ground line between where no supply is."""
+    ordered = sorted(nets, key=net_order)
+    paths = {path_of(net) for net in ordered}
+    if 0 in paths and 2 in paths and 1 not in paths:
+        ordered = sorted(ordered + ["avss"], key=net_order)
+    return ordered
+
+
 def groups_of(sizes):
     """The placement of a complex-pole cell, bottom row first."""
     other = {"ip": "qp", "in": "qn", "qp": "in", "qn": "ip"}
@@ -319,58 +338,80 @@ def draw(cell):
     shapes = generate(device_calls(sizes), folder)
     groups = groups_of(sizes)
     nets = sorted({net for _, _, row in groups for _, tile in row for net in tile.values()},
-                  key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else n))
+                  key=net_order)
     trunk_x = {net: TRUNK_PITCH * (index + 1) for index, net in enumerate(nets)}
     left = TRUNK_PITCH * (len(nets) + 2)
 
-    tcl = Tcl()
-    tcl.lines += [f"load {cell}", "tech unlock *"]
-    buses = {}
-    y = 0.0
-
-    # rows of devices, with their buses below and above
+    # pin positions across each row, to see which neighbouring rows can share a bus field
+    placements = []
     for drawer, gap, row in groups:
-        pins_of = PIN_DRAWERS[drawer]
-        below = sorted({net for kind, tile in row for net in
-                        ([tile["g"]] if drawer == "mos" else tile.values())})
-        above = sorted({tile[t] for kind, tile in row for t in "dsb"}) if drawer == "mos" else []
-        below_y = {net: y + BUS_PITCH * (len(below) - index) for index, net in enumerate(below)}
-        bottom = y + BUS_PITCH * (len(below) + 1.5)
         height = max(shapes[kind][1]["bbox"].height() for kind, _ in row)
         x = left
-        pins = []
+        tiles = []
         for kind, tile in row:
-            name, geometry = shapes[kind]
-            box = geometry["bbox"]
-            x0 = x - box.left
-            y0 = bottom - box.bottom + (height - box.height()) / 2
-            if drawer == "cap":
-                y0 += 3.0
-            tcl.box(0, 0, 0, 0)
-            tcl.lines.append(f"getcell {name} child 0 0 parent {snap(x0)}um {snap(y0)}um")
-            pins += pins_of(tcl, geometry, snap(x0), snap(y0), tile)
+            box = shapes[kind][1]["bbox"]
+            tiles.append((kind, tile, snap(x - box.left), (height - box.height()) / 2 - box.bottom))
             x += box.width() + gap
-        top = bottom + height + (3.0 if drawer == "cap" else 0) + 1.5
-        above_y = {net: top + BUS_PITCH * index for index, net in enumerate(above)}
-        for net, px, py, direction in pins:
-            by = below_y[net] if direction == "down" else above_y[net]
-            tcl.paint("m2", px - PIN_WIDTH / 2, py, px + PIN_WIDTH / 2,
-                      by + (-0.18 if direction == "down" else 0.18))
+        pins = [pin for kind, tile, x0, _ in tiles
+                for pin in PIN_DRAWERS[drawer](Tcl(), shapes[kind][1], x0, 0.0, tile)]
+        placements.append((drawer, height, tiles, pins))
+
+    # bus fields between rows, shared where no pin of the row below passes one of the row above
+    fields = []
+    for index in range(len(groups) + 1):
+        ups = [p for p in placements[index - 1][3] if p[3] == "up"] if index else []
+        downs = [p for p in placements[index][3] if p[3] == "down"] if index < len(groups) else []
+        clash = any(abs(up[1] - down[1]) < 0.6 for up in ups for down in downs)
+        up_nets = {p[0] for p in ups}
+        down_nets = {p[0] for p in downs}
+        if clash:
+            slots = [(net, "up") for net in shielded(up_nets)]
+            slots += [(net, "down") for net in reversed(shielded(down_nets))]
+        else:
+            slots = [(net, "both") for net in shielded(up_nets | down_nets)]
+        fields.append(slots)
+
+    tcl = Tcl()
+    tcl.lines += [f"load {cell}"]
+    field_y = []
+    buses = {}
+    y = 0.0
+    for index, (drawer, height, tiles, _) in enumerate(placements):
+        field_y.append({slot: y + BUS_PITCH * (order + 1) for order, slot in enumerate(fields[index])})
+        bottom = y + BUS_PITCH * (len(fields[index]) + 1) + 0.5 + (3.0 if drawer == "cap" else 0)
+        for kind, tile, x0, offset in tiles:
+            y0 = snap(bottom + offset)
+            tcl.box(0, 0, 0, 0)
+            tcl.lines.append(f"getcell {shapes[kind][0]} child 0 0 parent {x0}um {y0}um")
+            for net, px, py, direction in PIN_DRAWERS[drawer](tcl, shapes[kind][1], x0, y0, tile):
+                buses.setdefault((index + (direction == "up"), net, direction), []).append((px, py))
+        y = bottom + height + 1.0
+    field_y.append({slot: y + BUS_PITCH * (order + 1) for order, slot in enumerate(fields[-1])})
+    right = max(px for points in buses.values() for px, _ in points)
+
+    # pins drop onto their buses
+    def bus_y(field, net, direction):
+        placed = field_y[field]
+        return placed.get((net, direction), placed.get((net, "both")))
+
+    for (field, net, direction), points in buses.items():
+        by = bus_y(field, net, direction)
+        for px, py in points:
+            tcl.paint("m2", px - PIN_WIDTH / 2, py, px + PIN_WIDTH / 2, by + (0.18 if by > py else -0.18))
             tcl.square("via1", px, by, 0.26)
             tcl.square("m1", px, by, 0.36)
-            buses.setdefault(net, []).append((by, px))
-        y = top + BUS_PITCH * (len(above) + 1)
 
     # horizontal buses in metal1 and vertical trunks in metal2
-    rows = {}
-    for net, points in buses.items():
-        for by, px in points:
-            rows.setdefault((net, by), []).append(px)
-    for (net, by), xs in rows.items():
-        tcl.paint("m1", trunk_x[net] - 0.2, by - BUS_WIDTH / 2, max(xs) + 0.18, by + BUS_WIDTH / 2)
-        tcl.via1(trunk_x[net], by)
+    reach = {}
+    for field, placed in enumerate(field_y):
+        for (net, direction), by in placed.items():
+            xs = [px for key, points in buses.items() for px, _ in points
+                  if key[:2] == (field, net) and by == bus_y(field, net, key[2])] or [right]
+            tcl.paint("m1", trunk_x[net] - 0.2, by - BUS_WIDTH / 2, max(xs) + 0.18, by + BUS_WIDTH / 2)
+            tcl.via1(trunk_x[net], by)
+            reach.setdefault(net, []).append(by)
     for net in nets:
-        ys = [by for by, _ in buses[net]]
+        ys = reach[net]
         low, high = min(ys) - 0.2, max(ys) + 0.2
         tcl.paint("m2", trunk_x[net] - TRUNK_WIDTH / 2, low, trunk_x[net] + TRUNK_WIDTH / 2, high)
 
@@ -389,10 +430,41 @@ def draw(cell):
     print(f"wrote {os.path.relpath(gds, ROOT)}")
 
 
+def wiring(cell):
+    """Wiring capacitance of the signal nodes in the extracted netlist, in fF."""
+    capacitors = {}
+    with open(os.path.join(ROOT, "build", "extracted", f"{cell}.spice")) as handle:
+        for line in handle:
+            if line.startswith("Cw"):
+                _, first, second, value = line.split()[:4]
+                key = tuple(sorted((first, second)))
+                capacitors[key] = capacitors.get(key, 0.0) + float(value) * 1e15
+    print(f"{cell} wiring capacitance (fF)")
+    print("node      to avss  to avdd  own path and bias lines  other path")
+    for prefix in ["out", "in", "gate"]:
+        for node in NODES:
+            net = f"{prefix}_{node}"
+            sums = [0.0, 0.0, 0.0, 0.0]
+            for pair, value in capacitors.items():
+                if net not in pair or pair[0] == pair[1]:
+                    continue
+                other = pair[1] if pair[0] == net else pair[0]
+                column = {"avss": 0, "avdd": 1}.get(other, 2 if path_of(other) in (1, path_of(net)) else 3)
+                sums[column] += value
+            print(f"{net:8s} {sums[0]:8.1f} {sums[1]:8.1f} {sums[2]:24.1f} {sums[3]:11.1f}")
+    print("coupling between the I and Q paths")
+    for pair, value in sorted(capacitors.items()):
+        if {path_of(pair[0]), path_of(pair[1])} == {0, 2} and value >= 0.5:
+            print(f"  {pair[0]:8s} {pair[1]:8s} {value:6.1f}")
+
+
 def main(argv):
     cells = [arg for arg in argv if not arg.startswith("--")] or list(CELLS)
     for cell in cells:
-        draw(cell)
+        if "--wiring" in argv:
+            wiring(cell)
+        else:
+            draw(cell)
 
 
 if __name__ == "__main__":
