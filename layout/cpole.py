@@ -1,6 +1,6 @@
 """Magic layout of the complex-pole cells, drawn from the kit's device generators.
 
-python3 layout/cpole.py [CELL ...] [--png]
+python3 layout/cpole.py [CELL ...] [--pictures | --wiring]
 """
 
 import os
@@ -119,7 +119,12 @@ def res_params(width, length, segments):
 def generate(devices, folder):
     """Draw every distinct device once and return its cell name and shapes."""
     tcl = ["cellname rename (UNNAMED) scratch"]
+    same = {}
+    for key, call in devices.items():
+        same.setdefault(call, key)
     for index, (key, (device, params)) in enumerate(devices.items()):
+        if same[(device, params)] != key:
+            continue
         tcl += [
             "box 0 0 0 0",
             f"magic::gencell sky130::{device} d{index} {params}",
@@ -135,10 +140,8 @@ def generate(devices, folder):
             names[key] = name
     layout = kdb.Layout()
     layout.read(os.path.join(folder, "devices.gds"))
-    shapes = {}
-    for key, name in names.items():
-        shapes[key] = (name, read_shapes(layout, layout.cell(name)))
-    return shapes
+    return {key: (names[same[call]], read_shapes(layout, layout.cell(names[same[call]])))
+            for key, call in devices.items()}
 
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "li": (67, 20), "m1": (68, 20),
@@ -274,8 +277,10 @@ def groups_of(sizes):
     groups.append(("cap", 3.0, coupling))
 
     # gate bias resistors
-    groups.append(("res", 1.0, [("bias", {"a": "vgate", "b": f"gate_{node}"})
-                                for node in ["ip", "qp", "qn", "in"]]))
+    dummy_r = {"a": "avss", "b": "avss"}
+    row = [("bias", dummy_r)] + [("bias", {"a": "vgate", "b": f"gate_{node}"})
+                                 for node in ["ip", "qp", "qn", "in"]] + [("bias", dummy_r)]
+    groups.append(("res", 1.0, row))
 
     # bias shorting switches
     row = [("switch", dummy_n)]
@@ -312,8 +317,9 @@ def groups_of(sizes):
     order = ["i_a", "q_a", "q_b", "i_b"] if columns == 1 else \
         ["i_a", "q_a", "i_b", "q_b", "q_b", "i_b", "q_a", "i_a"]
     dummy_c = {"top": "avss", "bottom": "avss"}
+    ring = [("load_dummy", dummy_c)] * (len(order) + 2)
     load = [("load", dummy_c)] + [("load", halves[half]) for half in order] + [("load", dummy_c)]
-    groups.append(("cap", 3.0, load))
+    groups += [("cap", 3.0, ring), ("cap", 3.0, load), ("cap", 3.0, ring)]
     return groups
 
 
@@ -325,6 +331,7 @@ def device_calls(sizes):
         devices[kind] = mos_params("n", *sizes[kind])
     width, length, count, _ = sizes["load"]
     devices["load"] = cap_params(width, length, count)
+    devices["load_dummy"] = cap_params(width, length, 1)
     devices["coupling"] = cap_params(*sizes["coupling"])
     devices["bias"] = res_params(*sizes["bias"])
     return devices
@@ -458,11 +465,39 @@ def wiring(cell):
             print(f"  {pair[0]:8s} {pair[1]:8s} {value:6.1f}")
 
 
+def picture(cell):
+    import klayout.lay as klay
+
+    # drawing layers only, so the picture stays small
+    shown = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+    view = klay.LayoutView()
+    view.load_layout(os.path.join(ROOT, "build", "layout", f"{cell}.gds"), 0)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        if (properties.source_layer, properties.source_datatype) not in shown:
+            properties.visible = False
+            view.set_layer_properties(layers, properties)
+        layers.next()
+    view.zoom_fit()
+    box = view.box()
+    height = 900
+    width = int(height * box.width() / box.height())
+    path = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+    view.save_image(path, width, height)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
 def main(argv):
     cells = [arg for arg in argv if not arg.startswith("--")] or list(CELLS)
     for cell in cells:
         if "--wiring" in argv:
             wiring(cell)
+        elif "--pictures" in argv:
+            picture(cell)
         else:
             draw(cell)
 
