@@ -187,7 +187,7 @@ def mos_pins(tcl, shapes, x0, y0, nets):
     bar_top = y0 + gates[0].top
     bar_bottom = y0 + gates[0].bottom
     tcl.paint("m1", x0 + gates[0].left, bar_bottom, x0 + gates[-1].right, bar_top)
-    x = x0 + (gates[0].left + gates[-1].right) / 2
+    x = x0 + gates[len(gates) // 2].center().x
     tcl.paint("m1", x - 0.18, bar_top - 0.36, x + 0.18, bar_top)
     tcl.square("via1", x, bar_top - 0.18, 0.26)
     tcl.paint("m2", x - PIN_WIDTH / 2, bar_top - 0.36, x + PIN_WIDTH / 2, bar_top)
@@ -269,11 +269,13 @@ def groups_of(sizes):
     dummy_p = {"d": "avdd", "g": "avdd", "s": "avdd", "b": "avdd"}
     groups = []
 
-    # coupling capacitors, bottom plate on the input
-    coupling = [("coupling", {"top": "avss", "bottom": "avss"})]
-    for node in ["ip", "qp", "qn", "in"]:
-        coupling.append(("coupling", {"top": f"gate_{node}", "bottom": f"in_{node}"}))
-    coupling.append(("coupling", {"top": "avss", "bottom": "avss"}))
+    # coupling capacitors in two columns each, bottom plate on the input
+    dummy_c = {"top": "avss", "bottom": "avss"}
+    plates = {node: {"top": f"gate_{node}", "bottom": f"in_{node}"} for node in NODES}
+    coupling = [("coupling_a", dummy_c)]
+    coupling += [("coupling_a", plates[node]) for node in ["ip", "qp", "qn", "in"]]
+    coupling += [("coupling_b", plates[node]) for node in ["in", "qn", "qp", "ip"]]
+    coupling += [("coupling_a", dummy_c)]
     groups.append(("cap", 3.0, coupling))
 
     # gate bias resistors
@@ -289,7 +291,8 @@ def groups_of(sizes):
     row += [("switch", dummy_n)]
     groups.append(("mos", 0.6, row))
 
-    # tails and input pairs in their own wells
+    # tails and input pairs, each in a well of its own
+    # a pair device's body is its tail node, so I and Q devices can never share a well
     row = [("tail", dummy_p)]
     row += [("tail", {"d": f"tail_{path}", "g": "vtail", "s": "avdd", "b": "avdd"})
             for path in ["i", "q", "q", "i"]]
@@ -316,7 +319,6 @@ def groups_of(sizes):
     columns = sizes["load"][3]
     order = ["i_a", "q_a", "q_b", "i_b"] if columns == 1 else \
         ["i_a", "q_a", "i_b", "q_b", "q_b", "i_b", "q_a", "i_a"]
-    dummy_c = {"top": "avss", "bottom": "avss"}
     ring = [("load_dummy", dummy_c)] * (len(order) + 2)
     load = [("load", dummy_c)] + [("load", halves[half]) for half in order] + [("load", dummy_c)]
     groups += [("cap", 3.0, ring), ("cap", 3.0, load), ("cap", 3.0, ring)]
@@ -332,7 +334,9 @@ def device_calls(sizes):
     width, length, count, _ = sizes["load"]
     devices["load"] = cap_params(width, length, count)
     devices["load_dummy"] = cap_params(width, length, 1)
-    devices["coupling"] = cap_params(*sizes["coupling"])
+    width, length, count = sizes["coupling"]
+    devices["coupling_a"] = cap_params(width, length, (count + 1) // 2)
+    devices["coupling_b"] = cap_params(width, length, count // 2)
     devices["bias"] = res_params(*sizes["bias"])
     return devices
 
