@@ -68,6 +68,7 @@ clean:
 
 # complex-pole cells drawn in Magic from the kit's device generators
 .PHONY: layout layout-pictures
+all: layout
 layout: netlists
 	$(PYTHON) layout/cpole.py
 
