@@ -2,7 +2,7 @@
 
 vavdd avdd 0 {vdd}
 
-* dac diode at the nominal code, gate bias line, resistors released
+* dac diode with its code current set below, gate bias line, resistors released
 xdac vtail vtail avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 idac vtail 0 30u
 vgate_source gate_source 0 0.25

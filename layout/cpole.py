@@ -109,7 +109,10 @@ def mos_params(kind, width, length, fingers):
 
 
 def cap_params(width, length, count):
-    return "sky130_fd_pr__cap_mim_m3_1", f"w {width} l {length} nx 1 ny {count} bconnect 1 tconnect 1"
+    # metal4 over a fifth of the top plate, because Magic counts metal4 over the bottom plate as
+    # wiring on top of the MIM itself (0.084 fF/um2, 4% of the MIM where metal4 covers it all)
+    return ("sky130_fd_pr__cap_mim_m3_1",
+            f"w {width} l {length} nx 1 ny {count} bconnect 1 tconnect 1 ccov 20")
 
 
 def res_params(width, length, segments):
