@@ -18,7 +18,9 @@ PORTS = ["avdd", "avss", "vtail", "vgate", "bias_short",
          "in_ip", "in_in", "in_qp", "in_qn", "out_ip", "out_in", "out_qp", "out_qn"]
 NODES = ["ip", "in", "qp", "qn"]
 
-# finger width and count are for one common-centroid half, so each device is two of them
+# transistors: finger width, length and fingers of one common-centroid half, two halves a device
+# load: unit width and length, units a column and columns a half; coupling: units an input
+# bias: segment length and segments of one resistor
 CELLS = {
     "cpole_hi": {
         "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
@@ -147,8 +149,7 @@ def generate(devices, folder):
             for key, call in devices.items()}
 
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "li": (67, 20), "m1": (68, 20),
-          "m3": (70, 20), "m4": (71, 20)}
+LAYERS = {"diff": (65, 20), "li": (67, 20), "m1": (68, 20), "m4": (71, 20)}
 
 
 def read_shapes(layout, cell):
