@@ -92,11 +92,14 @@ crossed-calibrate: setup all
 clean:
 	rm -rf build
 
-# complex-pole cells drawn in Magic from the kit's device generators
-.PHONY: layout layout-pictures
-all: layout
+# complex-pole cells drawn in Magic from the kit's device generators, extracted with their fingers merged
+.PHONY: layout extract layout-pictures
+all: extract
 layout: netlists
 	$(PYTHON) layout/cpole.py
+
+extract: layout
+	$(PYTHON) layout/cpole.py --extract
 
 # layout pictures for the datasheet
 layout-pictures: layout

@@ -1,9 +1,10 @@
 """Magic layout of the complex-pole cells, drawn from the kit's device generators.
 
-python3 layout/cpole.py [CELL ...] [--pictures | --wiring]
+python3 layout/cpole.py [CELL ...] [--extract | --pictures | --wiring]
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -473,6 +474,82 @@ def wiring(cell):
             print(f"  {pair[0]:8s} {pair[1]:8s} {value:6.1f}")
 
 
+def merge_fingers(text):
+    """One device for the parallel fingers of each transistor, as the schematic has it.
+
+    A finger a device made the benches several times slower. Junction areas are shared out so that m times each
+    equals the fingers' total, and mult follows m because the kit scales mismatch by mult.
+    """
+    lines = text.replace("\n+", " ").split("\n")
+    groups = {}
+    kept = []
+    for line in lines:
+        words = line.split()
+        if not (words and words[0][0] in "xX" and "fet_" in line):
+            kept.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        key = (frozenset((drain, source)), gate, body, model, sizes["w"], sizes["l"])
+        group = groups.setdefault(key, {"name": words[0], "drain": drain, "source": source, "count": 0,
+                                         "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        swapped = drain != group["drain"]
+        group["count"] += 1
+        for own, other in (("ad", "as"), ("pd", "ps")):
+            first, second = (other, own) if swapped else (own, other)
+            group[own] += spice_number(sizes[first])
+            group[other] += spice_number(sizes[second])
+    devices = []
+    for (_, gate, body, model, width, length), group in groups.items():
+        count = group["count"]
+        shares = " ".join(f"{name}={group[name] / count:.6g}" for name in ("ad", "pd", "as", "ps"))
+        devices.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} {shares} "
+                       f"w={width} l={length} mult={count} m={count}")
+    end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    return "\n".join(kept[:end] + devices + kept[end:])
+
+
+def spice_number(word):
+    scale = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(word[:-1]) * scale[word[-1].lower()] if word[-1].isalpha() else float(word)
+
+
+def extract(cell):
+    """Magic's extraction of the drawn cell with the fingers of each device merged, into build/pex."""
+    folder = os.path.join(ROOT, "build", "pex", cell)
+    os.makedirs(folder, exist_ok=True)
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    magic(f"""drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o {cell}.spice
+""", folder)
+    with open(os.path.join(folder, f"{cell}.spice")) as handle:
+        text = handle.read()
+
+    text = merge_fingers(text)
+
+    with open(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")) as handle:
+        wanted = re.search(r"(?m)^\.subckt (.*)$", handle.read())[1].split()
+    found = re.search(r"(?m)^\.subckt (.*(?:\n\+.*)*)", text)[1].replace("\n+", " ").split()
+    if found != wanted:
+        sys.exit(f"{cell}: extracted ports {' '.join(found[1:])} differ from the schematic's")
+    path = os.path.join(ROOT, "build", "pex", f"{cell}.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
 def picture(cell):
     import klayout.lay as klay
 
@@ -502,7 +579,9 @@ def picture(cell):
 def main(argv):
     cells = [arg for arg in argv if not arg.startswith("--")] or list(CELLS)
     for cell in cells:
-        if "--wiring" in argv:
+        if "--extract" in argv:
+            extract(cell)
+        elif "--wiring" in argv:
             wiring(cell)
         elif "--pictures" in argv:
             picture(cell)

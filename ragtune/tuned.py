@@ -51,7 +51,9 @@ def tail_drains(netlist):
         for line in body[1].split("\n"):
             words = line.split()
             if len(words) > 5 and words[0][0] in "xXmM" and "pfet" in words[5].lower() and words[2].lower() == "vtail":
-                found.append(f"{instance}.{words[1]}")
+                # an extracted device may name its source first
+                drain = words[3] if words[1].lower() == "avdd" else words[1]
+                found.append(f"{instance}.{drain}")
     if not found:
         raise SimulationError("no tail pfet on vtail was found in the sections")
     return found
