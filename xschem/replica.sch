@@ -122,19 +122,19 @@ C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
 C {lab_pin.sym} 660 900 0 1 {name=l82 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=19.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=19.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=19.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=16.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=19.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
 T {half of the path capacitor, trimmed with a comparator on each pair} 2020 50 0 0 0.2 0.2 {}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 340 1330 0 1 {name=l96 lab=tail_gate}
 C {lab_pin.sym} 300 1300 0 0 {name=l97 lab=rep_en}
 C {lab_pin.sym} 340 1300 0 1 {name=l98 lab=avdd}
 T {pulls the tail gates to avdd while disabled} 280 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=M_STEP_SRC W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=M_STEP_SRC W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 1270 0 1 {name=l99 lab=avdd}
 C {lab_pin.sym} 660 1330 0 1 {name=l100 lab=step}
 C {lab_pin.sym} 620 1300 0 0 {name=l101 lab=tail_gate}
@@ -158,22 +158,35 @@ C {lab_pin.sym} 660 1300 0 1 {name=l102 lab=avdd}
 T {1 uA at the nominal code} 600 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=M_STEP_SW W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 1270 0 1 {name=l103 lab=step}
-C {lab_pin.sym} 980 1330 0 1 {name=l104 lab=out_ip}
+C {lab_pin.sym} 980 1330 0 1 {name=l104 lab=out_in}
 C {lab_pin.sym} 940 1300 0 0 {name=l105 lab=rep_clamp}
 C {lab_pin.sym} 980 1300 0 1 {name=l106 lab=avss}
-T {steers the step current into out_ip} 920 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1300 0 0 {name=M_CLAMP_I W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {steers the step into out_in, so the ring starts low and rises within a quarter period} 920 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1300 0 0 {name=M_CLAMP_IP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1270 0 1 {name=l107 lab=out_ip}
-C {lab_pin.sym} 1300 1330 0 1 {name=l108 lab=clamp_i}
+C {lab_pin.sym} 1300 1330 0 1 {name=l108 lab=copy_ip}
 C {lab_pin.sym} 1260 1300 0 0 {name=l109 lab=rep_clamp}
 C {lab_pin.sym} 1300 1300 0 1 {name=l110 lab=avss}
-T {clamp switch, low ohms against R_CLAMP_I} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1300 0 0 {name=R_CLAMP_I W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1270 0 1 {name=l111 lab=clamp_i}
-C {lab_pin.sym} 1600 1330 0 1 {name=l112 lab=out_in}
-C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=avss}
-T {sets the I step near 11 mV with the step current} 1560 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=M_CLAMP_Q W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {clamp switch, wide against the copy's 1/gm} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M_COPY_IP W=96 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1270 0 1 {name=l111 lab=copy_ip}
+C {lab_pin.sym} 1620 1330 0 1 {name=l112 lab=avss}
+C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=copy_ip}
+C {lab_pin.sym} 1620 1300 0 1 {name=l114 lab=avss}
+T {load copy, the step is a fixed fraction of nUT at every code and corner} 1560 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=M_CLAMP_IN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 1470 0 1 {name=l200 lab=out_in}
+C {lab_pin.sym} 1300 1530 0 1 {name=l201 lab=copy_in}
+C {lab_pin.sym} 1260 1500 0 0 {name=l202 lab=rep_clamp}
+C {lab_pin.sym} 1300 1500 0 1 {name=l203 lab=avss}
+T {clamp switch, wide against the copy's 1/gm} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M_COPY_IN W=96 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1470 0 1 {name=l204 lab=copy_in}
+C {lab_pin.sym} 1620 1530 0 1 {name=l205 lab=avss}
+C {lab_pin.sym} 1580 1500 0 0 {name=l206 lab=copy_in}
+C {lab_pin.sym} 1620 1500 0 1 {name=l207 lab=avss}
+T {load copy, the step is a fixed fraction of nUT at every code and corner} 1560 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=M_CLAMP_Q W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1940 1270 0 1 {name=l114 lab=out_qp}
 C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
 C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}

@@ -1,8 +1,8 @@
 replica_ring: replica released from its clamp, ring frequency and amplitude over ten periods
 
-.include ../../build/xschem/replica.spice
-.include ../../build/xschem/comparator.spice
-.include ../../build/xschem/bias.spice
+.include build/xschem/replica.spice
+.include build/xschem/comparator.spice
+.include build/xschem/bias.spice
 * corner runs replace the section, the supply and the temperature below
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8 idac=30u release=1u
