@@ -9,9 +9,10 @@ C {iopin.sym} -400 -260 0 0 {name=p2 lab=avss}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=vbcn}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=rep_en}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=in_p}
-C {ipin.sym} -400 -60 0 0 {name=p7 lab=in_n}
-C {opin.sym} -400 -20 0 0 {name=p8 lab=rep_out}
+C {ipin.sym} -400 -100 0 0 {name=p6 lab=rep_clamp}
+C {ipin.sym} -400 -60 0 0 {name=p7 lab=in_p}
+C {ipin.sym} -400 -20 0 0 {name=p8 lab=in_n}
+C {opin.sym} -400 20 0 0 {name=p9 lab=rep_out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rep_en}
@@ -41,59 +42,59 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=pre_n}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=in_p}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=avss}
-T {copy of the replica loads, 0.4 of a node, 5 uA at code 12} 1260 50 0 0 0.2 0.2 {}
+T {short copy of the replica loads, about 5 uA at code 12, 0.28 pF at the pin} 1260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M_PRE_N W=48 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=pre_p}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=in_n}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=avss}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=avss}
-T {copy of the replica loads, 0.4 of a node, 5 uA at code 12} 1580 50 0 0 0.2 0.2 {}
+T {short copy of the replica loads, about 5 uA at code 12, 0.28 pF at the pin} 1580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R_LOAD_P W=1 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l25 lab=avdd}
 C {lab_pin.sym} 0 250 0 1 {name=l26 lab=pre_p}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=avss}
-T {50 k, gain of about 7 at code 12} -20 270 0 0 0.2 0.2 {}
+T {37 k, gain of about 5 at code 12} -20 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R_LOAD_N W=1 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 190 0 1 {name=l28 lab=avdd}
 C {lab_pin.sym} 320 250 0 1 {name=l29 lab=pre_n}
 C {lab_pin.sym} 300 220 0 0 {name=l30 lab=avss}
-T {50 k, gain of about 7 at code 12} 300 270 0 0 0.2 0.2 {}
+T {37 k, gain of about 5 at code 12} 300 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=C_COUPLE_P model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 190 0 1 {name=l31 lab=gate_p}
 C {lab_pin.sym} 640 250 0 1 {name=l32 lab=pre_p}
-T {bottom plate on the preamp side} 620 270 0 0 0.2 0.2 {}
+T {0.2 pF, bottom plate on the preamp side} 620 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 220 0 0 {name=C_COUPLE_N model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 190 0 1 {name=l33 lab=gate_n}
 C {lab_pin.sym} 960 250 0 1 {name=l34 lab=pre_n}
-T {bottom plate on the preamp side} 940 270 0 0 0.2 0.2 {}
+T {0.2 pF, bottom plate on the preamp side} 940 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1280 220 0 0 {name=R_BIAS_P W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 190 0 1 {name=l35 lab=gate_p}
 C {lab_pin.sym} 1280 250 0 1 {name=l36 lab=vbcn}
 C {lab_pin.sym} 1260 220 0 0 {name=l37 lab=avss}
-T {high-pass at about 0.2 us, removes every dc offset ahead of the pair} 1260 270 0 0 0.2 0.2 {}
+T {1.1 M, 0.25 us with the coupling capacitor, so no dc offset ahead of the pair reaches it} 1260 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 220 0 0 {name=R_BIAS_N W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 190 0 1 {name=l38 lab=gate_n}
 C {lab_pin.sym} 1600 250 0 1 {name=l39 lab=vbcn}
 C {lab_pin.sym} 1580 220 0 0 {name=l40 lab=avss}
-T {high-pass at about 0.2 us, removes every dc offset ahead of the pair} 1580 270 0 0 0.2 0.2 {}
+T {1.1 M, 0.25 us with the coupling capacitor, so no dc offset ahead of the pair reaches it} 1580 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M_TAIL W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 410 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -20 440 0 0 {name=l42 lab=bias_on}
 C {lab_pin.sym} 20 470 0 1 {name=l43 lab=avss}
 C {lab_pin.sym} 20 440 0 1 {name=l44 lab=avss}
-T {2 units} -20 490 0 0 0.2 0.2 {}
+T {4 units} -20 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 440 0 0 {name=M_PAIR_P W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 410 0 1 {name=l45 lab=drain_p}
 C {lab_pin.sym} 300 440 0 0 {name=l46 lab=gate_p}
 C {lab_pin.sym} 340 470 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 340 440 0 1 {name=l48 lab=avss}
-T {low density, so the tail keeps 0.1 V at ss_cold} 300 490 0 0 0.2 0.2 {}
+T {low density, so the tail keeps 0.18 V at ss_cold} 300 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=M_PAIR_N W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 410 0 1 {name=l49 lab=drain_n}
 C {lab_pin.sym} 620 440 0 0 {name=l50 lab=gate_n}
 C {lab_pin.sym} 660 470 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 660 440 0 1 {name=l52 lab=avss}
-T {low density, so the tail keeps 0.1 V at ss_cold} 620 490 0 0 0.2 0.2 {}
+T {low density, so the tail keeps 0.18 V at ss_cold} 620 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=M_LOAD_P W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 410 0 1 {name=l53 lab=avdd}
 C {lab_pin.sym} 940 440 0 0 {name=l54 lab=drain_p}
@@ -111,13 +112,13 @@ C {lab_pin.sym} 1620 410 0 1 {name=l61 lab=avdd}
 C {lab_pin.sym} 1580 440 0 0 {name=l62 lab=drain_p}
 C {lab_pin.sym} 1620 470 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1620 440 0 1 {name=l64 lab=avdd}
-T {output stage at three times the pair current for speed} 1580 490 0 0 0.2 0.2 {}
+T {output stage at four times the pair current, for under 20 ns of delay} 1580 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M_COPY_N W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=avdd}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=drain_n}
 C {lab_pin.sym} 20 690 0 1 {name=l67 lab=stage2}
 C {lab_pin.sym} 20 660 0 1 {name=l68 lab=avdd}
-T {output stage at three times the pair current for speed} -20 710 0 0 0.2 0.2 {}
+T {output stage at four times the pair current, for under 20 ns of delay} -20 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M_SINK W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 630 0 1 {name=l69 lab=sink}
 C {lab_pin.sym} 300 660 0 0 {name=l70 lab=sink}
@@ -152,35 +153,53 @@ C {lab_pin.sym} -20 880 0 0 {name=l90 lab=rep_en}
 C {lab_pin.sym} 20 910 0 1 {name=l91 lab=stage2}
 C {lab_pin.sym} 20 880 0 1 {name=l92 lab=avdd}
 T {holds rep_out low while off} -20 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 880 0 0 {name=M_INV_P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 320 880 0 0 {name=M_CLAMP_INV_P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 850 0 1 {name=l93 lab=avdd}
-C {lab_pin.sym} 300 880 0 0 {name=l94 lab=stage2}
-C {lab_pin.sym} 340 910 0 1 {name=l95 lab=rep_out}
+C {lab_pin.sym} 300 880 0 0 {name=l94 lab=rep_clamp}
+C {lab_pin.sym} 340 910 0 1 {name=l95 lab=clamp_b}
 C {lab_pin.sym} 340 880 0 1 {name=l96 lab=avdd}
-T {output inverter, 20 fF load} 300 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M_INV_N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 850 0 1 {name=l97 lab=rep_out}
-C {lab_pin.sym} 620 880 0 0 {name=l98 lab=stage2}
+T {clamp inverter, logic size} 300 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=M_CLAMP_INV_N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 850 0 1 {name=l97 lab=clamp_b}
+C {lab_pin.sym} 620 880 0 0 {name=l98 lab=rep_clamp}
 C {lab_pin.sym} 660 910 0 1 {name=l99 lab=avss}
 C {lab_pin.sym} 660 880 0 1 {name=l100 lab=avss}
-T {output inverter, 20 fF load} 620 930 0 0 0.2 0.2 {}
-C {capa.sym} 960 880 0 0 {name=Cwire_pre_p m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 850 0 1 {name=l101 lab=pre_p}
-C {lab_pin.sym} 960 910 0 1 {name=l102 lab=avss}
-T {route to the coupling capacitor} 940 930 0 0 0.2 0.2 {}
-C {capa.sym} 1280 880 0 0 {name=Cwire_pre_n m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 850 0 1 {name=l103 lab=pre_n}
-C {lab_pin.sym} 1280 910 0 1 {name=l104 lab=avss}
-T {route to the coupling capacitor} 1260 930 0 0 0.2 0.2 {}
-C {capa.sym} 1600 880 0 0 {name=Cwire_gate_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 850 0 1 {name=l105 lab=gate_p}
-C {lab_pin.sym} 1600 910 0 1 {name=l106 lab=avss}
-T {short route to the pair} 1580 930 0 0 0.2 0.2 {}
-C {capa.sym} 0 1100 0 0 {name=Cwire_gate_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1070 0 1 {name=l107 lab=gate_n}
-C {lab_pin.sym} 0 1130 0 1 {name=l108 lab=avss}
-T {short route to the pair} -20 1150 0 0 0.2 0.2 {}
-C {capa.sym} 320 1100 0 0 {name=Cwire_stage2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1070 0 1 {name=l109 lab=stage2}
-C {lab_pin.sym} 320 1130 0 1 {name=l110 lab=avss}
-T {short route to the inverter} 300 1150 0 0 0.2 0.2 {}
+T {clamp inverter, logic size} 620 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 880 0 0 {name=M_HOLD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 850 0 1 {name=l101 lab=avdd}
+C {lab_pin.sym} 940 880 0 0 {name=l102 lab=clamp_b}
+C {lab_pin.sym} 980 910 0 1 {name=l103 lab=stage2}
+C {lab_pin.sym} 980 880 0 1 {name=l104 lab=avdd}
+T {holds rep_out low while clamped, so the first rising edge follows the release} 940 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=M_INV_P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 850 0 1 {name=l105 lab=avdd}
+C {lab_pin.sym} 1260 880 0 0 {name=l106 lab=stage2}
+C {lab_pin.sym} 1300 910 0 1 {name=l107 lab=rep_out}
+C {lab_pin.sym} 1300 880 0 1 {name=l108 lab=avdd}
+T {output inverter, 20 fF load} 1260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=M_INV_N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 850 0 1 {name=l109 lab=rep_out}
+C {lab_pin.sym} 1580 880 0 0 {name=l110 lab=stage2}
+C {lab_pin.sym} 1620 910 0 1 {name=l111 lab=avss}
+C {lab_pin.sym} 1620 880 0 1 {name=l112 lab=avss}
+T {output inverter, 20 fF load} 1580 930 0 0 0.2 0.2 {}
+C {capa.sym} 0 1100 0 0 {name=Cwire_pre_p m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1070 0 1 {name=l113 lab=pre_p}
+C {lab_pin.sym} 0 1130 0 1 {name=l114 lab=avss}
+T {route to the coupling capacitor} -20 1150 0 0 0.2 0.2 {}
+C {capa.sym} 320 1100 0 0 {name=Cwire_pre_n m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1070 0 1 {name=l115 lab=pre_n}
+C {lab_pin.sym} 320 1130 0 1 {name=l116 lab=avss}
+T {route to the coupling capacitor} 300 1150 0 0 0.2 0.2 {}
+C {capa.sym} 640 1100 0 0 {name=Cwire_gate_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1070 0 1 {name=l117 lab=gate_p}
+C {lab_pin.sym} 640 1130 0 1 {name=l118 lab=avss}
+T {short route to the pair} 620 1150 0 0 0.2 0.2 {}
+C {capa.sym} 960 1100 0 0 {name=Cwire_gate_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 1070 0 1 {name=l119 lab=gate_n}
+C {lab_pin.sym} 960 1130 0 1 {name=l120 lab=avss}
+T {short route to the pair} 940 1150 0 0 0.2 0.2 {}
+C {capa.sym} 1280 1100 0 0 {name=Cwire_stage2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 1070 0 1 {name=l121 lab=stage2}
+C {lab_pin.sym} 1280 1130 0 1 {name=l122 lab=avss}
+T {short route to the inverter} 1260 1150 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ comparator on a replica-like ring at 2 MHz, the smallest ring it squares, and it
 .param supply=1.8
 .temp 27
 .param node_current=12.5u
-.param ring=2m
+.param ring=10m
 .param offset=9m
 .param source_resistance=30k
 .param node_capacitance=9p
@@ -33,7 +33,12 @@ vrep_en_step rep_en_step 0 pwl(0 0 1u 0 1.001u {supply})
 vrep_en_hold rep_en_source rep_en_step 0
 rrep_en rep_en_source rep_en 1k
 
-* a dc offset steps in at 3 us, as a released replica's own offset would, then the ring grows from 0 to {ring} over 10 us
+* clamp from rep_en to the release at 3 us
+vrep_clamp_step rep_clamp_step 0 pwl(0 {supply} 3u {supply} 3.002u 0)
+vrep_clamp_hold rep_clamp_source rep_clamp_step 0
+rrep_clamp rep_clamp_source rep_clamp 1k
+
+* a dc offset steps in at the release, as a released replica's own offset would, and the ring grows from 0 to {ring} over 10 us
 vsine sine 0 sin(0 1 2meg)
 bstimulus stimulus 0 v = (time > 3u ? offset : 0) + ring * gain * min(1, max(0, (time - 3u) / 10u)) * v(sine)
 
@@ -49,7 +54,7 @@ cnode_n in_n 0 {node_capacitance}
 vsense_p in_p in_p_pin 0
 vsense_n in_n in_n_pin 0
 
-xcmp avdd_cmp 0 vbn vbcn rep_en in_p_pin in_n_pin rep_out comparator
+xcmp avdd_cmp 0 vbn vbcn rep_en rep_clamp in_p_pin in_n_pin rep_out comparator
 cload rep_out 0 20f
 
 .control
@@ -93,10 +98,12 @@ echo "current_off_ua $&current_off"
 echo "tail_min_v $&tail_min"
 
 * operating point while on, inputs at the common mode
-alter vrep_en_hold dc=$&supply_level
 alterparam offset=0
 alterparam ring=0
 reset
+alter vrep_en_hold dc=$&supply_level
+let release = -supply_level
+alter vrep_clamp_hold dc=$&release
 op
 let tail_v = v(xcmp.tail)
 echo "op tail_v $&tail_v"
