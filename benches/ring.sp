@@ -44,6 +44,7 @@ let worst_first = 0
 let worst_gap = 0
 let duty_low = 100
 let duty_high = 0
+let low_least = 1e3
 let worst_first_us = 0
 let worst_gap_us = 0
 
@@ -57,7 +58,7 @@ foreach code 0 12 31
   alterparam code = $code
   alterparam period = $&slow_period
   reset
-  tran 2n $&stop 0 2n
+  tran 4n $&stop 0 4n
 
   let threshold = mean(v(avdd)) / 2
   foreach trial 1 2
@@ -73,6 +74,7 @@ foreach code 0 12 31
     let first_periods = 99
     let gap_periods = 99
     let duty = 0
+    let low_ns = 0
     let previous = release
     let largest = 0
     let found = 0
@@ -105,6 +107,7 @@ foreach code 0 12 31
       let gap_periods = largest / ring_period
       meas tran high_mean avg v(rep_out) from=$&edge_second to=$&previous
       let duty = high_mean / mean(v(avdd)) * 100
+      let low_ns = (1 - high_mean / mean(v(avdd))) * ring_period * 1e9
       let ring_mhz = 1e-6 / ring_period
       echo code $code trial $trial: ring $&ring_mhz MHz, first edge $&first_us us, largest gap $&gap_us us, duty $&duty %
     else
@@ -129,6 +132,9 @@ foreach code 0 12 31
     if duty > duty_high
       let duty_high = duty
     end
+    if low_ns < low_least
+      let low_least = low_ns
+    end
   end
 end
 
@@ -138,5 +144,6 @@ echo "first_edge_us = $&worst_first_us"
 echo "largest_gap_us = $&worst_gap_us"
 echo "duty_min_pct = $&duty_low"
 echo "duty_max_pct = $&duty_high"
+echo "low_min_ns = $&low_least"
 .endc
 .end

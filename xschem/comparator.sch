@@ -77,12 +77,12 @@ C {lab_pin.sym} 1600 190 0 1 {name=l38 lab=gate_n}
 C {lab_pin.sym} 1600 250 0 1 {name=l39 lab=vbcn}
 C {lab_pin.sym} 1580 220 0 0 {name=l40 lab=avss}
 T {1.1 M, 0.25 us with the coupling capacitor, so no dc offset ahead of the pair reaches it} 1580 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M_TAIL W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M_TAIL W=4 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 410 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -20 440 0 0 {name=l42 lab=bias_on}
 C {lab_pin.sym} 20 470 0 1 {name=l43 lab=avss}
 C {lab_pin.sym} 20 440 0 1 {name=l44 lab=avss}
-T {4 units} -20 490 0 0 0.2 0.2 {}
+T {8 units, for speed at the larger mirrors} -20 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 440 0 0 {name=M_PAIR_P W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 410 0 1 {name=l45 lab=drain_p}
 C {lab_pin.sym} 300 440 0 0 {name=l46 lab=gate_p}
@@ -95,36 +95,36 @@ C {lab_pin.sym} 620 440 0 0 {name=l50 lab=gate_n}
 C {lab_pin.sym} 660 470 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 660 440 0 1 {name=l52 lab=avss}
 T {low density, so the tail keeps 0.18 V at ss_cold} 620 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=M_LOAD_P W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=M_LOAD_P W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 410 0 1 {name=l53 lab=avdd}
 C {lab_pin.sym} 940 440 0 0 {name=l54 lab=drain_p}
 C {lab_pin.sym} 980 470 0 1 {name=l55 lab=drain_p}
 C {lab_pin.sym} 980 440 0 1 {name=l56 lab=avdd}
 T {diode loads keep the pair drains still} 940 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 440 0 0 {name=M_LOAD_N W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 440 0 0 {name=M_LOAD_N W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 410 0 1 {name=l57 lab=avdd}
 C {lab_pin.sym} 1260 440 0 0 {name=l58 lab=drain_n}
 C {lab_pin.sym} 1300 470 0 1 {name=l59 lab=drain_n}
 C {lab_pin.sym} 1300 440 0 1 {name=l60 lab=avdd}
 T {diode loads keep the pair drains still} 1260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 440 0 0 {name=M_COPY_P W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 440 0 0 {name=M_COPY_P W=8 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 410 0 1 {name=l61 lab=avdd}
 C {lab_pin.sym} 1580 440 0 0 {name=l62 lab=drain_p}
 C {lab_pin.sym} 1620 470 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1620 440 0 1 {name=l64 lab=avdd}
 T {output stage at four times the pair current, for under 20 ns of delay} 1580 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M_COPY_N W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M_COPY_N W=8 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=avdd}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=drain_n}
 C {lab_pin.sym} 20 690 0 1 {name=l67 lab=stage2}
 C {lab_pin.sym} 20 660 0 1 {name=l68 lab=avdd}
 T {output stage at four times the pair current, for under 20 ns of delay} -20 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M_SINK W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M_SINK W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 630 0 1 {name=l69 lab=sink}
 C {lab_pin.sym} 300 660 0 0 {name=l70 lab=sink}
 C {lab_pin.sym} 340 690 0 1 {name=l71 lab=avss}
 C {lab_pin.sym} 340 660 0 1 {name=l72 lab=avss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=M_SINK_OUT W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=M_SINK_OUT W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 630 0 1 {name=l73 lab=stage2}
 C {lab_pin.sym} 620 660 0 0 {name=l74 lab=sink}
 C {lab_pin.sym} 660 690 0 1 {name=l75 lab=avss}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 980 630 0 1 {name=l77 lab=hysteresis}
 C {lab_pin.sym} 940 660 0 0 {name=l78 lab=bias_on}
 C {lab_pin.sym} 980 690 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 980 660 0 1 {name=l80 lab=avss}
-T {about 50 nA, 2 mV of hysteresis at the input} 940 710 0 0 0.2 0.2 {}
+T {about 50 nA, steered to hold the present state} 940 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=M_HYS_P W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 630 0 1 {name=l81 lab=drain_p}
 C {lab_pin.sym} 1260 660 0 0 {name=l82 lab=rep_out}
