@@ -173,7 +173,7 @@ C {lab_pin.sym} 1620 1270 0 1 {name=l111 lab=copy_ip}
 C {lab_pin.sym} 1620 1330 0 1 {name=l112 lab=avss}
 C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=copy_ip}
 C {lab_pin.sym} 1620 1300 0 1 {name=l114 lab=avss}
-T {load copy, the step is a fixed fraction of nUT at every code and corner} 1560 1350 0 0 0.2 0.2 {}
+T {copy of half a node's loads, so the step follows the loads at every code and corner} 1560 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=M_CLAMP_IN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1470 0 1 {name=l200 lab=out_in}
 C {lab_pin.sym} 1300 1530 0 1 {name=l201 lab=copy_in}
@@ -185,13 +185,13 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l204 lab=copy_in}
 C {lab_pin.sym} 1620 1530 0 1 {name=l205 lab=avss}
 C {lab_pin.sym} 1580 1500 0 0 {name=l206 lab=copy_in}
 C {lab_pin.sym} 1620 1500 0 1 {name=l207 lab=avss}
-T {load copy, the step is a fixed fraction of nUT at every code and corner} 1560 1550 0 0 0.2 0.2 {}
+T {copy of half a node's loads, so the step follows the loads at every code and corner} 1560 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=M_CLAMP_Q W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1940 1270 0 1 {name=l114 lab=out_qp}
 C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
 C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
 C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
-T {holds the Q pair at zero} 1880 1350 0 0 0.2 0.2 {}
+T {holds the Q pair at zero, wide so it adds no code-dependent term to the step} 1880 1350 0 0 0.2 0.2 {}
 C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
 C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}
