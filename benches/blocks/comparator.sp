@@ -1,7 +1,7 @@
 comparator on a replica-like ring at 2 MHz, the smallest ring it squares, and its operating point
 .include build/xschem/bias.spice
 .include build/xschem/comparator.spice
-* corner runs replace the section, the supply and the temperature below
+* corner runs replace the section, the supply, the temperature and the node current below
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
