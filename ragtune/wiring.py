@@ -1,7 +1,7 @@
 """Estimated wire loads of the replica from the sections' extracted wiring, per unit of tail current.
 
-python3 -m ragtune.wiring [--write] prints the estimate, and with --write puts it into the Cwire_out_* capacitors
-of xschem/replica.sch.
+python3 -m ragtune.wiring [--write] prints the estimate, and with --write puts it into the Cwire_* capacitors of
+xschem/replica.sch.
 """
 
 import argparse
@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("cpole_lo", "cpole_hi")
 OUTPUTS = ("out_ip", "out_in", "out_qp", "out_qn")
+PAIRS = {"i": ("out_ip", "out_in"), "q": ("out_qp", "out_qn")}
 TAILS = ("tail_i", "tail_q")
 SCHEMATIC = ROOT / "xschem" / "replica.sch"
 
@@ -40,8 +41,9 @@ def _value(word):
 
 
 def wiring(path):
-    """Capacitance in F from each output node to every other net, from the C lines of an extracted netlist."""
-    total = dict.fromkeys(OUTPUTS, 0.0)
+    """Capacitance in F of each output node to every net but its partner, and of each p-n pair, from an extracted netlist."""
+    loads = dict.fromkeys([*OUTPUTS, *PAIRS], 0.0)
+    partner = {node: path for path, pair in PAIRS.items() for node in pair}
     found = False
     for line in _lines(path):
         words = line.split()
@@ -49,12 +51,16 @@ def wiring(path):
             continue
         found = True
         value = _value(words[3])
-        for node in words[1:3]:
-            if node in total:
-                total[node] += value
+        first, second = words[1:3]
+        if first in partner and partner[first] == partner.get(second):
+            loads[partner[first]] += value
+            continue
+        for node in (first, second):
+            if node in OUTPUTS:
+                loads[node] += value
     if not found:
         raise WiringError(f"{path} has no wiring capacitors")
-    return total
+    return loads
 
 
 def tail_width(path):
@@ -71,23 +77,26 @@ def tail_width(path):
 
 
 def estimate(extracted, schematics):
-    """Replica wire load of each output node: the mean over the sections of wiring per um of tail, times its tail."""
+    """Replica wire loads: the mean over the sections of wiring per um of tail, times the replica's tail.
+
+    Keys are the output nodes (to avss) and the paths i and q (between p and n).
+    """
     replica = tail_width(schematics["replica"])
-    per_unit = {node: 0.0 for node in OUTPUTS}
+    per_unit = dict.fromkeys([*OUTPUTS, *PAIRS], 0.0)
     for section in SECTIONS:
         loads = wiring(extracted[section])
         width = tail_width(schematics[section])
-        for node in OUTPUTS:
-            per_unit[node] += loads[node] / width / len(SECTIONS)
-    return {node: per_unit[node] * replica for node in OUTPUTS}
+        for name in per_unit:
+            per_unit[name] += loads[name] / width / len(SECTIONS)
+    return {name: value * replica for name, value in per_unit.items()}
 
 
 def write(loads, schematic=SCHEMATIC):
     text = schematic.read_text()
-    for node, value in loads.items():
-        text, count = re.subn(rf"(name=Cwire_{node} m=1 value=)[^ }}]+", rf"\g<1>{value * 1e15:.0f}f", text)
+    for name, value in loads.items():
+        text, count = re.subn(rf"(name=Cwire_{name} m=1 value=)[^ }}]+", rf"\g<1>{value * 1e15:.0f}f", text)
         if count != 1:
-            raise WiringError(f"{schematic} has {count} capacitors Cwire_{node}")
+            raise WiringError(f"{schematic} has {count} capacitors Cwire_{name}")
     schematic.write_text(text)
 
 
@@ -95,12 +104,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--write", action="store_true", help="write the estimate into xschem/replica.sch")
     arguments = parser.parse_args()
-    extracted = {section: ROOT / "build" / "extracted" / f"{section}.spice" for section in SECTIONS}
+    extracted = {section: ROOT / "build" / "pex" / f"{section}.spice" for section in SECTIONS}
     schematics = {cell: ROOT / "build" / "xschem" / f"{cell}.spice" for cell in (*SECTIONS, "replica")}
     try:
         loads = estimate(extracted, schematics)
-        for node, value in loads.items():
-            print(f"Cwire_{node} = {value * 1e15:.1f} fF")
+        for name, value in loads.items():
+            print(f"Cwire_{name} = {value * 1e15:.1f} fF")
         if arguments.write:
             write(loads)
     except WiringError as error:

@@ -13,18 +13,21 @@ def paths(low="cpole_lo_extracted.spice", high="cpole_hi_extracted.spice"):
     return extracted, schematics
 
 
-def test_wiring_sums_each_node_against_every_net():
+def test_wiring_sums_each_node_against_every_net_but_its_partner():
     loads = wiring.wiring(CASES / "cpole_lo_extracted.spice")
-    assert loads["out_ip"] == pytest.approx(200e-15)
-    assert loads["out_in"] == pytest.approx(50e-15)
+    assert loads["out_ip"] == pytest.approx(150e-15)
+    assert loads["out_in"] == pytest.approx(0)
+    assert loads["i"] == pytest.approx(50e-15)
     assert loads["out_qp"] == pytest.approx(20e-15)
     assert loads["out_qn"] == pytest.approx(10e-15)
+    assert loads["q"] == pytest.approx(0)
 
 
 def test_unit_prefixes():
     loads = wiring.wiring(CASES / "cpole_hi_extracted.spice")
     assert loads["out_in"] == pytest.approx(12e-15)
     assert loads["out_qp"] == pytest.approx(10e-15)
+    assert loads["q"] == pytest.approx(3e-15)
 
 
 def test_tail_width_counts_copies_and_continuation_lines():
@@ -34,18 +37,22 @@ def test_tail_width_counts_copies_and_continuation_lines():
 
 def test_estimate_is_the_mean_per_unit_of_tail():
     loads = wiring.estimate(*paths())
-    assert loads["out_ip"] == pytest.approx((200 / 440 + 40 / 100) / 2 * 100 * 1e-15)
-    assert loads["out_in"] == pytest.approx((50 / 440 + 12 / 100) / 2 * 100 * 1e-15)
+    assert loads["out_ip"] == pytest.approx((150 / 440 + 40 / 100) / 2 * 100 * 1e-15)
+    assert loads["out_in"] == pytest.approx((0 / 440 + 12 / 100) / 2 * 100 * 1e-15)
+    assert loads["i"] == pytest.approx((50 / 440 + 0 / 100) / 2 * 100 * 1e-15)
+    assert loads["q"] == pytest.approx((0 / 440 + 3 / 100) / 2 * 100 * 1e-15)
 
 
 def test_write_sets_each_capacitor(tmp_path):
     schematic = tmp_path / "replica.sch"
-    schematic.write_text("".join(f"C {{capa.sym}} 0 0 0 0 {{name=Cwire_{node} m=1 value=30f footprint=1206}}\n"
-                                 for node in wiring.OUTPUTS))
-    wiring.write({"out_ip": 42.7e-15, "out_in": 11.7e-15, "out_qp": 6e-15, "out_qn": 9e-15}, schematic)
+    schematic.write_text("".join(f"C {{capa.sym}} 0 0 0 0 {{name=Cwire_{name} m=1 value=30f footprint=1206}}\n"
+                                 for name in (*wiring.OUTPUTS, *wiring.PAIRS)))
+    wiring.write({"out_ip": 42.7e-15, "out_in": 11.7e-15, "out_qp": 6e-15, "out_qn": 9e-15, "i": 20e-15, "q": 21e-15},
+                 schematic)
     text = schematic.read_text()
     assert "name=Cwire_out_ip m=1 value=43f" in text
     assert "name=Cwire_out_in m=1 value=12f" in text
+    assert "name=Cwire_q m=1 value=21f" in text
     assert "value=30f" not in text
 
 

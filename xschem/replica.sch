@@ -122,19 +122,19 @@ C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
 C {lab_pin.sym} 660 900 0 1 {name=l82 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=30 L=18.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=30 L=18.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=30 L=18.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
 T {half of the path capacitor, trimmed with a comparator on each pair} 1700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=30 L=18.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
 T {half of the path capacitor, trimmed with a comparator on each pair} 2020 50 0 0 0.2 0.2 {}
@@ -192,19 +192,27 @@ C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
 C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
 C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
 T {holds the Q pair at zero, wide so it adds no code-dependent term to the step} 1880 1350 0 0 0.2 0.2 {}
-C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=132f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
 C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}
-T {route to the comparators, as cpole_hi per g_eff} -80 1750 0 0 0.2 0.2 {}
-C {capa.sym} 280 1700 0 0 {name=Cwire_out_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
+T {written by ragtune/wiring.py} -80 1750 0 0 0.2 0.2 {}
+C {capa.sym} 280 1700 0 0 {name=Cwire_out_in m=1 value=121f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 280 1670 0 1 {name=lw_out_in_top lab=out_in}
 C {lab_pin.sym} 280 1730 0 1 {name=lw_out_in_bottom lab=avss}
-T {route to the comparators, as cpole_hi per g_eff} 240 1750 0 0 0.2 0.2 {}
-C {capa.sym} 600 1700 0 0 {name=Cwire_out_qp m=1 value=30f footprint=1206 device="ceramic capacitor"}
+T {written by ragtune/wiring.py} 240 1750 0 0 0.2 0.2 {}
+C {capa.sym} 600 1700 0 0 {name=Cwire_out_qp m=1 value=113f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 600 1670 0 1 {name=lw_out_qp_top lab=out_qp}
 C {lab_pin.sym} 600 1730 0 1 {name=lw_out_qp_bottom lab=avss}
-T {route to the comparators, as cpole_hi per g_eff} 560 1750 0 0 0.2 0.2 {}
-C {capa.sym} 920 1700 0 0 {name=Cwire_out_qn m=1 value=30f footprint=1206 device="ceramic capacitor"}
+T {written by ragtune/wiring.py} 560 1750 0 0 0.2 0.2 {}
+C {capa.sym} 920 1700 0 0 {name=Cwire_out_qn m=1 value=117f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 920 1670 0 1 {name=lw_out_qn_top lab=out_qn}
 C {lab_pin.sym} 920 1730 0 1 {name=lw_out_qn_bottom lab=avss}
-T {route to the comparators, as cpole_hi per g_eff} 880 1750 0 0 0.2 0.2 {}
+T {written by ragtune/wiring.py} 880 1750 0 0 0.2 0.2 {}
+C {capa.sym} 1240 1700 0 0 {name=Cwire_i m=1 value=57f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 1670 0 1 {name=lw_i_top lab=out_ip}
+C {lab_pin.sym} 1240 1730 0 1 {name=lw_i_bottom lab=out_in}
+T {written by ragtune/wiring.py} 1200 1750 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1700 0 0 {name=Cwire_q m=1 value=52f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1560 1670 0 1 {name=lw_q_top lab=out_qp}
+C {lab_pin.sym} 1560 1730 0 1 {name=lw_q_bottom lab=out_qn}
+T {written by ragtune/wiring.py} 1520 1750 0 0 0.2 0.2 {}
