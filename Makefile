@@ -63,9 +63,10 @@ plots: setup all
 	signoff sim signoff/ragtune.toml tuned --samples 0
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
 
-# fresh mismatch draws at the corners where the tuned rows are tightest, on a seed that CI does not use
+# fresh mismatch draws at the corners where the tuned and ring rows are tightest, on a seed that CI does not use
 mismatch: setup all
-	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch
+	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch/tuned
+	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 9107 --out build/mismatch/ring
 
 # crossed corners, outside CI, two simulations at a time
 # each corner has its own run folder, so a corner can be rerun alone (CROSSED_CORNERS=fs_cold)
