@@ -94,13 +94,17 @@ clean:
 	rm -rf build
 
 # complex-pole cells drawn in Magic from the kit's device generators, extracted with their fingers merged
+DRAWN := cpole_lo cpole_hi
 .PHONY: layout extract layout-pictures
 all: extract
-layout: netlists
-	$(PYTHON) layout/cpole.py
+layout: $(DRAWN:%=build/layout/%.gds)
+extract: $(DRAWN:%=build/pex/%.spice)
 
-extract: layout
-	$(PYTHON) layout/cpole.py --extract
+build/layout/%.gds: layout/cpole.py
+	$(PYTHON) layout/cpole.py $*
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice
+	$(PYTHON) layout/cpole.py --extract $*
 
 # layout pictures for the datasheet
 layout-pictures: layout

@@ -90,3 +90,87 @@ load and latch left no room for any gate common mode, so it missed edges on 4 mV
 with 0.62 V, and its mismatch offset was about 5 mV at 3 sigma. It was not adopted. The first cut squares the ring
 in every whole-circuit run so far, and its delay is the same on every edge of a trial, so it cancels in the count.
 A folded or current-mode latch stage is the next candidate.
+
+Calibration lost edges on the replica's offset
+----------------------------------------------
+
+With 20 mismatch samples at ff_cold on a fresh seed (``signoff sim signoff/ragtune.toml tuned --corner ff_cold
+--samples 20 --seed 4242``), 3 samples calibrated to 2.18, 2.35 and 2.41 MHz. The replica ring, 3.6 to 7 mV at
+release, sat on up to 3.6 mV of its own DC offset (the Q pair's offset through M_IM), and the DC-coupled comparator
+added 8 mV more, so rep_out stayed high for whole trials and each such trial ended on the no-edge limit as slow.
+The comparator now has a preamplifier of nfet devices whose gates are the replica nodes, with resistor loads, and
+its outputs are AC-coupled (0.2 pF MIM and 1.1 MOhm res_high_po to vbcn) into the second stage, so no DC offset
+ahead of the second stage's pair reaches it. The same run now puts all 20 samples at 1.954 to 2.065 MHz (schematic
+sections, before the layout).
+
+Comparator kicked back onto its input
+-------------------------------------
+
+A five-transistor second stage pushed about 8 mV from its output swing back onto the pair gates through the gate
+to drain capacitance. The pair now has diode loads, and the output stage is made of copies of those loads at four
+times the current (comparator block bench, schematic).
+
+Comparator tail without headroom
+--------------------------------
+
+With the second stage's pair gates at vbn the tail had 0.02 to 0.05 V at ss_cold. The gates now sit at vbcn and the
+pair is a low-density W/L = 32/1 device, which leaves 0.16 to 0.22 V on the tail at the five corners (operating
+point in the comparator block bench, schematic).
+
+Replica step followed the code and the resistor corner
+------------------------------------------------------
+
+The clamp step was a DAC-derived current into a res_high_po resistor, so it followed both the code and the resistor
+corner (8 to 16 mV). The resistor is replaced by switched copies of the replica's load devices (W = 96 um,
+L = 3 um) on each I node, so the step tracks the loads: -16.6 to -16.8 mV at codes 0, 12 and 31 in the replica
+block bench. A step four times larger moves the ring by only -0.3 to -0.7% at ss_cold.
+
+First edge late after release
+-----------------------------
+
+The ring started at its I maximum, and rep_out could be high at the release, so the first counted edge came late.
+The step now goes into out_in, and the comparator takes rep_clamp and holds rep_out low while clamped. The first
+rising edge now comes 0.24 to 0.37 ring periods after the release (ring rows, 20 samples at every corner).
+
+Comparator duty skew
+--------------------
+
+Mirrors of W = 4 um, L = 1 um in the output stage gave up to 65% duty at ff_cold. They are now W = 8 um, L = 2 um
+with an eight-unit tail. The duty still reaches 62 to 68% at code 0 at the hot corners. The controller needs
+only the low phase to be long enough for its both-edge synchroniser, so the binding ring row is the shortest low
+phase (at least 125 ns), and the two duty rows of 40 to 60%, first written as binding, were made stretch rows once
+they missed there.
+
+Extracted sections slowed every bench
+-------------------------------------
+
+Magic extracts each finger of the drawn devices as a transistor of its own, 312 in both sections against 44 in
+the schematics. A 10 us transient of the two sections took 17.9 s on that netlist against 2.6 s on the schematic,
+and one calibrate run at tt took 8 minutes against 3, which would have put CI well over its time. The layout
+script now extracts the cells itself (``make extract``, Magic with the same settings) and merges the parallel
+fingers of each device into one instance with m and mult equal to the finger count, sharing out the junction areas
+so that their totals are unchanged. The same transient takes 2.5 s, and the sections configuration signs off on
+that netlist (LVS match).
+
+Layout wiring three to four times the estimate
+----------------------------------------------
+
+The drawn sections carry 90 to 115 fF from each cpole_hi output to avss against the 30 fF estimated, 220 to
+260 fF on each cpole_lo output against 66 fF, 25 to 100 fF to the node's own tail, and 58 to 214 fF between the p
+and n outputs of a path (``python3 layout/cpole.py --wiring`` on Magic's extraction). The replica, which is not
+drawn, therefore carries the sections' wiring per um of tail width, to avss on each node and between p and n of each
+path, written into its schematic by ``python3 -m ragtune.wiring --write`` from the extracted sections.
+
+Replica tracking after extraction
+---------------------------------
+
+On the extracted sections with the replica's new wire loads, tracking (tuned.tracking_pct, nominal) read -1.48%
+at tt, -1.15% at ss_hot, -1.11% at ss_hot_lowcap, -1.79% at ss_cold and -2.03% at ff_cold with the replica MIM at
+W = 30 um, L = 18.07 um. The two cap corners agree within 0.05%, so the MIM share of the replica now matches the
+sections'. L = 17.69 um gave +0.05, -0.01, -0.30, -0.62 and -0.95% (ss_hot, ss_hot_lowcap, tt, ss_cold,
+ff_cold), and W = 29.99 um, L = 17.55 um gives +0.51, +0.41, +0.15, -0.13 and -0.53% (``signoff sim
+signoff/ragtune.toml tuned --corner tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0``). A trim can only centre
+the spread. At a fixed code the ring reads about 0.6% fast at ss_hot and 0.8% slow at ff_cold against tt, and the
+ratio of the two sections' own poles moves by 1% over the same corners (1.0075 at ss_hot, 1.017 at ff_cold, scaled
+by their M_IM units), so part of the non-MIM capacitance that follows temperature and process differs between the
+cells. The tracking row stays pending at +0.51% and -0.53%.

@@ -88,7 +88,8 @@ Plan review
      - A 2% mismatch between the Q-to-I and I-to-Q M_IM devices costs about 2 dB of image rejection.
      - minor
      - The budget carries it, and the M_IM pairs are laid out common-centroid.
-     - The image_rejection row with mismatch. The layout is not drawn yet.
+     - The image_rejection row with mismatch, on the extracted sections, whose M_IM rows are drawn A B C D D C B A
+       (layout/cpole.py).
    * - DR12
      - A PMOS comparator pair at the replica's 0.55 V output needs 1.81 V at ss and -40 C.
      - serious
@@ -121,20 +122,75 @@ Second review
      - serious
      - A trial ends as slow when rep_out shows no edge for 2.5 us, so a dead replica still ends within 40 us.
        The clamp step is 8 to 16 mV over the DAC range, and the replica's ten-period amplitude ratio stays within
-       0.77 to 1.35 at every corner and code (block bench replica_ring, schematic). The comparator's offset is not yet within 2 mV (a systematic -6 mV at
-       ss_cold with a 0.55 V common mode in its block bench).
+       0.77 to 1.35 at every corner and code (block bench replica_ring, schematic). The comparator's offset is now
+       kept out of the count by AC coupling (R3.4).
      - The logic bench (dead and stuck replicas), calibrate and calibrate_agrees at every corner with mismatch.
-       The comparator offset is still open and listed in signoff/pending.
    * - R2.3
      - Rows that bind on the extracted core are planned on schematics, and a replica without wiring
        capacitance would track sections that have it.
      - serious
      - tuned simulates both sections' extracted netlists and fails where they are missing, and the replica
        gets the extracted wiring capacitance per unit of g_eff.
-     - Not built yet: the layout of the sections is pending.
+     - Every bench simulates the sections' extracted netlists (signoff/ragtune.toml), and ragtune/wiring.py writes
+       the replica's wire loads from them. Met.
    * - R2.4
      - No signal tells the analog side when to open the bias shorting switches, and rep_clamp or rep_en would
        short the inputs at the wrong times.
      - serious
      - ragtune_ctrl drives bias_short, high in reset, while en is low and over the 1 us settle.
      - calibrate at every corner, and the logic testbench.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R3.1
+     - 3 of 20 fresh samples at ff_cold calibrate to 2.18 to 2.41 MHz, because trials over an offset ring see no
+       edge, end on the no-edge limit as slow, and the search climbs. The rule and the controller agree, so
+       calibrate_agrees can't see it.
+     - serious
+     - The count is made independent of DC offset (R3.4), with ring rows at 20 samples a corner and make
+       mismatch on a fresh seed.
+     - Rows ring_first_edge, ring_largest_gap and ring_low_phase, make mismatch, and the centre_frequency row. The
+       failing case now puts 20 of 20 samples at 1.954 to 2.065 MHz.
+   * - R3.2
+     - The first-cut comparator's tail has 0.03 V at ss_cold, with -6 mV of systematic offset and 43 to 46 ns of
+       delay.
+     - serious
+     - A new comparator with its pair gates at vbcn and a low-density pair, 0.16 to 0.22 V on the tail at every
+       locked corner.
+     - The ring rows at ss_cold, the comparator block bench (operating point) and make crossed. Delay is 18.8 to
+       29.8 ns against the plan's 20 ns and stays in signoff/pending.
+   * - R3.3
+     - tuned reads the tail headroom at code 12, not at the calibrated code.
+     - minor
+     - It reads it at the calibrated code.
+     - Row tail_headroom (at least 0.2 V) at every corner.
+   * - R3.4
+     - The replica's own offset (2.3 mV sigma) can't be cancelled while it is clamped, and the ring at release
+       (3.6 to 7 mV) follows the code and the resistor corner.
+     - serious
+     - The comparator's preamplifier is AC-coupled into its second stage, and the clamp step comes from
+       switched copies of the load devices (about 16.7 mV at every code).
+     - The ring rows at 20 samples at every corner, and make mismatch.
+   * - R3.5
+     - The replica's real part has about 12 kHz sigma, so the ring can change threefold over a trial.
+     - serious
+     - An edge every period to 4 sigma with at most 0.5% pull is required. With the larger step and the AC
+       coupling, a 4 sigma offset or a 4 sigma decay alone keeps every edge.
+     - The ring rows. Not met at 4 sigma of both at once (code 0 loses edges, pull up to -1.5%), listed in
+       signoff/pending. A trim of the replica's real part was not attempted.
+   * - R3.6
+     - The cells carry different shares of MIM per unit, so tracking moves 1.1% between the cap corners.
+     - serious
+     - The replica's wire loads follow the extracted sections per unit, and its MIM is retrimmed on them.
+     - Row tracking at every corner. The cap corners now agree within 0.1%, but a spread of about 1% with
+       temperature and process remains (+0.51% to -0.53%), and the row stays in signoff/pending.
