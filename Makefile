@@ -64,9 +64,12 @@ plots: setup all
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
 
 # fresh mismatch draws at the corners where the tuned and ring rows are tightest, on a seed that CI does not use
+# a miss in the first still runs the second
 mismatch: setup all
-	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch/tuned
-	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 9107 --out build/mismatch/ring
+	@status=0; \
+	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch/tuned || status=1; \
+	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 9107 --out build/mismatch/ring || status=1; \
+	exit $$status
 
 # crossed corners, outside CI, two simulations at a time
 # each corner has its own run folder, so a corner can be rerun alone (CROSSED_CORNERS=fs_cold)
