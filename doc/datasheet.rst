@@ -74,20 +74,34 @@ two rising edges of rep_out and counts both clock edges over the next eight peri
    * - done
      - asserted with rep_en low, the code held until en falls or reset
 
-Calibration takes 26 to 30 us from en on the schematic (calibrate bench at every corner).
+Calibration takes 25.4 to 28.6 us from en (calibrate bench at every corner with the sections extracted, in the
+run behind the README's results).
 
 Response
 --------
 
 .. image:: response_tt.png
 
-The complex response at tt after calibration, on the schematic, with the response at the reset code and the ideal
-Butterworth response scaled to the same peak.
+The complex response at tt after calibration, with the sections extracted, with the response at the reset code and
+the ideal Butterworth response scaled to the same peak.
 
 .. image:: response_corners.png
 
-The wanted response at every corner after calibration (solid) and at code 12 (dashed), on the schematic.
+The wanted response at every corner after calibration (solid) and at code 12 (dashed), with the sections
+extracted.
 
-Both plots are made by ``make plots``, which runs ``signoff sim signoff/ragtune.toml tuned
---samples 0`` (no mismatch sample) and plots its response files. To plot those of a whole
-``signoff run`` instead, pass ``build/signoff/ragtune`` to ``python3 -m ragtune.plots``.
+Both plots are made by ``python3 -m ragtune.plots build/signoff/ragtune doc`` from the nominal runs of
+``make check``. ``make plots`` makes the same plots from ``signoff sim signoff/ragtune.toml tuned --samples 0``
+(no mismatch sample).
+
+Layout
+------
+
+.. image:: cpole_lo_layout.png
+
+.. image:: cpole_hi_layout.png
+
+cpole_lo (369.8 x 639.0 um) and cpole_hi (369.8 x 462.0 um), drawn by ``layout/cpole.py`` from the kit's device
+generators and pictured by ``make layout-pictures``. The coupling capacitor arrays are at the bottom, then the bias
+resistors and switches, the tails, the input pairs, the three load rows and the load capacitor array
+with its ring of dummy units at the top.

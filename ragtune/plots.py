@@ -49,7 +49,7 @@ def typical(run, output):
     axes.plot(frequency, table["tuned_image_db"], label="image (-f), calibrated")
     axes.plot(frequency, table["nominal_wanted_db"], "--", label="wanted at code 12")
     axes.plot(frequency, reference, ":", color="black", label="ideal, same peak")
-    finish(figure, axes, output / "response_tt.png", ylim=(peak - 40, peak + 3), title="ragtune at tt, schematic")
+    finish(figure, axes, output / "response_tt.png", ylim=(peak - 40, peak + 3), title="ragtune at tt, sections extracted")
 
 
 def corners(run, output):
@@ -61,7 +61,7 @@ def corners(run, output):
         axes.plot(frequency, table["tuned_wanted_db"], color=colour, label=corner)
         axes.plot(frequency, table["nominal_wanted_db"], "--", color=colour, linewidth=0.8)
     finish(figure, axes, output / "response_corners.png", ylim=(10, 42),
-           title="calibrated (solid) and at code 12 (dashed), schematic")
+           title="calibrated (solid) and at code 12 (dashed), sections extracted")
 
 
 def main():

@@ -20,35 +20,104 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet), from one run of `make check`, that is
-`signoff run signoff/ragtune.toml`, whose figures are in `build/signoff/ragtune/spec/values.csv`. Rows with mismatch give the
-range over the fixed-seed samples at each corner (5 for tuned, 3 for calibrate). The limits are the specification's.
+Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
+on a fresh clone of commit 0d30732, whose figures are in `build/signoff/ragtune/spec/values.csv`. In calibrate,
+tuned and cmloop the two sections are simulated from their extracted layout (`make extract`) and every other block
+from its schematic. startup simulates the whole analog top, so its sections are extracted too. ring simulates only
+the replica, comparator, bias and DAC, whose schematics carry estimated wire loads. Rows with mismatch give the range over the fixed-seed samples at each corner. The limits are
+the specification's except where a row is marked as the project's own.
 
-| figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|---|
-| code found by ragtune_ctrl | | 17 | 24 | 19 | 14 | 10 | calibrate |
-| calibration time (us) | at most 40 | 26.6 | 29.7 | 27.6 | 29.0 | 27.6 | calibrate |
-| 2 MHz tone gain (dB) | at least 24 | 36.9 | 37.7 | 37.8 | 37.5 | 37.2 | calibrate |
-| 2 MHz tone gain with mismatch (dB) | at least 24 | 36.8 to 37.0 | 37.6 to 37.9 | 37.6 to 37.9 | 37.4 to 37.8 | 37.1 to 37.5 | calibrate |
-| controller code against the rule on analog counts (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | calibrate |
-| power after calibration (mW) | at most 1.2 at tt | 0.61 | 0.65 | 0.59 | 0.49 | 0.53 | calibrate |
-| centre frequency at code 12, before calibration (MHz) | reported | 1.743 | 1.440 | 1.662 | 1.878 | 2.153 | tuned |
-| centre frequency at code 0 and 31 (MHz) | | 1.058, 2.779 | 0.874, 2.299 | 1.011, 2.650 | 1.141, 2.984 | 1.307, 3.431 | tuned |
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.021 | 1.988 | 2.033 | 1.999 | 2.014 | tuned |
-| the same with mismatch (MHz) | 1.90 to 2.10 | 1.990 to 2.033 | 1.971 to 2.009 | 1.987 to 2.024 | 1.973 to 2.027 | 1.988 to 2.046 | tuned |
-| replica tracking (%) | | -0.13 | +0.60 | -0.49 | -0.00 | -0.99 | tuned |
-| least tail Vsd, code 12 (V) | | 0.65 | 0.54 | 0.61 | 0.30 | 0.74 | tuned |
-| gain at 2 MHz (dB) | at least 24 | 36.4 | 37.3 | 37.3 | 36.7 | 36.4 | tuned |
-| image rejection at 2 MHz (dB) | at least 27 | 35.9 | 35.8 | 35.9 | 36.0 | 36.2 | tuned |
-| the same with mismatch (dB) | at least 27 | 34.4 to 38.9 | 34.6 to 37.9 | 34.6 to 38.5 | 34.2 to 39.6 | 34.3 to 40.2 | tuned |
-| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.2 | 12.0 | 8.8 | 9.7 | tuned |
-| common-mode loop gain, worst cell and code | at most 0.7 | 0.503 | 0.503 | 0.503 | 0.504 | 0.502 | cmloop |
-| replica start-up at code 0 and 31 (us) | at most 5 | 2.61, 1.79 | 2.86, 1.89 | 2.71, 1.82 | 2.50, 1.75 | 2.39, 1.71 | startup |
+| figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | netlist | bench |
+|---|---|---|---|---|---|---|---|---|
+| code found by ragtune_ctrl |  | 17 | 24 | 19 | 14 | 10 | extracted sections | calibrate |
+| calibration time (us) | at most 40 | 25.4 | 28.6 | 26.4 | 27.9 | 25.8 | extracted sections | calibrate |
+| 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.5 | 37.5 | 37.3 | 37.1 | extracted sections | calibrate |
+| 2 MHz tone gain, 3 samples (dB) | at least 24 | 36.8 to 37.0 | 37.6 to 37.7 | 37.6 to 37.8 | 37.4 to 37.6 | 37.3 to 37.5 | extracted sections | calibrate |
+| controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | extracted sections | calibrate |
+| power after calibration (mW) | at most 1.2 at tt | 0.62 | 0.66 | 0.59 | 0.50 | 0.54 | extracted sections | calibrate |
+| centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.865 | 2.138 | extracted sections | tuned |
+| centre frequency at code 0 and 31 (MHz) | | 1.051, 2.746 | 0.866, 2.268 | 0.999, 2.610 | 1.137, 2.953 | 1.303, 3.396 | extracted sections | tuned |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 1.983 | 2.001 | extracted sections | tuned |
+| the same, 5 samples (MHz) | 1.90 to 2.10 | 1.980 to 2.031 | 1.974 to 2.004 | 1.979 to 2.011 | 1.952 to 2.010 | 1.976 to 2.037 | extracted sections | tuned |
+| replica tracking (%) | within 0.5 (own row) | 0.15 | 0.51 | 0.41 | -0.13 | -0.53 | extracted sections | tuned |
+| least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.30 | 0.74 | extracted sections | tuned |
+| gain at 2 MHz (dB) | at least 24 | 36.3 | 37.1 | 37.1 | 36.5 | 36.4 | extracted sections | tuned |
+| image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.6 | 35.9 | extracted sections | tuned |
+| the same, 5 samples (dB) | at least 27 | 34.5 to 37.0 | 34.5 to 36.3 | 34.7 to 36.7 | 34.3 to 37.2 | 34.6 to 37.8 | extracted sections | tuned |
+| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.8 | 9.7 | extracted sections | tuned |
+| first edge after release, 20 samples (periods) | at most 1 | 0.26 to 0.35 | 0.25 to 0.33 | 0.24 to 0.35 | 0.26 to 0.35 | 0.22 to 0.36 | schematic | ring |
+| largest gap between edges, 20 samples (periods) | at most 1.5 | 1.05 to 1.09 | 1.04 to 1.06 | 1.05 to 1.09 | 1.08 to 1.21 | 1.07 to 1.20 | schematic | ring |
+| shortest low phase, 20 samples (ns) | at least 125 | 171 to 187 | 206 to 223 | 179 to 199 | 161 to 173 | 137 to 154 | schematic | ring |
+| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 45.4 to 57.4 | 42.2 to 64.6 | 42.9 to 62.1 | 45.3 to 54.1 | 45.6 to 58.5 | schematic | ring |
+| common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | extracted sections | cmloop |
+| replica start-up at code 0 and 31 (us) | at most 5 | 2.98, 1.97 | 3.32, 2.11 | 3.06, 2.00 | 2.86, 1.93 | 2.67, 1.85 | extracted sections | startup |
 
-The logic testbench reports 0 failures over 32 cases and the reset test 0 unknown outputs. The rows that are not met
-are those of parts not built yet: the Python model, the OpenROAD flow of ragtune_ctrl, and the layout of both
-sections, on which the centre frequency, image rejection and noise rows bind in the end. `signoff/pending` lists
-them, and the run ends SIGNOFF OPEN.
+The logic testbench reports 0 failures and the reset test 0 unknown outputs. `signoff run signoff/ragtune.toml`
+ends SIGNOFF OPEN with 17 of its 22 binding rows met. The rows not met are model_agreement and the three flow rows, whose parts
+are not built yet, and the tracking row of the project's own, which misses by 0.01% at ss_hot and 0.03% at ff_cold after three
+recorded trims (design notes, Replica tracking after extraction). The planted fault
+comparator_pullup_enable is caught by replica_startup. `signoff run signoff/ragtune_sections.toml` ends SIGNOFF
+PASS: zero DRC errors in both cells, an LVS match for both, common-mode loop gains of at most 0.167 (cpole_lo) and
+0.506 (cpole_hi) at every corner, and the planted layout fault im_gate_sign caught by LVS. The run took 22 minutes on 8 cores.
+
+### Fresh mismatch samples
+
+`make mismatch` ran tuned on 50 samples at each of ff_cold and ss_cold, and its second command ran ring on 50 at
+ff_cold, on seed 9107, which CI does not use (schematic replica and comparator, extracted sections, at commit
+c06a5ef, whose circuits are those of the table). The calibrate rows were not run on fresh samples.
+
+| figure | limit | ff_cold, 50 samples | ss_cold, 50 samples |
+|---|---|---|---|
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 1.971 to 2.066 | 1.952 to 2.051 |
+| image rejection at 2 MHz (dB) | at least 27 | 29.1 to 49.6 | 29.3 to 53.7 |
+| first edge after release (periods) | at most 1 | 0.25 to 0.38 | not run |
+| largest gap between edges (periods) | at most 1.5 | 1.07 to 1.21 | not run |
+| shortest low phase (ns) | at least 125 | 139 to 155 | not run |
+
+Every binding figure holds on all 100 samples. One ff_cold sample misses the 3% stretch row (2.066 MHz), 12 of the
+100 fall below the 32 dB stretch row of image rejection, and one ring sample reads a duty cycle of 60.2%, over
+the 60% stretch row.
+
+### Crossed corners
+
+`make crossed` ran cmloop, startup, tuned and the bias and DAC bench, and `signoff sim
+benches/crossed/crossed.toml ring --samples 0` the ring bench, at eleven crossings of process (ss, ff, sf, fs),
+supply, temperature and passives that the locked corners leave out, and `make crossed-calibrate` ran calibrate at
+sf_cold, sf_hot and fs_cold, all without mismatch on the circuits of the table. Every specification limit is met
+there. The least tail Vsd is 0.26 V (sf_cold), the centre after calibration lies within 1.971 to 2.028 MHz, image
+rejection within 35.3 to 35.9 dB, noise at most 12.1 nV/rtHz, the common-mode loop gain at most 0.506 and start-up at
+most 3.37 us, and calibrate finishes in 27.7 to 28.5 us with 37.2 to 37.6 dB of tone gain and the controller's code
+equal to the rule's. Replica tracking reads +0.55% at sf_hot, outside the project's own 0.5%, and -0.45 to +0.31%
+elsewhere. The DAC's sink headroom at code 31 is 0.085 V at sf_cold, its least.
+
+## Layout
+
+cpole_lo (369.8 x 639.0 um) and cpole_hi (369.8 x 462.0 um) are drawn by `layout/cpole.py` from the kit's
+device generators in Magic, with one placement for both and their sizes as data. The script draws its own straps
+and labels every port on metal 2 in the top cell.
+
+| group | arrangement |
+|---|---|
+| M_IM, M_RE and M_NEG | a row each, A B C D D C B A over the four nodes, a dummy at each end |
+| input pairs | a common-centroid row with end dummies |
+| tails | a row I Q Q I with end dummies |
+| load MIM | a unit array, common centroid for I and Q with the A and B halves interleaved, a ring of dummy units |
+| coupling MIM | two columns for each input in common-centroid order, dummy columns at the ends, bottom plate on the input side |
+| bias resistors | a row with a dummy at each end |
+
+Every bus keeps the I nets apart from the Q nets, with a supply or a ground line between them. Three points differ
+from the plan. The MIM arrays sit beside the load devices, not over them. Every device has its own guard ring, and
+every pfet its own n-well, because each pair device's body is its tail node. The load array is common centroid in
+one dimension only. The
+replica is not drawn. It carries the sections' extracted wiring per um of tail width instead, written into its
+schematic by `python3 -m ragtune.wiring --write`.
+
+`make extract` extracts each cell with Magic (capacitance only) and merges the parallel fingers of each device into
+one instance, which the benches simulate about seven times faster than one instance a finger. Both configurations
+simulate that netlist, and `signoff run signoff/ragtune_sections.toml` matches it against the schematic.
+
+![cpole_lo layout](doc/cpole_lo_layout.png)
+
 
 ## Use
 
@@ -60,13 +129,25 @@ installed there, and the Python packages come from PyPI):
 | `make sim` | builds the netlists and the controller, and runs the whole circuit from enable through calibration to a 2 MHz tone at the typical corner |
 | `make check` | builds everything, runs the tests of the Python measurements and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The block benches in `benches/blocks/` were used to design each block and are not run by `make check`.
+Other targets make the layout and records that CI does not run:
+
+| command | what it does |
+|---|---|
+| `make layout`, `make extract` | draws cpole_lo and cpole_hi in Magic into `build/layout/` and extracts them into `build/pex/` |
+| `make layout-pictures` | the layout pictures in `doc/` |
+| `make mismatch` | tuned at ff_cold and ss_cold and ring at ff_cold, 50 mismatch samples each on seed 9107, which CI does not use |
+| `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
+| `make plots` | the datasheet's response plots |
+
+The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
+from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
 
 `.ci/run` calls `make check`.
 
 `signoff` is the project's sign-off tool, which the project needs and does not contain. It runs the project's
 benches over the corners and mismatch samples of `signoff/ragtune.limits.toml` (a copy of the locked limits) and
-holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+holds each figure to its row. `signoff/ragtune_sections.toml` checks the drawn sections alone: DRC, LVS, and the
+common-mode loop gain of each on its extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending` with its reason.
 
 ## Files
@@ -75,24 +156,29 @@ that everything that failed stands in `signoff/pending` with its reason.
 |---|---|
 | `xschem/` | leaf schematics: cpole_lo, cpole_hi, replica, comparator, idac, bias |
 | `spice/` | hand-written levels above them: filter, ragtune (the analog top) |
+| `layout/` | the Magic layout script of the complex-pole cells and their extraction |
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
-| `benches/` | sign-off benches (calibrate, cmloop, startup, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/` |
-| `ragtune/` | measurements, the controller's rule for the trim search, and the tuned command |
-| `tests/` | tests of the measurements and the rule |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | datasheet with its plots (`make plots`), design review table and design notes |
+| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/` |
+| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, and the replica's wire loads from the extracted sections |
+| `tests/` | tests of the measurements, the rule and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | datasheet with its plots, layout pictures, design review table and design notes |
 
 ## Benches
 
 | bench | kind | figures |
 |---|---|---|
 | calibrate | deck | the whole circuit with ragtune_ctrl in d_cosim, from enable through calibration to a complex +2 MHz tone: done_us, code, tone_gain_db, power_mw (avdd after done), and code_error, the controller's code against the rule applied to trial counts timed at the replica's analog output |
-| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v, gain_db, image_rejection_db, noise_nv, and the fitted section poles |
+| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | replica and comparator from rep_en to the fourth transition of rep_out at codes 0 and 31 |
+| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
+| sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench (failures) and reset test (reset_unknowns) in Icarus |
 
 Image rejection is the ratio of the differential I output for a complex +2 MHz input (Q lagging I) to that for
 -2 MHz. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
 divided by the root-sum-square of the gains from the I and from the Q input alone, with noiseless source resistors.
-The centre frequency is the middle of the two -3 dB edges.
+The centre frequency is the middle of the two -3 dB edges. Tracking compares the replica's ring with the mean of the
+two sections' fitted pole frequencies scaled by 17/14 and 17/20, at the same code. Ring gaps and first edges are in
+periods of the ring, so a missed edge reads 2.
