@@ -88,13 +88,13 @@ C {lab_pin.sym} 340 410 0 1 {name=l45 lab=drain_p}
 C {lab_pin.sym} 300 440 0 0 {name=l46 lab=gate_p}
 C {lab_pin.sym} 340 470 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 340 440 0 1 {name=l48 lab=avss}
-T {low density, so the tail keeps 0.18 V at ss_cold} 300 490 0 0 0.2 0.2 {}
+T {low density, so the tail keeps about 0.17 V at ss_cold} 300 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=M_PAIR_N W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 410 0 1 {name=l49 lab=drain_n}
 C {lab_pin.sym} 620 440 0 0 {name=l50 lab=gate_n}
 C {lab_pin.sym} 660 470 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} 660 440 0 1 {name=l52 lab=avss}
-T {low density, so the tail keeps 0.18 V at ss_cold} 620 490 0 0 0.2 0.2 {}
+T {low density, so the tail keeps about 0.17 V at ss_cold} 620 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=M_LOAD_P W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 410 0 1 {name=l53 lab=avdd}
 C {lab_pin.sym} 940 440 0 0 {name=l54 lab=drain_p}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 1620 410 0 1 {name=l61 lab=avdd}
 C {lab_pin.sym} 1580 440 0 0 {name=l62 lab=drain_p}
 C {lab_pin.sym} 1620 470 0 1 {name=l63 lab=sink}
 C {lab_pin.sym} 1620 440 0 1 {name=l64 lab=avdd}
-T {output stage at four times the pair current, for under 20 ns of delay} 1580 490 0 0 0.2 0.2 {}
+T {output stage at four times the pair current, for speed} 1580 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M_COPY_N W=8 L=2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=avdd}
 C {lab_pin.sym} -20 660 0 0 {name=l66 lab=drain_n}
 C {lab_pin.sym} 20 690 0 1 {name=l67 lab=stage2}
 C {lab_pin.sym} 20 660 0 1 {name=l68 lab=avdd}
-T {output stage at four times the pair current, for under 20 ns of delay} -20 710 0 0 0.2 0.2 {}
+T {output stage at four times the pair current, for speed} -20 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M_SINK W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 630 0 1 {name=l69 lab=sink}
 C {lab_pin.sym} 300 660 0 0 {name=l70 lab=sink}

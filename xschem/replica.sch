@@ -125,19 +125,19 @@ T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
-T {half of the path capacitor, trimmed with a comparator on each pair} 1060 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, trimmed for tracking against the extracted sections} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
-T {half of the path capacitor, trimmed with a comparator on each pair} 1380 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, trimmed for tracking against the extracted sections} 1380 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
-T {half of the path capacitor, trimmed with a comparator on each pair} 1700 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, trimmed for tracking against the extracted sections} 1700 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=29.99 L=17.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
-T {half of the path capacitor, trimmed with a comparator on each pair} 2020 50 0 0 0.2 0.2 {}
+T {half of the path capacitor, trimmed for tracking against the extracted sections} 2020 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_EN_PASS W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1270 0 1 {name=l91 lab=vtail}
 C {lab_pin.sym} 20 1330 0 1 {name=l92 lab=tail_gate}
