@@ -100,8 +100,8 @@ release, sat on up to 3.6 mV of its own DC offset (the Q pair's offset through M
 added 8 mV more, so rep_out stayed high for whole trials and each such trial ended on the no-edge limit as slow.
 The comparator now has a preamplifier of nfet devices whose gates are the replica nodes, with resistor loads, and
 its outputs are AC-coupled (0.2 pF MIM and 1.1 MOhm res_high_po to vbcn) into the second stage, so no DC offset
-ahead of the second stage's pair reaches it. The same run now puts all 20 samples at 1.954 to 2.065 MHz (schematic
-sections, before the layout).
+ahead of the second stage's pair reaches it. The same command then put all 20 samples at 1.954 to 2.065 MHz
+(schematic sections, before the layout was drawn).
 
 Comparator kicked back onto its input
 -------------------------------------
@@ -123,7 +123,7 @@ Replica step followed the code and the resistor corner
 The clamp step was a DAC-derived current into a res_high_po resistor, so it followed both the code and the resistor
 corner (8 to 16 mV). The resistor is replaced by switched copies of the replica's load devices (W = 96 um,
 L = 3 um) on each I node, so the step tracks the loads: -16.6 to -16.8 mV at codes 0, 12 and 31 in the replica
-block bench. A step four times larger moves the ring by only -0.3 to -0.7% at ss_cold.
+block bench (schematic). A step four times larger moves the ring by only -0.3 to -0.7% at ss_cold.
 
 First edge late after release
 -----------------------------
@@ -135,8 +135,9 @@ rising edge now comes 0.24 to 0.37 ring periods after the release (ring rows, 20
 Comparator duty skew
 --------------------
 
-Mirrors of W = 4 um, L = 1 um in the output stage gave up to 65% duty at ff_cold. They are now W = 8 um, L = 2 um
-with an eight-unit tail. The duty still reaches 62 to 68% at code 0 at the hot corners. The controller needs
+Mirrors of W = 4 um, L = 1 um in the output stage gave up to 65% duty at ff_cold (ring bench, schematic). They
+are now W = 8 um, L = 2 um with an eight-unit tail. The duty still reaches 62 to 65% at code 0 at the hot corners
+(ring rows, 20 samples, in the run behind the README's results). The controller needs
 only the low phase to be long enough for its both-edge synchroniser, so the binding ring row is the shortest low
 phase (at least 125 ns), and the two duty rows of 40 to 60%, first written as binding, were made stretch rows once
 they missed there.
@@ -145,8 +146,9 @@ Extracted sections slowed every bench
 -------------------------------------
 
 Magic extracts each finger of the drawn devices as a transistor of its own, 312 in both sections against 44 in
-the schematics. A 10 us transient of the two sections took 17.9 s on that netlist against 2.6 s on the schematic,
-and one calibrate run at tt took 8 minutes against 3, which would have put CI well over its time. The layout
+the schematics. A 10 us transient of the two sections alone (a scratch deck, not kept) took 17.9 s on that netlist
+against 2.6 s on the schematic, and one run of ``signoff sim signoff/ragtune.toml calibrate --corner tt`` took 8
+minutes against about 3, which would have put CI well over its time. The layout
 script now extracts the cells itself (``make extract``, Magic with the same settings) and merges the parallel
 fingers of each device into one instance with m and mult equal to the finger count, sharing out the junction areas
 so that their totals are unchanged. The same transient takes 2.5 s, and the sections configuration signs off on

@@ -160,13 +160,13 @@ Third review
      - The count is made independent of DC offset (R3.4), with ring rows at 20 samples a corner and make
        mismatch on a fresh seed.
      - Rows ring_first_edge, ring_largest_gap and ring_low_phase, make mismatch, and the centre_frequency row. The
-       failing case now puts 20 of 20 samples at 1.954 to 2.065 MHz.
+       failing case put 20 of 20 samples at 1.954 to 2.065 MHz on the schematic sections, before the layout.
    * - R3.2
      - The first-cut comparator's tail has 0.03 V at ss_cold, with -6 mV of systematic offset and 43 to 46 ns of
        delay.
      - serious
      - A new comparator with its pair gates at vbcn and a low-density pair, 0.16 to 0.22 V on the tail at every
-       locked corner.
+       locked corner (operating point in the comparator block bench, schematic).
      - The ring rows at ss_cold, the comparator block bench (operating point) and make crossed. Delay is 18.8 to
        29.8 ns against the plan's 20 ns and stays in signoff/pending.
    * - R3.3
