@@ -76,7 +76,7 @@ mismatch: setup all
 CROSSED := benches/crossed/crossed.toml
 CROSSED_CORNERS ?= $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSED))
 CROSSED_BENCHES ?= cmloop startup tuned bias_idac
-CROSSED_CALIBRATE ?= sf_cold sf_cold_lowcap fs_hot_highvdd
+CROSSED_CALIBRATE ?= sf_cold sf_hot fs_cold
 
 crossed: setup all
 	@mkdir -p build/crossed/short

@@ -129,7 +129,7 @@ installed there, and the Python packages come from PyPI):
 | `make sim` | builds the netlists and the controller, and runs the whole circuit from enable through calibration to a 2 MHz tone at the typical corner |
 | `make check` | builds everything, runs the tests of the Python measurements and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets make the layout and records that CI does not run:
+Other targets build parts on their own, or make records that CI does not run:
 
 | command | what it does |
 |---|---|
@@ -146,9 +146,9 @@ from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
 
 `signoff` is the project's sign-off tool, which the project needs and does not contain. It runs the project's
 benches over the corners and mismatch samples of `signoff/ragtune.limits.toml` (a copy of the locked limits) and
-holds each figure to its row. `signoff/ragtune_sections.toml` checks the drawn sections alone: DRC, LVS, and the
-common-mode loop gain of each on its extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending` with its reason.
+holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending` with its reason. `signoff/ragtune_sections.toml` checks the
+drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its extracted netlist.
 
 ## Files
 
