@@ -157,9 +157,10 @@ that netlist (LVS match).
 Layout wiring three to four times the estimate
 ----------------------------------------------
 
-The drawn sections carry 90 to 115 fF from each cpole_hi output to avss against the 30 fF estimated, 220 to
-260 fF on each cpole_lo output against 66 fF, 25 to 100 fF to the node's own tail, and 58 to 214 fF between the p
-and n outputs of a path (``python3 layout/cpole.py --wiring`` on Magic's extraction). The replica, which is not
+The drawn sections carry 81 to 113 fF from each cpole_hi output to avss against the 30 fF estimated, and 200 to
+252 fF on each cpole_lo output against 66 fF. Each output also has 90 to 100 fF (cpole_hi) or 332 to 345 fF
+(cpole_lo) to the other nets of its own path, mostly its tail and its p or n partner, and 18 to 20 fF or 51 to 53 fF
+to the other path (``python3 layout/cpole.py --wiring`` on the netlist of ``make extract``). The replica, which is not
 drawn, therefore carries the sections' wiring per um of tail width, to avss on each node and between p and n of each
 path, written into its schematic by ``python3 -m ragtune.wiring --write`` from the extracted sections.
 

@@ -447,14 +447,14 @@ def draw(cell):
 
 
 def wiring(cell):
-    """Wiring capacitance of the signal nodes in the extracted netlist, in fF."""
+    """Wiring capacitance of the signal nodes in the netlist of make extract, in fF."""
     capacitors = {}
-    with open(os.path.join(ROOT, "build", "extracted", f"{cell}.spice")) as handle:
+    with open(os.path.join(ROOT, "build", "pex", f"{cell}.spice")) as handle:
         for line in handle:
-            if line.startswith("Cw"):
+            if line[:1] in "cC":
                 _, first, second, value = line.split()[:4]
                 key = tuple(sorted((first, second)))
-                capacitors[key] = capacitors.get(key, 0.0) + float(value) * 1e15
+                capacitors[key] = capacitors.get(key, 0.0) + spice_number(value) * 1e15
     print(f"{cell} wiring capacitance (fF)")
     print("node      to avss  to avdd  own path and bias lines  other path")
     for prefix in ["out", "in", "gate"]:
