@@ -1,8 +1,291 @@
 """The ragtune model: each section a real I/Q two-port, the replica a complex pole, and the controller's rule.
 
-Every parameter comes from AC runs of the blocks' ports in the ngspice session of the transistor run.
+Every parameter comes from AC runs of the blocks' ports in the ngspice session of the transistor run, because a
+mismatch sample belongs to its netlist. Run by signoff as the command of bench model, it reads SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR, prints 'name = value' lines and writes periods.csv and model.json beside them.
 """
 
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim, tuned
+from .ngspice import Session, SimulationError
+
 # small signal
+
+SWEEP = "dec 200 0.5meg 5meg"
+REPLICA_SWEEP = "lin 13 1meg 4meg"
+FIT_HZ = (1.0e6, 3.0e6)
+SOURCE_OHMS = 1e3
+CENTRE_HZ = 2e6
+CODES = range(1 << trim.BITS)
+
+# differential (I, Q) voltages of each port, and the AC sources that drive it
+PORTS = {
+    "in": ("in_", ("vip", "vin"), ("vqp", "vqn")),
+    "mid": ("xdut.xfilter.mid_", ("imid_ip", "imid_in"), ("imid_qp", "imid_qn")),
+    "out": ("out_", ("iout_ip", "iout_in"), ("iout_qp", "iout_qn")),
+    "rep": ("xdut.rep_", ("irep_ip", "irep_in"), ("irep_qp", "irep_qn")),
+}
+SOURCES = [source for _, drive_i, drive_q in PORTS.values() for source in drive_i + drive_q]
+
+
+@dataclass
+class TwoPort:
+    """A real I/Q two-port, C dv/dt = -G v + A u + B du/dt, on differential voltages v = (vI, vQ).
+
+    Diagonals of G and C are each path's real part and node capacitance, their off-diagonals the cross terms
+    (Q into I above, I into Q below). A is the input gain and B its feedthrough. The matched case, G = [[g, b],
+    [-b, g]], C = c 1 and A = a 1, is the scalar complex pole (a / c) / (s - p) with p = (-g + j b) / c, which passes
+    +f (Q lagging I).
+    """
+
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    gain: np.ndarray = None
+    feedthrough: np.ndarray = None
+
+    def admittance(self, frequency):
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)[:, None, None]
+        return self.conductance + omega * self.capacitance
+
+    def transfer(self, frequency):
+        """v over u at each frequency, shape (n, 2, 2)."""
+        omega = 2j * np.pi * np.asarray(frequency, dtype=float)[:, None, None]
+        return np.linalg.solve(self.admittance(frequency), self.gain + omega * self.feedthrough)
+
+    def poles_hz(self):
+        """Natural frequencies, eigenvalues of -C^-1 G over 2 pi, highest imaginary part first."""
+        poles = np.linalg.eigvals(-np.linalg.solve(self.capacitance, self.conductance)) / (2 * np.pi)
+        return sorted(poles, key=lambda pole: -pole.imag)
+
+    def as_dict(self):
+        return {name: getattr(self, name).tolist() for name in ("conductance", "capacitance", "gain", "feedthrough")
+                if getattr(self, name) is not None}
+
+
+@dataclass
+class Filter:
+    """cpole_lo into cpole_hi, fed from the source resistance through the input admittance of cpole_lo's pins."""
+
+    source: TwoPort
+    low: TwoPort
+    high: TwoPort
+    source_ohms: float = SOURCE_OHMS
+
+    def transfer(self, frequency):
+        """Differential (I, Q) output over the source voltage, shape (n, 2, 2)."""
+        pins = np.linalg.inv(np.eye(2) + self.source_ohms * self.source.admittance(frequency))
+        return self.high.transfer(frequency) @ self.low.transfer(frequency) @ pins
+
+
+def fit(frequency, matrices, band=FIT_HZ):
+    """Real (P, Q) with P + j w Q nearest the complex 2x2 matrices over the band, in least squares."""
+    frequency = np.asarray(frequency, dtype=float)
+    matrices = np.asarray(matrices, dtype=complex)
+    chosen = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(chosen) < 3:
+        raise measure.MeasurementError(f"fewer than three points of the sweep lie in {band[0]:g} to {band[1]:g} Hz")
+    if matrices.shape != (frequency.size, 2, 2) or not np.all(np.isfinite(matrices)):
+        raise measure.MeasurementError("a port matrix is missing, misshapen or not finite")
+    omega = 2 * np.pi * frequency[chosen][:, None, None]
+    part = matrices[chosen]
+    return part.real.mean(axis=0), (omega * part.imag).sum(axis=0) / (omega ** 2).sum(axis=0)
+
+
+def through(frequency, response, drive):
+    """The 2x2 transfer R with response = R drive, from the two runs' columns (each (n, 2, 2), runs last)."""
+    return np.asarray(response) @ np.linalg.inv(np.asarray(drive))
+
+
+def image_rejection_db(frequency, transfer):
+    """Worst of the I and the Q output, and each of them."""
+    each = [measure.image_rejection_db(frequency, transfer[:, row, 0], transfer[:, row, 1], CENTRE_HZ) for row in (0, 1)]
+    return min(each), each
+
+
+def figures_of(frequency, transfer):
+    worst, each = image_rejection_db(frequency, transfer)
+    return {
+        "centre_mhz": measure.centre_frequency(frequency, transfer[:, 0, 0], transfer[:, 0, 1]) / 1e6,
+        "gain_db": measure.gain_db(frequency, transfer[:, 0, 0], transfer[:, 0, 1], CENTRE_HZ),
+        "image_rejection_db": worst,
+        "image_rejection_i_db": each[0],
+        "image_rejection_q_db": each[1],
+    }
+
+
+# replica and rule
+
+def ring_period_s(replica):
+    """Period of the ring, set by the imaginary part of the replica's growing pole."""
+    frequency = max(abs(pole.imag) for pole in replica.poles_hz())
+    if frequency <= 0:
+        raise measure.MeasurementError("the replica has no complex pole")
+    return 1 / frequency
+
+
+def count(period_s):
+    """Half clock periods over the counted ring periods, unquantised."""
+    return trim.COUNTED * period_s / trim.TICK_S
+
+
+def rule(periods):
+    """The code that ragtune_ctrl's search keeps for these ring periods (one per code)."""
+    return trim.search(lambda code: count(periods[code]))
+
+
+# ngspice runs
+
+class Bench:
+    def __init__(self, session):
+        self.session = session
+
+    def set_code(self, code):
+        for bit in range(trim.BITS):
+            self.session.command(f"alter vbit{bit} dc = {code >> bit & 1}")
+
+    def drive(self, port, path, sweep):
+        """One AC run with a unit differential drive on one path of a port; the four ports' (I, Q) voltages."""
+        _, drive_i, drive_q = PORTS[port]
+        driven = drive_i if path == 0 else drive_q
+        for source in SOURCES:
+            self.session.command(f"alter {source} acmag = {0.5 if source in driven else 0}")
+        before = self.session.plot()
+        self.session.command(f"ac {sweep}")
+        if self.session.plot() == before:
+            raise SimulationError(f"the AC run on {port} {'IQ'[path]} made no new plot")
+        found = {"frequency": self.session.vector("frequency").real}
+        for name, (prefix, _, _) in PORTS.items():
+            if port != "rep" and name == "rep" or port == "rep" and name != "rep":
+                continue
+            pair = []
+            for path_name in "iq":
+                self.session.command(f"let model_v = v({prefix}{path_name}p)-v({prefix}{path_name}n)")
+                pair.append(self.session.vector("model_v"))
+            found[name] = np.stack(pair, axis=-1)
+        if port == "in":
+            # current out of the sources into cpole_lo's pins
+            pair = []
+            for path_name in "iq":
+                self.session.command(f"let model_i = ((v(s{path_name}p)-v(s{path_name}n))-(v(in_{path_name}p)-v(in_{path_name}n)))/{SOURCE_OHMS:g}")
+                pair.append(self.session.vector("model_i"))
+            found["current"] = np.stack(pair, axis=-1)
+            pair = []
+            for path_name in "iq":
+                self.session.command(f"let model_v = v(s{path_name}p)-v(s{path_name}n)")
+                pair.append(self.session.vector("model_v"))
+            found["source"] = np.stack(pair, axis=-1)
+        self.session.command("destroy")
+        return found
+
+    def both(self, port, sweep=SWEEP):
+        """Runs on the I and the Q path of a port, each port's response as (n, 2, 2) with the runs last."""
+        runs = [self.drive(port, path, sweep) for path in (0, 1)]
+        return {name: np.stack([run[name] for run in runs], axis=-1) if name != "frequency" else runs[0][name]
+                for name in runs[0]}
+
+    def replica(self, code):
+        self.set_code(code)
+        runs = self.both("rep", REPLICA_SWEEP)
+        frequency = runs["frequency"]
+        admittance = np.linalg.inv(runs["rep"])
+        conductance, capacitance = fit(frequency, admittance, (frequency[0], frequency[-1]))
+        return TwoPort(conductance, capacitance)
+
+    def sections(self, code):
+        """The filter model and the transistors' transfer from the source, at one code."""
+        self.set_code(code)
+        middle = self.both("mid")
+        output = self.both("out")
+        inputs = self.both("in")
+        frequency = inputs["frequency"]
+        if not (np.array_equal(frequency, middle["frequency"]) and np.array_equal(frequency, output["frequency"])):
+            raise SimulationError("the port runs swept different frequencies")
+
+        low_admittance = np.linalg.inv(middle["mid"])
+        high_admittance = np.linalg.inv(output["out"])
+        source_admittance = through(frequency, inputs["current"], inputs["in"])
+        low_gain = through(frequency, low_admittance @ inputs["mid"], inputs["in"])
+        high_gain = through(frequency, high_admittance @ inputs["out"], inputs["mid"])
+
+        low = TwoPort(*fit(frequency, low_admittance), *fit(frequency, low_gain))
+        high = TwoPort(*fit(frequency, high_admittance), *fit(frequency, high_gain))
+        source = TwoPort(*fit(frequency, source_admittance))
+        transistors = through(frequency, inputs["out"], inputs["source"])
+        return frequency, Filter(source, low, high), transistors
+
+
+def open_session(folder, header, netlist):
+    log = open(folder / "ngspice.log", "w")
+    session = Session(log)
+    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
+        session.command(line)
+    session.command(f"source {tuned.deck(folder, header, netlist, 'model')}")
+    return session
+
+
+def calibrate(bench, folder):
+    """The replica at every code, the code that the rule keeps, and periods.csv in the run folder."""
+    replicas = {code: bench.replica(code) for code in CODES}
+    periods = {code: ring_period_s(replica) for code, replica in replicas.items()}
+    code, counts = rule(periods)
+    with open(folder / "periods.csv", "w") as handle:
+        handle.write("code,period_ns\n")
+        handle.writelines(f"{each},{periods[each] * 1e9:.4f}\n" for each in CODES)
+    return code, counts, periods, replicas
+
+
+def figures(folder, header, netlist):
+    bench = Bench(open_session(folder, header, netlist))
+    code, counts, periods, replicas = calibrate(bench, folder)
+
+    frequency, model, transistors = bench.sections(code)
+    found = {"code": code, "ring_mhz": 1e-6 / periods[code]}
+    ours = figures_of(frequency, model.transfer(frequency))
+    theirs = figures_of(frequency, transistors)
+    found |= ours
+    found |= {f"transistor_{name}": value for name, value in theirs.items()}
+    found["image_rejection_error_db"] = max(abs(ours[name] - theirs[name])
+                                            for name in ("image_rejection_i_db", "image_rejection_q_db"))
+    for name, section in (("lo", model.low), ("hi", model.high)):
+        pole = section.poles_hz()[0]
+        found[f"{name}_pole_mhz"] = pole.imag / 1e6
+        found[f"{name}_sigma_mhz"] = -pole.real / 1e6
+
+    with open(folder / "model.json", "w") as handle:
+        json.dump({"code": code, "counts": {str(key): value for key, value in counts.items()},
+                   "source": model.source.as_dict(), "low": model.low.as_dict(), "high": model.high.as_dict(),
+                   "replica": {str(each): replicas[each].as_dict() for each in CODES}}, handle, indent=1)
+    return found
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        sys.exit(f"error: {missing} is not set; this command runs under signoff")
+    try:
+        found = figures(folder, header, netlist)
+    except (SimulationError, measure.MeasurementError, np.linalg.LinAlgError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
+    for name, value in found.items():
+        if not (isinstance(value, int) or math.isfinite(value)):
+            print(f"error: {name} is not finite")
+            sys.exit(1)
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
+
 
 # large signal

@@ -26,11 +26,12 @@ OUTPUT = "v(out_ip)-v(out_in)"
 MIDDLE = "v(xdut.xfilter.mid_ip)-v(xdut.xfilter.mid_in)"
 
 
-def deck(folder, header, netlist):
-    path = folder / "tuned.sp"
-    body = (ROOT / "benches" / "tuned.sp").read_text().split("\n", 1)[1]
+def deck(folder, header, netlist, bench="tuned"):
+    """The bench's deck body behind the corner's header, the cells and the analog top."""
+    path = folder / f"{bench}.sp"
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     path.write_text("\n".join([
-        "* ragtune tuned response",
+        title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "ragtune.spice"}"',
