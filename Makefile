@@ -83,14 +83,14 @@ crossed: setup all
 	-for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossed/short/$$corner \
 	    > build/crossed/short/$$corner.log 2>&1; done
-	$(PYTHON) benches/crossed/table.py $(CROSSED) build/crossed/short/*/spec > build/crossed/table.md
+	$(PYTHON) -m ragtune.table $(CROSSED) build/crossed/short/*/spec > build/crossed/table.md
 	@cat build/crossed/table.md
 
 crossed-calibrate: setup all
 	@mkdir -p build/crossed/calibrate
 	-printf '%s\n' $(CROSSED_CALIBRATE) | xargs -P 2 -I @ sh -c \
 	  'signoff sim $(CROSSED) calibrate --corner @ --samples 0 -j 1 --out build/crossed/calibrate/@ > build/crossed/calibrate/@.log 2>&1'
-	$(PYTHON) benches/crossed/table.py $(CROSSED) build/crossed/calibrate/*/spec > build/crossed/calibrate.md
+	$(PYTHON) -m ragtune.table $(CROSSED) build/crossed/calibrate/*/spec > build/crossed/calibrate.md
 	@cat build/crossed/calibrate.md
 
 clean:
@@ -112,3 +112,22 @@ build/pex/%.spice: build/layout/%.gds build/xschem/%.spice
 # layout pictures for the datasheet
 layout-pictures: layout
 	$(PYTHON) layout/cpole.py --pictures
+
+# records through the model, outside CI: the channel at the locked corners with mismatch, and calibration over a
+# supply and temperature grid at typical passives
+RECORDS := benches/records/records.toml
+LOCKED_CORNERS := tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold
+GRID_CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); printf "%s%s", sep, $$3; sep = ","; corner = 0}' $(RECORDS))
+.PHONY: channel sweep
+
+channel: setup all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) channel --corner $(LOCKED_CORNERS) --samples 3 -j 2 --out build/records/channel > build/records/channel.log 2>&1 || true
+	$(PYTHON) -m ragtune.table $(RECORDS) build/records/channel/spec > build/records/channel.md
+	@cat build/records/channel.md
+
+sweep: setup all
+	@mkdir -p build/records
+	signoff sim $(RECORDS) channel --corner $(GRID_CORNERS) --samples 0 -j 2 --out build/records/sweep > build/records/sweep.log 2>&1 || true
+	$(PYTHON) -m ragtune.table $(RECORDS) build/records/sweep/spec > build/records/sweep.md
+	@cat build/records/sweep.md

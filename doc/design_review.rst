@@ -194,3 +194,10 @@ Third review
      - The replica's wire loads follow the extracted sections per unit, and its MIM is retrimmed on them.
      - Row tracking at every corner. The cap corners now agree within 0.1%, but a spread of about 1% with
        temperature and process remains (+0.51% to -0.53%), and the row stays in signoff/pending.
+   * - R3.7
+     - Fed each first-cut sample's own fitted poles, a scalar complex-pole model gives 35.8 to 36.7 dB of image
+       rejection where the transistors give 34.2 to 40.2 dB, more than 2 dB off in 6 of 25 samples.
+     - serious
+     - Each section is a real I/Q two-port with its own input gain, real part and capacitance in each path and
+       both cross terms, fitted from AC runs of port probes in the session and netlist of the transistor run.
+     - Row model_agreement at every corner with 3 samples, and the channel record (make channel).
