@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test plots mismatch crossed crossed-calibrate clean
+.PHONY: all setup netlists rtl logic flow sim check test plots mismatch crossed crossed-calibrate clean
 
 all: netlists rtl
 
@@ -34,10 +34,21 @@ $(COSIM): rtl/ragtune_ctrl.sv rtl/ragtune_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ragtune_ctrl_cosim -o $@ rtl/ragtune_ctrl_cosim.sv rtl/ragtune_ctrl.sv
 
-# self-checking bench and reset test of ragtune_ctrl, printing failures and reset_unknowns
+# self-checking bench of ragtune_ctrl on the model's replica periods at every locked corner, and the reset test
+# LOGIC_PERIODS names a folder of CORNER/periods.csv to use in place of a fresh model run
+LOGIC_CONFIG ?= signoff/ragtune.toml
+LOGIC_PERIODS ?=
+LOGIC_MODEL := build/logic/model
+
 logic: build/rtl/ragtune_ctrl_tb.vvp build/rtl/reset_tb.vvp
-	vvp -n build/rtl/ragtune_ctrl_tb.vvp
-	vvp -n build/rtl/reset_tb.vvp
+	@mkdir -p build/logic
+ifeq ($(LOGIC_PERIODS),)
+	@signoff sim $(LOGIC_CONFIG) model --samples 0 -j 2 --out $(LOGIC_MODEL) > build/logic/model.log 2>&1 \
+	  || { echo "model run failed, see build/logic/model.log" >&2; exit 1; }
+	@$(PYTHON) -m ragtune.logic $(LOGIC_MODEL)/spec/model --work build/logic
+else
+	@$(PYTHON) -m ragtune.logic $(LOGIC_PERIODS) --work build/logic
+endif
 
 build/rtl/ragtune_ctrl_tb.vvp: rtl/ragtune_ctrl.sv benches/logic/ragtune_ctrl_tb.sv
 	@mkdir -p $(@D)
@@ -46,6 +57,10 @@ build/rtl/ragtune_ctrl_tb.vvp: rtl/ragtune_ctrl.sv benches/logic/ragtune_ctrl_tb
 build/rtl/reset_tb.vvp: rtl/ragtune_ctrl.sv benches/logic/reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s reset_tb -o $@ $^
+
+# stock OpenROAD flow of ragtune_ctrl in build/flow, printing violations and the worst slack of both corners
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -2,16 +2,17 @@
 
 module ragtune_ctrl_tb;
 
-    localparam real CLOCK_HALF  = 31.25;
-    localparam real TARGET      = 128.0;
-    localparam real LIMIT_NS    = 40000.0;
-    localparam real WAIT_NS     = 60000.0;
-    localparam real GLITCH_NS   = 20.0;
+    localparam real CLOCK_HALF = 31.25;
+    localparam real LIMIT_NS   = 40000.0;
+    localparam real WAIT_NS    = 60000.0;
+    localparam real GLITCH_NS  = 20.0;
+    localparam int  CODES      = 32;
 
     localparam int RUNNING    = 0;
     localparam int STUCK_LOW  = 1;
     localparam int STUCK_HIGH = 2;
     localparam int GLITCHY    = 3;
+    localparam int DEAD       = 4;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -23,17 +24,20 @@ module ragtune_ctrl_tb;
     logic       bias_short;
     logic       done;
 
+    real     period [0:CODES-1];
+    int      count_least [0:CODES-1];
+    int      count_greatest [0:CODES-1];
+    real     scale = 1.0;
     int      mode = RUNNING;
-    real     f0 = 2.0;
     real     start_phase = 0.25;
     int      failures = 0;
     int      cases = 0;
     bit      checking = 1'b0;
-    bit      show_trials = 1'b0;
     realtime en_rise = 0.0;
     realtime rep_en_rise = 0.0;
     logic    rep_model = 1'b0;
-    int      seen_count [0:31];
+    int      seen_count [0:CODES-1];
+    string   corner = "";
 
     ragtune_ctrl dut (
         .clk        (clk),
@@ -51,29 +55,14 @@ module ragtune_ctrl_tb;
 
     task automatic fail(input string message);
         failures++;
-        $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+        $display("FAIL %s at %0.3f us: %s", corner, $realtime / 1000.0, message);
     endtask
 
-    // behavioural replica
-    function automatic real replica_mhz(input int setting);
-        return f0 * ((18.0 + setting) / 30.0) ** 0.9;
+    function automatic real half_period(input int setting);
+        return 0.5 * scale * period[setting];
     endfunction
 
-    function automatic real ideal_count(input int setting);
-        return 8000.0 / replica_mhz(setting) / CLOCK_HALF;
-    endfunction
-
-    function automatic real f0_for_count(input int setting, input real count);
-        return 256.0 / count / (((18.0 + setting) / 30.0) ** 0.9);
-    endfunction
-
-    // places the target exactly halfway by count between two codes
-    function automatic real f0_halfway(input int lower);
-        real ratio;
-        ratio = ((19.0 + lower) / (18.0 + lower)) ** 0.9;
-        return f0_for_count(lower, 2.0 * TARGET * ratio / (1.0 + ratio));
-    endfunction
-
+    // replica ring from the model's periods
     assign rep_out = (mode == STUCK_LOW)  ? 1'b0 :
                      (mode == STUCK_HIGH) ? 1'b1 : rep_model;
 
@@ -83,13 +72,17 @@ module ragtune_ctrl_tb;
             wait (rep_en === 1'b1 && rep_clamp === 1'b0);
             begin : ring
                 real half;
-                half = 500.0 / replica_mhz(code);
+                half = half_period(code);
                 #(start_phase * 2.0 * half);
 
                 // the first period after release runs long while the ring builds up
                 rep_model = 1'b1;
                 #(1.25 * half) rep_model = 1'b0;
                 #(1.25 * half);
+
+                // a dead replica gives the release kick and then decays
+                if (mode == DEAD)
+                    wait (rep_clamp !== 1'b0 || rep_en !== 1'b1);
 
                 forever begin
                     if (mode == GLITCHY) begin
@@ -136,7 +129,7 @@ module ragtune_ctrl_tb;
     end
 
     always @(posedge bias_short) begin
-        if (checking && en === 1'b1)
+        if (checking && en === 1'b1 && rst_n === 1'b1)
             fail("bias_short rose with en high");
     end
 
@@ -147,44 +140,22 @@ module ragtune_ctrl_tb;
 
     // trial record
     always @(posedge clk) begin
-        if (dut.state == 3'd3 && dut.trial_end) begin
+        if (rst_n === 1'b1 && dut.state == 3'd3 && dut.trial_end) begin
             seen_count[code] = dut.measured;
+            if (checking && (dut.measured < count_least[code] || dut.measured > count_greatest[code]))
+                fail($sformatf("trial at code %0d counted %0d, the rule allows %0d to %0d", code, dut.measured,
+                               count_least[code], count_greatest[code]));
             if (checking && (mode == RUNNING || mode == GLITCHY) && dut.measured == 9'd511)
-                fail($sformatf("trial at code %0d cut at %0.2f MHz", code, replica_mhz(code)));
-            if (show_trials)
-                $display("    trial code %2d  count %3d  ideal %6.1f  %0s", code, dut.measured,
-                         ideal_count(code), dut.slow ? "slow" : "fast");
+                fail($sformatf("trial at code %0d cut at a period of %0.1f ns", code, 2.0 * half_period(code)));
+            if ($test$plusargs("trials"))
+                $display("    trial code %2d  count %3d  ideal %6.1f", code, dut.measured,
+                         8.0 * 2.0 * half_period(code) / CLOCK_HALF);
         end
     end
 
-    // reference decision
-    function automatic int rule_code();
-        int  slow_code;
-        real below;
-        real above;
-        slow_code = -1;
-        for (int setting = 31; setting >= 0; setting--) begin
-            if (slow_code < 0 && ideal_count(setting) > TARGET)
-                slow_code = setting;
-        end
-        if (slow_code == 31)
-            return 31;
-        if (slow_code < 0)
-            slow_code = 0;
-        above = ideal_count(slow_code) - TARGET;
-        below = TARGET - ideal_count(slow_code + 1);
-        return (below <= above) ? slow_code + 1 : slow_code;
-    endfunction
-
-    function automatic real distance(input int setting);
-        real offset;
-        offset = ideal_count(setting) - TARGET;
-        return (offset < 0.0) ? -offset : offset;
-    endfunction
-
     task automatic check_idle(input string name);
         if (code !== 5'd12 || rep_en !== 1'b0 || rep_clamp !== 1'b1 || bias_short !== 1'b1 || done !== 1'b0)
-            fail($sformatf("%s: not idle with en low (code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b)",
+            fail($sformatf("%s: not idle (code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b)",
                            name, code, rep_en, rep_clamp, bias_short, done));
     endtask
 
@@ -210,8 +181,7 @@ module ragtune_ctrl_tb;
         en_rise = $realtime;
     endtask
 
-    task automatic finish_case(input string name, input int expected, input bit near_tie_allowed,
-                               input bit limit_applies = 1'b1);
+    task automatic finish_case(input string name, input int least, input int greatest);
         realtime took;
         while (done !== 1'b1 && $realtime - en_rise < WAIT_NS)
             @(posedge clk);
@@ -220,44 +190,72 @@ module ragtune_ctrl_tb;
         if (done !== 1'b1) begin
             fail($sformatf("%s: no done after %0.1f us", name, WAIT_NS / 1000.0));
         end else begin
-            if (limit_applies && took > LIMIT_NS)
+            if (took > LIMIT_NS)
                 fail($sformatf("%s: done after %0.2f us", name, took / 1000.0));
             check_measured(name);
-            if (code != expected) begin
-                // a near tie can fall either way by the count quantisation of each trial
-                if (near_tie_allowed && distance(code) <= distance(expected) + 2.0)
-                    $display("note %s: near tie, %0d taken for %0d", name, code, expected);
-                else
-                    fail($sformatf("%s: code %0d, expected %0d", name, code, expected));
-            end
+            if (code < least || code > greatest)
+                fail($sformatf("%s: code %0d, the rule allows %0d to %0d", name, code, least, greatest));
         end
-        $display("case %-22s f0 %6.3f MHz  code %2d  expected %2d  done %6.2f us", name, f0, code,
-                 expected, took / 1000.0);
+        $display("case %-16s scale %8.5f  code %2d  allowed %2d to %2d  done %6.2f us", name, scale, code,
+                 least, greatest, took / 1000.0);
         #(11.0) en = 1'b0;
         repeat (4) @(posedge clk);
         #(1.0) check_idle(name);
     endtask
 
-    task automatic calibrate(input string name, input real base_mhz, input real phase);
-        f0 = base_mhz;
-        mode = RUNNING;
-        start_phase = phase;
-        start_enable();
-        finish_case(name, rule_code(), 1'b1);
+    task automatic wait_release(input int trials);
+        fork
+            repeat (trials) @(negedge rep_clamp);
+            #(WAIT_NS) fail($sformatf("fewer than %0d trials in %0.1f us", trials, WAIT_NS / 1000.0));
+        join_any
+        disable fork;
     endtask
 
-    task automatic calibrate_faulty(input string name, input int fault, input int expected);
-        f0 = 2.0;
-        mode = fault;
-        start_phase = 0.3;
+    // en falls in the middle of a trial, then rises again
+    task automatic drop_en(input string name, input int least, input int greatest);
         start_enable();
-        finish_case(name, expected, 1'b0);
-        mode = RUNNING;
+        wait_release(2);
+        #(3.0 * half_period(code)) en = 1'b0;
+        repeat (4) @(posedge clk);
+        #(1.0) check_idle(name);
+        #(1500.0);
+        check_idle(name);
+        start_enable();
+        finish_case(name, least, greatest);
+    endtask
+
+    // reset in the middle of a count with en held high, then a fresh calibration
+    task automatic reset_mid_count(input string name, input int least, input int greatest);
+        start_enable();
+        wait_release(1);
+        #(11.0 * half_period(code) + 7.0) rst_n = 1'b0;
+        #(1.0) check_idle(name);
+        repeat (3) @(posedge clk);
+        check_idle(name);
+        #(13.0) rst_n = 1'b1;
+        en_rise = $realtime;
+        foreach (seen_count[setting])
+            seen_count[setting] = -1;
+        finish_case(name, least, greatest);
     endtask
 
     initial begin
-        if ($test$plusargs("trials"))
-            show_trials = 1'b1;
+        int    file;
+        int    least;
+        int    greatest;
+        string path;
+        logic [8*16-1:0] kind;
+        string name;
+
+        if (!$value$plusargs("cases=%s", path))
+            $fatal(1, "no +cases=FILE");
+        void'($value$plusargs("corner=%s", corner));
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", path);
+        for (int setting = 0; setting < CODES; setting++)
+            if ($fscanf(file, "%f", period[setting]) != 1 || period[setting] <= 0.0)
+                $fatal(1, "%s: no period for code %0d", path, setting);
 
         // reset
         repeat (3) @(posedge clk);
@@ -266,55 +264,48 @@ module ragtune_ctrl_tb;
         repeat (2) @(posedge clk);
         check_idle("reset");
 
-        // ends of the range
-        calibrate("code 0, floor", f0_for_count(0, 125.0), 0.20);
-        calibrate("code 0", f0_for_count(0, 129.5), 0.35);
-        calibrate("code 1", f0_for_count(1, 126.5), 0.10);
-        calibrate("code 30", f0_for_count(30, 128.0), 0.40);
-        calibrate("code 31", f0_for_count(31, 128.0), 0.15);
-        calibrate("code 31, ceiling", f0_for_count(31, 134.0), 0.25);
-        calibrate("nominal", 2.0, 0.30);
-
-        // halfway by count
-        calibrate("halfway 12/13", f0_halfway(12), 0.20);
-        calibrate("halfway 0/1", f0_halfway(0), 0.45);
-        calibrate("halfway 27/28", f0_halfway(27), 0.05);
-
-        // sweep across the range
-        for (int step = 0; step < 16; step++)
-            calibrate($sformatf("sweep %0d", step), 1.25 + 0.125 * step, 0.05 + 0.06 * step);
-
-        // replica below range, 0.9 MHz at the first trial, slower than the limit allows
-        f0 = 0.9 / ((34.0 / 30.0) ** 0.9);
-        start_phase = 0.95;
-        start_enable();
-        finish_case("0.9 MHz at code 16", rule_code(), 1'b1, 1'b0);
-
-        // faulty replica
-        calibrate_faulty("stuck low", STUCK_LOW, 31);
-        calibrate_faulty("stuck high", STUCK_HIGH, 31);
-
-        f0 = f0_for_count(9, 127.0);
-        mode = GLITCHY;
-        start_phase = 0.3;
-        start_enable();
-        finish_case("glitch at code 9", rule_code(), 1'b1);
-        f0 = 2.9;
-        start_enable();
-        finish_case("glitch at 2.9 MHz", rule_code(), 1'b1);
-        mode = RUNNING;
-
-        // en falls during the search, then rises again
-        f0 = f0_for_count(21, 127.0);
-        start_phase = 0.2;
-        start_enable();
-        #(12000.0) en = 1'b0;
-        repeat (4) @(posedge clk);
-        #(1.0) check_idle("en dropped");
-        #(1500.0);
-        check_idle("en dropped");
-        start_enable();
-        finish_case("en restarted", rule_code(), 1'b1);
+        while ($fscanf(file, "%s %s %f %d %d", kind, name, scale, least, greatest) == 5) begin
+            for (int setting = 0; setting < CODES; setting++)
+                if ($fscanf(file, "%d %d", count_least[setting], count_greatest[setting]) != 2)
+                    $fatal(1, "%s: no count range for code %0d in case %0s", path, setting, name);
+            mode = RUNNING;
+            start_phase = 0.05 + 0.9 * ((cases * 7) % 16) / 16.0;
+            case (kind)
+                "running": begin
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "glitchy": begin
+                    mode = GLITCHY;
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "dead": begin
+                    mode = DEAD;
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "stuck_low": begin
+                    mode = STUCK_LOW;
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "stuck_high": begin
+                    mode = STUCK_HIGH;
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "en_dropped":
+                    drop_en(name, least, greatest);
+                "reset_mid_count":
+                    reset_mid_count(name, least, greatest);
+                default:
+                    $fatal(1, "%s: unknown case kind %s", path, kind);
+            endcase
+        end
+        if (!$feof(file))
+            $fatal(1, "%s: unreadable case after %0d", path, cases);
+        $fclose(file);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

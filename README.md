@@ -119,6 +119,70 @@ simulate that netlist, and `signoff run signoff/ragtune_sections.toml` matches i
 ![cpole_lo layout](doc/cpole_lo_layout.png)
 
 
+## Controller logic
+
+The logic bench drives ragtune_ctrl in Icarus with a ring of the replica's period at each DAC code, one run for
+each locked corner. `ragtune/logic.py` reads each corner's `periods.csv` (header `code,period_ns`, 32 rows) and
+applies the controller's rule to it. `trim.count` gives the least and greatest count of every period over the
+ring's phase to the clock, and `trim.search`, run over every way in which each trial's count can fall, gives the
+codes that the controller may end on. Two codes are allowed only where they are neighbours split by one count's
+quantisation. The testbench holds every trial's count and the final code to those ranges, and done to 40 us after
+en. It also fails on an unknown output, a clamp released with the replica off or within 1 us of rep_en, bias_short
+falling within 1 us of en, the replica left running after done, and outputs that are not at their reset values
+while en is low.
+
+| case | periods | code allowed |
+|---|---|---|
+| model | as read | the rule's |
+| code_0, code_1, code_30, code_31 | scaled to put the target in the middle of that code's interval of counts | that code |
+| beyond_code_0, beyond_code_31 | scaled so that code 0 counts 0.9 of the target, or code 31 counts 1/0.9 of it | 0, 31 |
+| halfway_12_13 | the target exactly between the counts of codes 12 and 13 | 12 or 13 |
+| sweep_3 to sweep_27 | seven answers across the range | that code |
+| glitchy_9, glitchy_20 | a 20 ns pulse after each edge of rep_out | the rule's, with one more count either way |
+| en_dropped | en low in the middle of the second trial, then high again | the rule's |
+| reset_mid_count | rst_n asserted in the middle of the first count with en held high | the rule's |
+| dead | one pulse after release and no ring after it | 31 |
+| stuck_low, stuck_high | rep_out held low or high | 31 |
+
+The reset test (`benches/logic/reset_tb.sv`) starts with every input unknown, scrambles en and rep_out during
+reset, and asserts rst_n during a calibration and after done. It counts every unknown output as reset_unknowns,
+and an output off its reset value adds to failures.
+
+`make logic` runs the model bench through `signoff sim` into `build/logic/model/` and reads its periods. The model
+does not write `periods.csv` yet, so the signoff bench passes `LOGIC_PERIODS=tests/cases/logic`, whose files come
+from the behavioural law f0 ((18 + code)/30)^0.9 with f0 the extracted centre frequency at code 12 of each corner.
+`signoff sim signoff/ragtune.toml logic` on those files gives 0 failures and 0 reset_unknowns. The model case ends
+on codes 18, 26, 20, 14 and 10 at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold, and the slowest case
+(beyond_code_31) is done 34.3 us after en. The planted fault ctrl_negedge_sampler, which clocks the falling-edge
+sampler of rep_out on the rising edge, gave 117 failures, every one a trial count outside the rule's range.
+
+The nested run was tried with a configuration that added a stand-in model bench copying these files: `signoff sim`
+of the logic bench ran the inner `signoff sim` and read its five `periods.csv` files. `signoff run` was not tried
+with it. The inner run has its own output folder and lock, and the files it needs are in the copy of the project
+that a fault run uses, so no conflict is expected there.
+
+### Flow
+
+`flow/run_flow.py` runs the stock OpenROAD flow scripts on sky130hd in `build/flow/`, with two cores. It prints
+`violations`, the routing violations that detailed routing leaves (its report and its log must agree) plus the
+antenna nets found by check_antennas on the final database, and the worst setup and hold slack over the slow and
+fast corners. A failed step, a missing report or a line that cannot be read stops it with no figure.
+
+| setting | value |
+|---|---|
+| CORNERS | slow (ss_100C_1v60) and fast (ff_n40C_1v95), from the kit's Liberty |
+| clock | clk, 62.5 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| derate | 0.95 early, 1.05 late, in `flow/ragtune_ctrl.sdc` and so in every SDC that the flow writes |
+| inputs | en, rst_n and rep_out 1 to 12 ns after the rising edge, and rep_out also after the falling edge, so both of its samplers and the half-period paths between them are timed |
+| outputs | 0 to 12 ns, 20 fF |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns |
+| after the clock tree | SKIP_CTS_REPAIR_TIMING = 1, and `flow/post_cts.tcl` reads the SDC again with propagated clocks before repair |
+
+The flow's own `make lvs` fails as installed and is not used. `signoff sim signoff/ragtune.toml flow` took 5 minutes
+and gave 0 violations, a setup slack of 18.30 ns (recovery of rst_n at a falling-edge sampler of rep_out, slow corner) and a hold
+slack of 0.12 ns (between the two falling-edge samplers, fast corner). The block has 567 cells besides fill and
+taps, 71 of them flip-flops, on 11,361 um² of die.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of the project's kind (the EDA tools and the SKY130 PDK are
@@ -138,6 +202,8 @@ Other targets build parts on their own, or make records that CI does not run:
 | `make mismatch` | tuned at ff_cold and ss_cold and ring at ff_cold, 50 mismatch samples each on seed 9107, which CI does not use |
 | `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
 | `make plots` | the datasheet's response plots |
+| `make logic` | the logic bench on a fresh model run (`LOGIC_PERIODS=DIR` reads DIR/CORNER/periods.csv instead) |
+| `make flow` | the stock OpenROAD flow of ragtune_ctrl in `build/flow/` |
 
 The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
 from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
@@ -158,8 +224,9 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | `spice/` | hand-written levels above them: filter, ragtune (the analog top) |
 | `layout/` | the Magic layout script of the complex-pole cells and their extraction |
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
+| `flow/` | the OpenROAD flow script of ragtune_ctrl, its flow settings, constraints and step hooks |
 | `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/` |
-| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, and the replica's wire loads from the extracted sections |
+| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, the logic bench's cases from replica periods, and the replica's wire loads from the extracted sections |
 | `tests/` | tests of the measurements, the rule and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | datasheet with its plots, layout pictures, design review table and design notes |
@@ -174,7 +241,8 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | startup | deck | replica and comparator from rep_en to the fourth transition of rep_out at codes 0 and 31 |
 | ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
-| logic | command | ragtune_ctrl's self-checking testbench (failures) and reset test (reset_unknowns) in Icarus |
+| logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
+| flow | command | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate: violations (routing DRC and antenna), setup_slack_ns and hold_slack_ns, each the worst of both corners |
 
 Image rejection is the ratio of the differential I output for a complex +2 MHz input (Q lagging I) to that for
 -2 MHz. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
