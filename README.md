@@ -148,18 +148,25 @@ The reset test (`benches/logic/reset_tb.sv`) starts with every input unknown, sc
 reset, and asserts rst_n during a calibration and after done. It counts every unknown output as reset_unknowns,
 and an output off its reset value adds to failures.
 
-`make logic` runs the model bench through `signoff sim` into `build/logic/model/` and reads its periods. The model
-does not write `periods.csv` yet, so the signoff bench passes `LOGIC_PERIODS=tests/cases/logic`, whose files come
-from the behavioural law f0 ((18 + code)/30)^0.9 with f0 the extracted centre frequency at code 12 of each corner.
-`signoff sim signoff/ragtune.toml logic` on those files gives 0 failures and 0 reset_unknowns. The model case ends
-on codes 18, 26, 20, 14 and 10 at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold, and the slowest case
-(beyond_code_31) is done 34.3 us after en. The planted fault ctrl_negedge_sampler, which clocks the falling-edge
-sampler of rep_out on the rising edge, gave 117 failures, every one a trial count outside the rule's range.
+The bench's command, `make logic`, first runs the model bench through `signoff sim` at the five corners without
+mismatch, into `build/logic/model/` with its output in `build/logic/model.log`, and reads the `periods.csv` that it
+writes in each corner's run folder. `make logic LOGIC_PERIODS=tests/cases/logic` runs in seconds on stand-in files
+written from the behavioural law f0 ((18 + code)/30)^0.9, with f0 the extracted centre frequency at code 12 of each
+corner.
 
-The nested run was tried with a configuration that added a stand-in model bench copying these files: `signoff sim`
-of the logic bench ran the inner `signoff sim` and read its five `periods.csv` files. `signoff run` was not tried
-with it. The inner run has its own output folder and lock, and the files it needs are in the copy of the project
-that a fault run uses, so no conflict is expected there.
+`signoff sim signoff/ragtune.toml logic` took 2.6 minutes on the model's periods and gave 0 failures and 0
+reset_unknowns. The model case ended on codes 17, 24, 18, 14 and 10 at tt, ss_hot, ss_hot_lowcap, ss_cold and
+ff_cold, the codes that the model bench reports for its own rule, and the slowest case (beyond_code_31) was done
+34.4 us after en. The stand-in files also gave 0 and 0. The planted fault ctrl_negedge_sampler, which clocks the
+falling-edge sampler of rep_out on the rising edge, was run on a patched copy of the project. It gave 117
+failures on the stand-in files through `signoff sim` of the logic bench, and 95 on the model's periods of the clean
+run through `make logic`, every one a trial count outside the rule's range. `signoff run` with the fault entry was
+not run.
+
+The nested `signoff sim` was run from inside the logic bench of `signoff sim` only. `signoff run` was not tried
+with it. The inner run has its own output folder and lock, and a fault run works in a copy of the project that
+holds the built netlists that the model needs, so no conflict is expected there. The model runs twice in a whole
+`signoff run`, once for its own rows and once inside the logic bench, because benches share no results.
 
 ### Flow
 
