@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test plots mismatch crossed crossed-calibrate clean
+.PHONY: all setup netlists rtl logic sim check test plots datasheet mismatch crossed crossed-calibrate clean
 
 all: netlists rtl
 
@@ -62,6 +62,12 @@ check: setup all test
 plots: setup all
 	signoff sim signoff/ragtune.toml tuned --samples 0
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune.sim.tuned doc
+
+# datasheet table, calibration trace and response plots from the sign-off run that make check leaves
+datasheet: setup
+	$(PYTHON) -m ragtune.datasheet build/signoff/ragtune "sign-off run at $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m ragtune.plots --calibration build/signoff/ragtune doc
+	$(PYTHON) -m ragtune.plots build/signoff/ragtune doc
 
 # fresh mismatch draws at the corners where the tuned and ring rows are tightest, on a seed that CI does not use
 # a miss in the first still runs the second

@@ -3,41 +3,57 @@ ragtune datasheet
 
 ragtune is a self-calibrating complex channel-select filter for the low-IF receiver of a 2.4 GHz Bluetooth Low
 Energy radio, on SKY130 at 1.8 V. It is a second-order Butterworth complex bandpass centred at 2 MHz with 1 MHz
-bandwidth, built from two current re-use gm-C complex-pole sections (poles at -0.354 + j1.646 MHz and
--0.354 + j2.354 MHz). A replica complex-pole cell of the same units rings at gm_IM/C, a comparator squares it, and
-ragtune_ctrl trims a 5-bit current DAC after every enable so that the replica rings at 2 MHz. Every tail current
-follows the DAC, so the sections follow the replica.
+bandwidth, and it rejects the image at -2 MHz. The filter is built from two current re-use gm-C complex-pole
+sections, cpole_lo (pole at -0.354 + j1.646 MHz) and cpole_hi (-0.354 + j2.354 MHz). Each section is a
+pseudo-differential I/Q cell whose input pairs share their current with diode-connected loads, cross-connected
+devices between the I and Q paths set the frequency shift, and a cross-coupled pair cancels part of the load for
+differential signals.
 
-Operating conditions are 1.62 to 1.98 V and -40 to 85 C. Electrical figures over corners and mismatch are in the
-results table of the README, with the run that made them.
+After every enable, a replica complex-pole cell built from the same unit devices and capacitors rings at
+gm_IM/C, a comparator squares the ring, and the controller ragtune_ctrl sets a 5-bit current DAC so that the
+replica rings at 2 MHz. Every tail current in the filter follows the DAC, so the sections follow the replica, and
+the centre frequency, gain and image rejection hold over process, supply and temperature. The replica and the
+comparator are powered down when calibration ends.
+
+.. code-block:: text
+
+    in_i± --||--> [ cpole_lo ] --||--> [ cpole_hi ] ---> out_i±
+    in_q± --||--> [          ] --||--> [          ] ---> out_q±
+                       ^ tail currents      ^
+                       |                    |
+    iref --> [ bias ] --> [ idac ] ---------+----> [ replica ] --> [ comparator ]
+                            ^ code[4:0]                                 | rep_out
+                            |                                           v
+                  clk, rst_n, en --> [ ragtune_ctrl ] --> done
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 12 60
 
    * - Pin
      - Direction
      - Description
    * - avdd, avss
      - supply
-     - 1.62 to 1.98 V analog supply and ground
+     - analog supply and ground
    * - in_ip, in_in, in_qp, in_qn
      - input
-     - I and Q differential inputs, AC-coupled on chip, driven from 1 kOhm
+     - I and Q differential inputs, AC-coupled on chip
    * - out_ip, out_in, out_qp, out_qn
      - output
-     - I and Q differential outputs, about 0.55 V common mode, 0.5 pF load each
+     - I and Q differential outputs, about 0.55 V common mode
    * - iref
      - input
-     - 10 uA reference current, sourced into the pin
+     - reference current, sourced into the pin
    * - en
      - input
-     - enables the bias tree and starts calibration
+     - enables the bias tree and the filter and starts calibration
    * - clk
      - input
-     - 16 MHz controller clock
+     - controller clock
    * - rst_n
      - input
      - asynchronous controller reset, active low
@@ -48,19 +64,134 @@ Pins
 code[4:0], rep_en, rep_clamp, bias_short and rep_out run between ragtune_ctrl and the analog top and are not
 pins of the finished IP.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply avdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 10
+     -
+     - uA
+   * - Controller clock clk
+     -
+     - 16
+     -
+     - MHz
+   * - Source resistance at each input pin
+     -
+     - 1
+     -
+     - kOhm
+   * - Load capacitance at each output pin
+     -
+     - 0.5
+     -
+     - pF
+
+Every testbench that contains the filter drives its inputs through 1 kOhm from a source at 0.9 V and loads each
+output with 0.5 pF. The clock reaches the controller through 50 Ohm with 2 ns edges.
+
+Electrical characteristics
+--------------------------
+
+Typical figures are from the tt corner without mismatch. Min and max are taken over every corner and mismatch
+sample that the run holds. Where a bench prints a figure several times at one corner (every DAC code, for
+example), the worst of them at that corner is used. The source column gives the netlist behind each figure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Source
+     - Netlist
+   * - extracted sections
+     - cpole_lo and cpole_hi from their extracted layout (capacitance only), every other block from its schematic
+       with estimated wire loads
+   * - schematic
+     - every block from its schematic with estimated wire loads
+
+Image rejection is the ratio of the differential output for a complex +2 MHz input (Q lagging I by 90 degrees) to
+that for a complex -2 MHz input, the worse of the I and Q outputs. Gain is the +2 MHz output over the input
+amplitude of one path. The centre frequency is the middle of the two -3 dB edges. Noise is the .noise density of
+the differential I output at the calibrated code, divided by the root-sum-square of the gains from the I and from
+the Q input alone, with the source resistors noiseless. ngspice has no periodic noise analysis, so noise coupled
+from the clock, which keeps running in ragtune_ctrl after done, is not included. Power is taken from avdd after
+done, while a complex 2 MHz tone of 0.5 mV differential per path passes, and the tone gain is measured over the
+same window.
+
+This edition of the table is made from the runs below, at commit 9f26b7d, without mismatch samples. Rows that
+signoff judges on mismatch samples alone are therefore given at the nominal corners only. The table of a release
+is generated by ``make datasheet`` from the sign-off run of CI, which adds the fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Command
+   * - calibrate at tt
+     - ``signoff sim signoff/ragtune.toml calibrate --corner tt --samples 0 -j 1 --out build/runs/calibrate``
+   * - tuned and startup
+     - ``signoff sim signoff/ragtune.toml tuned startup --samples 0 -j 1 --out build/runs/short``
+   * - cmloop
+     - ``signoff sim signoff/ragtune.toml cmloop -j 1 --out build/runs/cmloop``
+   * - ring
+     - ``signoff sim signoff/ragtune.toml ring --samples 0 -j 1 --out build/runs/ring_nominal``
+
+The calibrate bench ran at tt alone, so its figures have no spread over the corners yet. The model, logic and flow
+benches were not run for this edition.
+
+.. include:: characteristics.rst
+
 Calibration
 -----------
 
 ragtune_ctrl holds code 12 and keeps the input bias resistors shorted (bias_short) in reset and while en is low.
 After en rises it turns the replica on, keeps the resistors shorted for 1 us, and then runs five successive
-approximation trials from the MSB. Each trial holds the replica at its clamp step for 0.3 us, releases it, skips
-two rising edges of rep_out and counts both clock edges over the next eight periods. The target is 128 counts
-(8 periods of 2 MHz). A trial keeps its bit while the replica is still slower than the target.
+approximation trials from the MSB.
 
 .. list-table::
    :header-rows: 1
+   :widths: 55 45
 
-   * - Rule
+   * - Step
+     - Duration
+   * - input gates settle with bias_short asserted, replica on
+     - 1 us (16 clocks)
+   * - each trial: replica clamped at its step (rep_clamp asserted)
+     - 0.31 us (5 clocks)
+   * - each trial: release, skip two rising edges of rep_out, count eight periods
+     - about 5 us at 2 MHz
+   * - done asserted, rep_en deasserted
+     - one clock after the last trial
+
+rep_out is sampled on both clock edges, so a count of eight periods of 2 MHz is 128 half clock periods. A trial
+keeps its bit while the replica is still slower than that target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
      - Behaviour
    * - final code
      - n, the highest code still slower than the target, or n + 1 when its count lies at most as far below 128 as
@@ -69,30 +200,49 @@ two rising edges of rep_out and counts both clock edges over the next eight peri
      - a sixth trial measures code 0 before the rule is applied
    * - code 31 still slow
      - the code saturates at 31
-   * - no edge for 2.5 us
+   * - no rising edge for 2.5 us
      - the trial ends as slow, so a dead replica still finishes
-   * - done
-     - asserted with rep_en low, the code held until en falls or reset
+   * - rising edge after fewer than three low samples
+     - ignored, which rejects comparator chatter
+   * - en falls, or rst_n is asserted
+     - code 12, bias_short asserted, done deasserted; the next rise of en calibrates again
 
-Calibration takes 25.4 to 28.6 us from en (calibrate bench at every corner with the sections extracted, in the
-run behind the README's results).
+.. image:: calibration_tt.png
+
+Calibration at tt, from the calibrate bench of ``signoff sim signoff/ragtune.toml calibrate --corner tt
+--samples 0`` at commit 9f26b7d, with ragtune_ctrl in d_cosim, the sections extracted and every other block
+from its schematic. The top panel shows the code, and the count of each trial over its counting window (shaded).
+Counts are timed at the replica's analog output as the controller's rule counts them. The trials at codes 16,
+24, 20, 18 and 17 read 131, 107, 118, 124 and 127, so n is 16, three counts slow, and code 17, one count fast, is
+kept. The vertical line marks the end of the last trial, one clock before done. The middle panel shows the
+replica's differential I node and rep_out. The bottom panel shows the differential I output for the complex 2 MHz
+tone applied after done, against the source scaled by the measured gain. The plot is made by ``python3 -m
+ragtune.plots --calibration build/runs/calibrate doc``.
 
 Response
 --------
 
 .. image:: response_tt.png
 
-The complex response at tt after calibration, with the sections extracted, with the response at the reset code and
-the ideal Butterworth response scaled to the same peak.
+The complex response at tt after calibration (code 17), with the wanted response at the reset code and the ideal
+Butterworth response scaled to the same peak. The sections are extracted and every other block is from its
+schematic.
 
 .. image:: response_corners.png
 
 The wanted response at every corner after calibration (solid) and at code 12 (dashed), with the sections
 extracted.
 
-Both plots are made by ``python3 -m ragtune.plots build/signoff/ragtune doc`` from the nominal runs of
-``make check``. ``make plots`` makes the same plots from ``signoff sim signoff/ragtune.toml tuned --samples 0``
-(no mismatch sample).
+Both plots are made by ``python3 -m ragtune.plots build/runs/short doc`` from the tuned bench of ``signoff sim
+signoff/ragtune.toml tuned startup --samples 0`` at commit 9f26b7d, the same tuned runs that ``make plots`` makes.
+
+Model and linearity
+-------------------
+
+The Python model of the filter and its two-tone record are not in this edition. The model bench is not yet part of
+the sign-off configuration, so no model figure, no comparison of the model with the transistors and no
+intermodulation figure is given here. When it runs, ``python3 -m ragtune.datasheet`` marks its figures as model,
+and the transistors' figures of the same run as transistors.
 
 Layout
 ------
@@ -103,5 +253,5 @@ Layout
 
 cpole_lo (369.8 x 639.0 um) and cpole_hi (369.8 x 462.0 um), drawn by ``layout/cpole.py`` from the kit's device
 generators and pictured by ``make layout-pictures``. The coupling capacitor arrays are at the bottom, then the bias
-resistors and switches, the tails, the input pairs, the three load rows and the load capacitor array
-with its ring of dummy units at the top.
+resistors and switches, the tails, the input pairs, the three load rows and the load capacitor array with its ring
+of dummy units at the top.

@@ -138,6 +138,7 @@ Other targets build parts on their own, or make records that CI does not run:
 | `make mismatch` | tuned at ff_cold and ss_cold and ring at ff_cold, 50 mismatch samples each on seed 9107, which CI does not use |
 | `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
 | `make plots` | the datasheet's response plots |
+| `make datasheet` | the datasheet's characteristics table, calibration trace and response plots from the sign-off run that `make check` leaves |
 
 The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
 from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
