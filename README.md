@@ -211,6 +211,7 @@ Other targets build parts on their own, or make records that CI does not run:
 | `make plots` | the datasheet's response plots |
 | `make logic` | the logic bench on a fresh model run (`LOGIC_PERIODS=DIR` reads DIR/CORNER/periods.csv instead) |
 | `make flow` | the stock OpenROAD flow of ragtune_ctrl in `build/flow/` |
+| `make datasheet` | the datasheet's characteristics table, calibration trace and response plots from the sign-off run that `make check` leaves |
 
 The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
 from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
