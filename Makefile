@@ -143,8 +143,9 @@ GRID_CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "na
 
 channel: setup all
 	@mkdir -p build/records
+	signoff sim $(RECORDS) channel --corner $(LOCKED_CORNERS) --samples 0 -j 2 --out build/records/channel_nominal > build/records/channel_nominal.log 2>&1 || true
 	signoff sim $(RECORDS) channel --corner $(LOCKED_CORNERS) --samples 3 -j 2 --out build/records/channel > build/records/channel.log 2>&1 || true
-	$(PYTHON) -m ragtune.table $(RECORDS) build/records/channel/spec > build/records/channel.md
+	$(PYTHON) -m ragtune.table $(RECORDS) build/records/channel_nominal/spec build/records/channel/spec > build/records/channel.md
 	@cat build/records/channel.md
 
 sweep: setup all
