@@ -146,10 +146,12 @@ channel: setup all
 	signoff sim $(RECORDS) channel --corner $(LOCKED_CORNERS) --samples 0 -j 2 --out build/records/channel_nominal > build/records/channel_nominal.log 2>&1 || true
 	signoff sim $(RECORDS) channel --corner $(LOCKED_CORNERS) --samples 3 -j 2 --out build/records/channel > build/records/channel.log 2>&1 || true
 	$(PYTHON) -m ragtune.table $(RECORDS) build/records/channel_nominal/spec build/records/channel/spec > build/records/channel.md
+	$(PYTHON) -m ragtune.table --rst $(RECORDS) build/records/channel_nominal/spec build/records/channel/spec > doc/records_channel.rst
 	@cat build/records/channel.md
 
 sweep: setup all
 	@mkdir -p build/records
 	signoff sim $(RECORDS) channel --corner $(GRID_CORNERS) --samples 0 -j 2 --out build/records/sweep > build/records/sweep.log 2>&1 || true
 	$(PYTHON) -m ragtune.table $(RECORDS) build/records/sweep/spec > build/records/sweep.md
+	$(PYTHON) -m ragtune.table --rst $(RECORDS) build/records/sweep/spec > doc/records_sweep.rst
 	@cat build/records/sweep.md

@@ -23,6 +23,7 @@ TRIAL_STEP_S = 2e-9
 REPLICA_UNITS, LOW_UNITS, HIGH_UNITS = 17, 14, 20
 
 OUTPUT = "v(out_ip)-v(out_in)"
+OUTPUT_Q = "v(out_qp)-v(out_qn)"
 MIDDLE = "v(xdut.xfilter.mid_ip)-v(xdut.xfilter.mid_in)"
 
 
@@ -93,7 +94,7 @@ class Bench:
         return value
 
     def ac(self, code, path):
-        """(frequency, output, middle) for a unit differential input on path I or Q alone."""
+        """(frequency, I output, middle, Q output) for a unit differential input on path I or Q alone."""
         self.set_code(code)
         drive = {"I": ("vip", "vin"), "Q": ("vqp", "vqn")}
         for source in drive["I"] + drive["Q"]:
@@ -105,14 +106,16 @@ class Bench:
         frequency = self.session.vector("frequency").real
         self.session.command(f"let tuned_out = {OUTPUT}")
         self.session.command(f"let tuned_mid = {MIDDLE}")
-        result = frequency, self.session.vector("tuned_out"), self.session.vector("tuned_mid")
+        self.session.command(f"let tuned_out_q = {OUTPUT_Q}")
+        result = frequency, *(self.session.vector(name) for name in ("tuned_out", "tuned_mid", "tuned_out_q"))
         self.session.command("destroy")
         return result
 
     def response(self, code):
-        frequency, out_i, mid_i = self.ac(code, "I")
-        _, out_q, mid_q = self.ac(code, "Q")
-        return frequency, out_i, out_q, mid_i, mid_q
+        """I output and middle for the I and the Q input, then the Q output for each."""
+        frequency, out_i, mid_i, q_from_i = self.ac(code, "I")
+        _, out_q, mid_q, q_from_q = self.ac(code, "Q")
+        return frequency, out_i, out_q, mid_i, mid_q, q_from_i, q_from_q
 
     def noise(self, code):
         self.set_code(code)
@@ -155,11 +158,13 @@ def figures(folder, header, netlist):
         print(f"count at code {trial} = {value}", file=sys.stderr)
 
     session.command("save all")
-    frequency, out_i, out_q, mid_i, mid_q = bench.response(code)
+    frequency, out_i, out_q, mid_i, mid_q, q_from_i, q_from_q = bench.response(code)
     found["centre_mhz"] = measure.centre_frequency(frequency, out_i, out_q) / 1e6
     found["centre_error_pct"] = (found["centre_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
     found["gain_db"] = measure.gain_db(frequency, out_i, out_q, CENTRE_HZ)
-    found["image_rejection_db"] = measure.image_rejection_db(frequency, out_i, out_q, CENTRE_HZ)
+    # worse of the I and the Q output
+    found["image_rejection_db"] = min(measure.image_rejection_db(frequency, out_i, out_q, CENTRE_HZ),
+                                      measure.image_rejection_db(frequency, q_from_i, q_from_q, CENTRE_HZ))
 
     low = measure.complex_pole(frequency, measure.positive(mid_i, mid_q))
     high = measure.complex_pole(frequency, measure.positive(out_i, out_q) / measure.positive(mid_i, mid_q))
@@ -175,7 +180,7 @@ def figures(folder, header, netlist):
 
     curves = {"tuned": (out_i, out_q)}
     for name, other in (("centre_before_mhz", trim.NOMINAL), ("centre_code0_mhz", 0), ("centre_code31_mhz", 31)):
-        sweep, other_i, other_q, _, _ = bench.response(other)
+        sweep, other_i, other_q, *_ = bench.response(other)
         found[name] = measure.centre_frequency(sweep, other_i, other_q) / 1e6
         curves.setdefault("nominal" if other == trim.NOMINAL else f"code{other}", (other_i, other_q))
     write_response(folder / "response.csv", frequency, curves)
