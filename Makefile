@@ -84,12 +84,13 @@ datasheet: setup
 	$(PYTHON) -m ragtune.plots --calibration build/signoff/ragtune doc
 	$(PYTHON) -m ragtune.plots build/signoff/ragtune doc
 
-# fresh mismatch draws at the corners where the tuned and ring rows are tightest, on a seed that CI does not use
-# a miss in the first still runs the second
+# fresh mismatch draws at the corners where the tuned, ring and model rows are tightest, on a seed that CI does not use
+# a miss in one still runs the others
 mismatch: setup all
 	@status=0; \
 	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch/tuned || status=1; \
 	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 9107 --out build/mismatch/ring || status=1; \
+	signoff sim signoff/ragtune.toml model --corner tt --samples 50 --seed 9107 --out build/mismatch/model || status=1; \
 	exit $$status
 
 # crossed corners, outside CI, two simulations at a time
