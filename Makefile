@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic sim check test plots mismatch crossed crossed-calibrate clean
+.PHONY: all setup netlists rtl logic sim check test plots mismatch crossed crossed-calibrate twotone clean
 
 all: netlists rtl
 
@@ -92,6 +92,17 @@ crossed-calibrate: setup all
 	  'signoff sim $(CROSSED) calibrate --corner @ --samples 0 -j 1 --out build/crossed/calibrate/@ > build/crossed/calibrate/@.log 2>&1'
 	$(PYTHON) benches/crossed/table.py $(CROSSED) build/crossed/calibrate/*/spec > build/crossed/calibrate.md
 	@cat build/crossed/calibrate.md
+
+# two-tone record through the large-signal model at every corner, and one level on transistors at tt
+# a failed corner still leaves its row in the table
+RECORDS := benches/records/records.toml
+
+twotone: setup all
+	@status=0; export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1; \
+	signoff sim $(RECORDS) twotone --samples 0 -j 2 --out build/records/twotone || status=1; \
+	signoff sim $(RECORDS) twotone_transistors --corner tt --samples 0 --out build/records/twotone_transistors || status=1; \
+	$(PYTHON) benches/records/twotone_doc.py build/records/twotone build/records/twotone_transistors doc || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -177,3 +177,48 @@ the spread. At a fixed code the ring reads about 0.6% fast at ss_hot and 0.8% sl
 ratio of the two sections' own poles moves by 1% over the same corners (1.0075 at ss_hot, 1.017 at ff_cold, scaled
 by their M_IM units), so part of the non-MIM capacitance that follows temperature and process differs between the
 cells. The tracking row stays pending at +0.51% and -0.53%.
+
+Large-signal model of the sections
+----------------------------------
+
+The two-tone record runs through a model of each section's four output nodes, C dv/dt = -G v - i_load(v) +
+i_pair(u, du/dt), integrated in Python for cpole_lo into cpole_hi. Its parameters come from a copy of the two
+sections in a second circuit of the same ngspice session, biased at the vtail and vgate of the whole circuit at
+the calibrated code, with each output node forced to its in-situ operating point by a voltage source. The forced
+copy draws less than a nanoampere from those sources at the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - taken from
+   * - i_load(v), all loads and the pairs' output conductance
+     - a DC sweep of the forced nodes over 4,000 points, fitted by a polynomial of degree 7 in the differential and
+       common-mode voltage of each path
+   * - G and C (4 x 4)
+     - AC runs of each forced node from 1 to 10 MHz, real and imaginary parts, with cpole_hi's input loading
+       cpole_lo and the 0.5 pF pin loads on cpole_hi
+   * - i_pair(u, du/dt)
+     - a transient at 5 MHz into the copy's inputs with the outputs held, fitted by a polynomial of degree 7 in the
+       differential pin voltage plus du/dt times one of degree 4
+   * - code
+     - a trim search that repeats ragtune_ctrl's rule on the whole circuit, replica off afterwards
+
+The DC sweep gives the curvature of i_load and the AC runs its linear part, because the real part at 1 to 10 MHz
+differs from the DC slope by about 3 uS on a node (cpole_lo at tt). That is 6% of the differential real part,
+an estimated 0.5 dB of gain at the pole.
+
+Three first tries failed and were dropped (scratch runs at tt, code 17, not kept). A DC sweep of forced copies
+inside the whole circuit took 0.3 s a point because every point solved the whole circuit, and with the replica
+off every point fell back to gmin stepping. The copies therefore moved to a circuit of their own, where 4,000
+points take 13 to 15 s. Sweeping the four coordinates as
+sines of 7, 11, 13 and 17 turns left products of coordinates that alias one another along the curve, so the
+linear terms moved by up to 8% and some cubic terms by a third between fits of degree 5 and 9. Turns near 1,000 to 4,200 that are not whole numbers scatter
+the points through the box, and the coefficients then agree within 0.1% from degree 7 on. A pair fit with I and Q
+at the same frequency cannot tell the other path's du/dt from its own input, so only the node's own path is kept,
+and a du/dt term alone left a 1.2% residual that the pair's delay explains, which the slope polynomial brings to
+0.2%.
+
+The fitted span is 0.12 V differential and 0.03 V common mode on each path's nodes, and 0.10 V (cpole_lo) and
+0.12 V (cpole_hi) at the pairs' inputs. A model run that leaves it stops with an error rather than extrapolate, so
+the record ends near -28 dBV a tone at tt, well below compression.

@@ -177,3 +177,53 @@ def rising_edges(time, signal, threshold):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def complex_tones(time, i_signal, q_signal, frequencies, grid=1e6, periods=None):
+    """Complex amplitudes of I + jQ at signed frequencies, over the last whole periods of the common grid.
+
+    A tone at +f with Q lagging I by 90 degrees and amplitude a on each path reads a at +f and 0 at -f. Every
+    frequency must be a whole multiple of grid, so that tones on the grid do not leak into one another.
+    """
+    time = np.asarray(time, dtype=float)
+    i_signal, q_signal = np.asarray(i_signal, dtype=float), np.asarray(q_signal, dtype=float)
+    if time.ndim != 1 or time.shape != i_signal.shape or time.shape != q_signal.shape or time.size < 8:
+        raise MeasurementError("a record needs matching time, I and Q arrays of at least eight points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(i_signal)) and np.all(np.isfinite(q_signal))):
+        raise MeasurementError("a record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+    if not (math.isfinite(grid) and grid > 0):
+        raise MeasurementError("the grid frequency must be positive")
+    multiples = [frequency / grid for frequency in frequencies]
+    if not multiples or any(not math.isfinite(multiple) or abs(multiple - round(multiple)) > 1e-9 for multiple in multiples):
+        raise MeasurementError(f"every frequency must be a whole multiple of {grid:g} Hz")
+    whole = math.floor((time[-1] - time[0]) * grid * (1 + 1e-12))
+    periods = whole if periods is None else periods
+    if periods < 1 or periods > whole:
+        raise MeasurementError(f"the record holds {whole} whole periods of {grid:g} Hz, and {periods} were asked for")
+    highest = max(abs(round(multiple)) for multiple in multiples)
+    count = periods * max(64, 16 * highest)
+    uniform = time[-1] - periods / grid + np.arange(count) * periods / grid / count
+    signal = np.interp(uniform, time, i_signal) + 1j * np.interp(uniform, time, q_signal)
+    return {frequency: complex(np.mean(signal * np.exp(-2j * math.pi * frequency * uniform))) for frequency in frequencies}
+
+
+def iip3_dbv(input_dbv, im3_input_dbv, tolerance=0.3):
+    """Input level where the input-referred third-order product, extrapolated with slope 3, meets the input.
+
+    Both arrays are in dB of the same unit, one point a tone level. Every step between neighbouring points must
+    show a slope within tolerance of 3, so that the points lie where the product is still of third order.
+    """
+    level = np.asarray(input_dbv, dtype=float)
+    product = np.asarray(im3_input_dbv, dtype=float)
+    if level.ndim != 1 or level.shape != product.shape or level.size < 2:
+        raise MeasurementError("IIP3 needs at least two levels with a product at each")
+    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(product))):
+        raise MeasurementError("a level or a product is not finite")
+    if np.any(np.diff(level) <= 0):
+        raise MeasurementError("input levels must rise")
+    slopes = np.diff(product) / np.diff(level)
+    if np.any(np.abs(slopes - 3) > tolerance):
+        raise MeasurementError(f"the product rises with slopes {np.round(slopes, 2).tolist()}, not 3")
+    return float(np.mean(3 * level - product) / 2)

@@ -138,6 +138,7 @@ Other targets build parts on their own, or make records that CI does not run:
 | `make mismatch` | tuned at ff_cold and ss_cold and ring at ff_cold, 50 mismatch samples each on seed 9107, which CI does not use |
 | `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
 | `make plots` | the datasheet's response plots |
+| `make twotone` | the two-tone record through the large-signal model at every corner, one level of it on transistors at tt, and its table and plot in `doc/` (`benches/records/records.toml`) |
 
 The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
 from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
@@ -158,7 +159,7 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | `spice/` | hand-written levels above them: filter, ragtune (the analog top) |
 | `layout/` | the Magic layout script of the complex-pole cells and their extraction |
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
-| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/` |
+| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
 | `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, and the replica's wire loads from the extracted sections |
 | `tests/` | tests of the measurements, the rule and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
@@ -175,6 +176,8 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench (failures) and reset test (reset_unknowns) in Icarus |
+| twotone | command | in `records.toml`, outside CI: trim search, then the large-signal model fitted to forced copies of the sections and run with complex tones at +5 and +8 MHz: code, gain_model_db, iip3_dbv, largest_level_dbv |
+| twotone_transistors | command | the same, and the whole circuit through the tones at one level at tt against the model fed the same pin voltages: product_transistor_dbv, product_model_dbv, product_error_db, gain_transistor_db |
 
 Image rejection is the ratio of the differential I output for a complex +2 MHz input (Q lagging I) to that for
 -2 MHz. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
