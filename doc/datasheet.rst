@@ -94,6 +94,8 @@ Both plots are made by ``python3 -m ragtune.plots build/signoff/ragtune doc`` fr
 ``make check``. ``make plots`` makes the same plots from ``signoff sim signoff/ragtune.toml tuned --samples 0``
 (no mismatch sample).
 
+.. include:: twotone.rst
+
 Layout
 ------
 

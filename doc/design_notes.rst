@@ -222,3 +222,8 @@ and a du/dt term alone left a 1.2% residual that the pair's delay explains, whic
 The fitted span is 0.12 V differential and 0.03 V common mode on each path's nodes, and 0.10 V (cpole_lo) and
 0.12 V (cpole_hi) at the pairs' inputs. A model run that leaves it stops with an error rather than extrapolate, so
 the record ends near -28 dBV a tone at tt, well below compression.
+
+With the fit of a scratch run at tt (code 17, not kept), a -40 dBV two-tone test puts the product at the output at
+-55.5 dBV with the full model, -59.5 dBV with the loads made linear and -64.5 dBV with the pairs made linear. The
+loads' product adds to the pairs' here rather than cancelling part of it, so a pairs-only model would read about 4
+dB low.
