@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/rtl/ragtune_ctrl_cosim.vvp
 
-.PHONY: all setup netlists rtl logic flow sim check test plots datasheet mismatch crossed crossed-calibrate clean
+.PHONY: all setup netlists rtl logic flow sim check test plots datasheet mismatch crossed crossed-calibrate twotone clean
 
 all: netlists rtl
 
@@ -115,6 +115,17 @@ crossed-calibrate: setup all
 	$(PYTHON) -m ragtune.table $(CROSSED) build/crossed/calibrate/*/spec > build/crossed/calibrate.md
 	@cat build/crossed/calibrate.md
 
+# two-tone record through the large-signal model at every corner, and one level on transistors at tt
+# a failed corner still leaves its row in the table
+RECORDS := benches/records/records.toml
+
+twotone: setup all
+	@status=0; export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1; \
+	signoff sim $(RECORDS) twotone --corner $(LOCKED_CORNERS) --samples 0 -j 2 --out build/records/twotone || status=1; \
+	signoff sim $(RECORDS) twotone_transistors --corner tt --samples 0 --out build/records/twotone_transistors || status=1; \
+	$(PYTHON) benches/records/twotone_doc.py build/records/twotone build/records/twotone_transistors doc || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build
 
@@ -137,7 +148,6 @@ layout-pictures: layout
 
 # records through the model, outside CI: the channel at the locked corners with mismatch, and calibration over a
 # supply and temperature grid at typical passives
-RECORDS := benches/records/records.toml
 LOCKED_CORNERS := tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold
 GRID_CORNERS := $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && $$1 == "name" {gsub(/"/, "", $$3); printf "%s%s", sep, $$3; sep = ","; corner = 0}' $(RECORDS))
 .PHONY: channel sweep

@@ -244,6 +244,8 @@ the sign-off configuration, so no model figure, no comparison of the model with 
 intermodulation figure is given here. When it runs, ``python3 -m ragtune.datasheet`` marks its figures as model,
 and the transistors' figures of the same run as transistors.
 
+.. include:: twotone.rst
+
 Layout
 ------
 

@@ -212,6 +212,7 @@ Other targets build parts on their own, or make records that CI does not run:
 | `make logic` | the logic bench on a fresh model run (`LOGIC_PERIODS=DIR` reads DIR/CORNER/periods.csv instead) |
 | `make flow` | the stock OpenROAD flow of ragtune_ctrl in `build/flow/` |
 | `make datasheet` | the datasheet's characteristics table, calibration trace and response plots from the sign-off run that `make check` leaves |
+| `make twotone` | the two-tone record through the large-signal model at every corner, one level of it on transistors at tt, and its table and plot in `doc/` (`benches/records/records.toml`) |
 
 The block benches in `benches/blocks/` were used to design each block and are not run by `make check`. They run
 from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
@@ -235,6 +236,8 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | `flow/` | the OpenROAD flow script of ragtune_ctrl, its flow settings, constraints and step hooks |
 | `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/` |
 | `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, the logic bench's cases from replica periods, and the replica's wire loads from the extracted sections |
+| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
+| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, and the replica's wire loads from the extracted sections |
 | `tests/` | tests of the measurements, the rule and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | datasheet with its plots, layout pictures, design review table and design notes |
@@ -251,6 +254,9 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
 | flow | command | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate: violations (routing DRC and antenna), setup_slack_ns and hold_slack_ns, each the worst of both corners |
+| logic | command | ragtune_ctrl's self-checking testbench (failures) and reset test (reset_unknowns) in Icarus |
+| twotone | command | in `records.toml`, outside CI: trim search, then the large-signal model fitted to forced copies of the sections and run with complex tones at +5 and +8 MHz: code, gain_model_db, iip3_dbv, largest_level_dbv |
+| twotone_transistors | command | the same, and the whole circuit through the tones at one level at tt against the model fed the same pin voltages: product_transistor_dbv, product_model_dbv, product_error_db, gain_transistor_db |
 
 Image rejection is the ratio of the differential I output for a complex +2 MHz input (Q lagging I) to that for
 -2 MHz. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
