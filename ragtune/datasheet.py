@@ -44,6 +44,9 @@ PARAMETERS = {
     "model.image_rejection_db": "Image rejection at 2 MHz, model",
     "model.image_rejection_error_db": "Image rejection, model against transistors",
     "model.centre_mhz": "Centre frequency, model",
+    "model.transistor_image_rejection_db": "Image rejection at 2 MHz, transistors at the model's code",
+    "model.transistor_centre_mhz": "Centre frequency, transistors at the model's code",
+    "model.code": "Code found by the model's replica and rule",
     "logic.failures": "Failed checks of the logic testbench",
     "logic.reset_unknowns": "Unknown outputs after reset",
     "flow.violations": "Routing and antenna violations",
@@ -57,6 +60,10 @@ REPORTED = {
     "tuned.centre_before_mhz": "MHz",
     "tuned.centre_code0_mhz": "MHz",
     "tuned.centre_code31_mhz": "MHz",
+    "model.code": "",
+    "model.image_rejection_db": "dB",
+    "model.transistor_image_rejection_db": "dB",
+    "model.transistor_centre_mhz": "MHz",
 }
 
 # benches that simulate no netlist
@@ -150,16 +157,16 @@ def extracted_cells(run, bench):
 def source(run, bench, figure, netlists):
     if bench in SOURCES:
         return SOURCES[bench]
-    if bench == "model":
-        if "error" in figure:
-            return "model against transistors"
-        return "transistors" if "transistor" in figure else "model"
     cells = extracted_cells(run, bench)
     if cells == {"cpole_lo", "cpole_hi"}:
-        return "extracted sections"
-    if cells:
-        return "extracted " + ", ".join(sorted(cells))
-    return " and ".join(sorted(netlists)) or "schematic"
+        netlist = "extracted sections"
+    elif cells:
+        netlist = "extracted " + ", ".join(sorted(cells))
+    else:
+        netlist = " and ".join(sorted(netlists)) or "schematic"
+    if bench == "model" and "transistor" not in figure:
+        return f"model against {netlist}" if "error" in figure else f"model of {netlist}"
+    return netlist
 
 
 def span(values, unit):
