@@ -234,13 +234,11 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | `layout/` | the Magic layout script of the complex-pole cells and their extraction |
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
 | `flow/` | the OpenROAD flow script of ragtune_ctrl, its flow settings, constraints and step hooks |
-| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuit of tuned), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/` |
-| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, the logic bench's cases from replica periods, and the replica's wire loads from the extracted sections |
-| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
-| `ragtune/` | measurements, the controller's rule for the trim search, the tuned command, and the replica's wire loads from the extracted sections |
-| `tests/` | tests of the measurements, the rule and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
+| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned, model and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
+| `ragtune/` | measurements, the model (`model.py`), the controller's rule for the trim search, the tuned, records and two-tone commands, the logic bench's cases from replica periods, the replica's wire loads from the extracted sections, and the datasheet's table and plots |
+| `tests/` | tests of the measurements, the model, the rule, the logic bench's cases, the flow's report reading, the datasheet's table and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | datasheet with its plots, layout pictures, design review table and design notes |
+| `doc/` | datasheet with its plots and generated characteristics, the records through the model, layout pictures, design review table and design notes |
 
 ## Benches
 
@@ -254,12 +252,13 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
 | flow | command | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate: violations (routing DRC and antenna), setup_slack_ns and hold_slack_ns, each the worst of both corners |
-| logic | command | ragtune_ctrl's self-checking testbench (failures) and reset test (reset_unknowns) in Icarus |
+| model | command | the whole circuit at one code in one ngspice session: the replica fitted at every code, the code that the controller's rule keeps on those periods, both sections fitted as I/Q two-ports at that code, and the transistors' AC at the same code: code, ring_mhz, centre_mhz, gain_db, image_rejection_db (worse output) with the transistors' figures beside them (transistor_*), image_rejection_error_db (the larger difference of the two outputs), and the sections' poles |
+| channel | command | in `records.toml`, outside CI: the model bench's fit, then gain and image rejection over 1.5 to 2.5 MHz from the model and the transistors, and the centre at code 12 |
 | twotone | command | in `records.toml`, outside CI: trim search, then the large-signal model fitted to forced copies of the sections and run with complex tones at +5 and +8 MHz: code, gain_model_db, iip3_dbv, largest_level_dbv |
 | twotone_transistors | command | the same, and the whole circuit through the tones at one level at tt against the model fed the same pin voltages: product_transistor_dbv, product_model_dbv, product_error_db, gain_transistor_db |
 
-Image rejection is the ratio of the differential I output for a complex +2 MHz input (Q lagging I) to that for
--2 MHz. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
+Image rejection is the ratio of the differential output for a complex +2 MHz input (Q lagging I) to that for
+-2 MHz, the worse of the I and the Q output. Gain is the +2 MHz output over one path's input amplitude. Noise is the density of the differential I output
 divided by the root-sum-square of the gains from the I and from the Q input alone, with noiseless source resistors.
 The centre frequency is the middle of the two -3 dB edges. Tracking compares the replica's ring with the mean of the
 two sections' fitted pole frequencies scaled by 17/14 and 17/20, at the same code. Ring gaps and first edges are in
