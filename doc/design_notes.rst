@@ -227,3 +227,18 @@ With the fit of a scratch run at tt (code 17, not kept), a -40 dBV two-tone test
 -55.5 dBV with the full model, -59.5 dBV with the loads made linear and -64.5 dBV with the pairs made linear. The
 loads' product adds to the pairs' here rather than cancelling part of it, so a pairs-only model would read about 4
 dB low.
+
+Planted faults that could not reach their row
+---------------------------------------------
+
+A decimal slip in the M_IM finger width of cpole_hi's layout script (4.0 um for 40.0 um) was the first choice of a
+circuit fault for the model rows. signoff refuses to simulate an extracted netlist whose devices differ from the
+schematic, so the model bench never ran on the patched copy, and the slip in the drawn cell alone is LVS's to
+catch. The fault was moved to the replica, which is simulated from its schematic: M_IM_IP at 6.8 um for 68 um.
+In a patched copy (scratch run, not kept) the replica rang at 1.28 MHz at code 31 and the model's centre after
+calibration read 2.75 MHz at tt and 3.40 MHz at ff_cold, so model_centre misses at both.
+
+The logic testbench first checked only the final code. With the falling-edge sampler of rep_out clocked on the
+rising edge, every count moved by about one half clock, and the final code still fell among the codes that the
+rule allows at most corners, so the fault passed. The testbench now holds every trial's count to the range that
+the model's periods allow, and the same fault gave 95 failures on the model's periods.
