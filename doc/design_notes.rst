@@ -238,7 +238,7 @@ catch. The fault was moved to the replica, which is simulated from its schematic
 In a patched copy (scratch run, not kept) the replica rang at 1.28 MHz at code 31 and the model's centre after
 calibration read 2.75 MHz at tt and 3.40 MHz at ff_cold, so model_centre misses at both.
 
-The logic testbench first checked only the final code. With the falling-edge sampler of rep_out clocked on the
-rising edge, every count moved by about one half clock, and the final code still fell among the codes that the
-rule allows at most corners, so the fault passed. The testbench now holds every trial's count to the range that
-the model's periods allow, and the same fault gave 95 failures on the model's periods.
+The logic testbench first checked only the final code, and with the falling-edge sampler of rep_out clocked on
+the rising edge the final code still fell among those that the rule allows, so the fault passed. The testbench now
+holds every trial's count to the range that the model's periods allow, and the same fault gave 95 failures on the
+model's periods.
