@@ -69,6 +69,12 @@ REPORTED = {
 # benches that simulate no netlist
 SOURCES = {"logic": "RTL", "flow": "RTL, stock flow"}
 
+# benches that simulate no analog corner
+OWN_CONDITIONS = {
+    "logic": "Icarus, on the model's replica periods at every corner",
+    "flow": "slow and fast Liberty, 5% derate",
+}
+
 
 class DatasheetError(ValueError):
     pass
@@ -309,7 +315,7 @@ def characteristics(runs, config):
                 "bench": bench,
                 "figure": figure,
                 "parameter": parameter,
-                "conditions": conditions(places, config["corners"], repeats, points),
+                "conditions": OWN_CONDITIONS.get(bench) or conditions(places, config["corners"], repeats, points),
                 "corners": {corner for corner, _ in places},
                 "min": min(places.values()),
                 "typical": typical[0] if len(typical) == 1 else None,
