@@ -21,11 +21,13 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 ## Results
 
 Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
-on a fresh clone of commit 0d30732, whose figures are in `build/signoff/ragtune/spec/values.csv`. In calibrate,
-tuned and cmloop the two sections are simulated from their extracted layout (`make extract`) and every other block
+on a fresh clone of commit 2455ce3, whose figures are in `build/signoff/ragtune/spec/values.csv`. In calibrate,
+tuned, model and cmloop the two sections are simulated from their extracted layout (`make extract`) and every other block
 from its schematic. startup simulates the whole analog top, so its sections are extracted too. ring simulates only
-the replica, comparator, bias and DAC, whose schematics carry estimated wire loads. Rows with mismatch give the range over the fixed-seed samples at each corner. The limits are
-the specification's except where a row is marked as the project's own.
+the replica, comparator, bias and DAC, whose schematics carry estimated wire loads. The model bench fits the model
+and runs the transistors' AC in one ngspice session, at the code that the model's replica and the controller's rule
+choose. Rows with mismatch give the range over the fixed-seed samples at each corner. The limits are the
+specification's except where a row is marked as the project's own.
 
 | figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | netlist | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -43,7 +45,7 @@ the specification's except where a row is marked as the project's own.
 | least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.30 | 0.74 | extracted sections | tuned |
 | gain at 2 MHz (dB) | at least 24 | 36.3 | 37.1 | 37.1 | 36.5 | 36.4 | extracted sections | tuned |
 | image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.6 | 35.9 | extracted sections | tuned |
-| the same, 5 samples (dB) | at least 27 | 34.5 to 37.0 | 34.5 to 36.3 | 34.7 to 36.7 | 34.3 to 37.2 | 34.6 to 37.8 | extracted sections | tuned |
+| the same, 5 samples (dB) | at least 27 | 34.5 to 36.1 | 34.5 to 35.7 | 34.7 to 36.0 | 34.3 to 36.1 | 34.6 to 36.5 | extracted sections | tuned |
 | input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.8 | 9.7 | extracted sections | tuned |
 | first edge after release, 20 samples (periods) | at most 1 | 0.26 to 0.35 | 0.25 to 0.33 | 0.24 to 0.35 | 0.26 to 0.35 | 0.22 to 0.36 | schematic | ring |
 | largest gap between edges, 20 samples (periods) | at most 1.5 | 1.05 to 1.09 | 1.04 to 1.06 | 1.05 to 1.09 | 1.08 to 1.21 | 1.07 to 1.20 | schematic | ring |
@@ -51,14 +53,25 @@ the specification's except where a row is marked as the project's own.
 | duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 45.4 to 57.4 | 42.2 to 64.6 | 42.9 to 62.1 | 45.3 to 54.1 | 45.6 to 58.5 | schematic | ring |
 | common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | extracted sections | cmloop |
 | replica start-up at code 0 and 31 (us) | at most 5 | 2.98, 1.97 | 3.32, 2.11 | 3.06, 2.00 | 2.86, 1.93 | 2.67, 1.85 | extracted sections | startup |
+| code found by the model's replica and rule |  | 17 | 24 | 18 | 14 | 10 | model of extracted sections | model |
+| centre frequency after calibration, model (MHz) | 1.90 to 2.10 (own row) | 2.001 | 1.964 | 1.954 | 1.983 | 2.002 | model of extracted sections | model |
+| the same, transistors at the model's code (MHz) |  | 2.001 | 1.963 | 1.953 | 1.983 | 2.001 | extracted sections | model |
+| image rejection at 2 MHz, model (dB) |  | 35.63 | 35.47 | 35.82 | 35.63 | 35.92 | model of extracted sections | model |
+| the same, transistors at the model's code (dB) |  | 35.63 | 35.47 | 35.81 | 35.63 | 35.92 | extracted sections | model |
+| image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0016 to 0.020 | 0.0029 to 0.0094 | 0.0029 to 0.019 | 0.0042 to 0.0068 | 0.0034 to 0.012 | model of extracted sections | model |
 
-The logic testbench reports 0 failures and the reset test 0 unknown outputs. `signoff run signoff/ragtune.toml`
-ends SIGNOFF OPEN with 17 of its 22 binding rows met. The rows not met are model_agreement and the three flow rows, whose parts
-are not built yet, and the tracking row of the project's own, which misses by 0.01% at ss_hot and 0.03% at ff_cold after three
-recorded trims (design notes, Replica tracking after extraction). The planted fault
-comparator_pullup_enable is caught by replica_startup. `signoff run signoff/ragtune_sections.toml` ends SIGNOFF
-PASS: zero DRC errors in both cells, an LVS match for both, common-mode loop gains of at most 0.167 (cpole_lo) and
-0.506 (cpole_hi) at every corner, and the planted layout fault im_gate_sign caught by LVS. The run took 22 minutes on 8 cores.
+The logic testbench, run on the model's replica periods at the five corners, reports 0 failures, and the reset
+test 0 unknown outputs. The stock flow leaves 0 routing and antenna violations, a worst setup slack of 18.30 ns and
+a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. `signoff run
+signoff/ragtune.toml` ends SIGNOFF OPEN with 22 of its 23 rows met. The row not met is the tracking row of the
+project's own, which misses by 0.01% at ss_hot (+0.51%) and 0.03% at ff_cold (-0.53%) after three recorded trims
+(design notes, Replica tracking after extraction) and stands in `signoff/pending` with its best figure. Every
+binding row of the specification is met. The planted faults comparator_pullup_enable, replica_im_width and
+ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench. `signoff run
+signoff/ragtune_sections.toml` ends SIGNOFF PASS: zero DRC errors in both cells, an LVS match for both, common-mode
+loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi) at every corner, and the planted layout fault
+im_gate_sign caught by LVS. The whole of `.ci/run` took 36.6 minutes on 8 cores, within 45 minutes but over the
+30 minutes aimed at.
 
 ### Fresh mismatch samples
 
@@ -69,14 +82,21 @@ c06a5ef, whose circuits are those of the table). The calibrate rows were not run
 | figure | limit | ff_cold, 50 samples | ss_cold, 50 samples |
 |---|---|---|---|
 | centre frequency after calibration (MHz) | 1.90 to 2.10 | 1.971 to 2.066 | 1.952 to 2.051 |
-| image rejection at 2 MHz (dB) | at least 27 | 29.1 to 49.6 | 29.3 to 53.7 |
+| image rejection at 2 MHz, I output (dB) | at least 27 | 29.1 to 49.6 | 29.3 to 53.7 |
 | first edge after release (periods) | at most 1 | 0.25 to 0.38 | not run |
 | largest gap between edges (periods) | at most 1.5 | 1.07 to 1.21 | not run |
 | shortest low phase (ns) | at least 125 | 139 to 155 | not run |
 
 Every binding figure holds on all 100 samples. One ff_cold sample misses the 3% stretch row (2.066 MHz), 12 of the
 100 fall below the 32 dB stretch row of image rejection, and one ring sample reads a duty cycle of 60.2%, over
-the 60% stretch row.
+the 60% stretch row. These tuned runs read image rejection at the I output alone, which tuned did until commit
+72d49d9. It now reads the worse of both outputs, and the 50 tuned samples were not run again.
+
+The third command of `make mismatch` ran the model bench on 50 samples at tt, where model_agreement is tightest in
+CI, on seed 9107 and the circuits of the table. The model's image rejection differs from the transistors' by 0.0022
+to 0.078 dB against the limit of 2 dB, while the transistors' image rejection spreads from 30.2 to 36.0 dB and the
+centre after the model's calibration from 1.934 to 2.019 MHz. Every sample holds the model_agreement and
+model_centre limits.
 
 ### Crossed corners
 
@@ -89,6 +109,17 @@ rejection within 35.3 to 35.9 dB, noise at most 12.1 nV/rtHz, the common-mode lo
 most 3.37 us, and calibrate finishes in 27.7 to 28.5 us with 37.2 to 37.6 dB of tone gain and the controller's code
 equal to the rule's. Replica tracking reads +0.55% at sf_hot, outside the project's own 0.5%, and -0.45 to +0.31%
 elsewhere. The DAC's sink headroom at code 31 is 0.085 V at sf_cold, its least.
+
+### Records through the model
+
+Records too long for CI go through the model and are kept in `doc/records.rst` and `doc/twotone.rst`, each table
+with the run that made it. `make channel` (commit 3c69c20) gives the model and the transistors within 0.02 dB of
+each other over 1.5 to 2.5 MHz at the five corners, with and without the three CI samples, and image rejection of
+at least 29.6 dB over the channel. `make sweep` (commit 3c69c20) calibrates the model over 1.62 to 1.98 V and -40 to
+85 C at tt, and at ss and ff at the ends of that grid, and puts the centre within 1.951 to 2.007 MHz at codes 11 to
+22. `make twotone` (commit 6281439) gives an in-band IIP3 of -16.0 to -13.0 dBV (differential peak per path and per
+tone at the input pins) for tones at +5 and +8 MHz, with the +2 MHz product of the model within 0.04 dB of a
+transistor transient at tt. The two-tone model is fitted on copies of the extracted sections without mismatch.
 
 ## Layout
 
@@ -206,7 +237,8 @@ Other targets build parts on their own, or make records that CI does not run:
 |---|---|
 | `make layout`, `make extract` | draws cpole_lo and cpole_hi in Magic into `build/layout/` and extracts them into `build/pex/` |
 | `make layout-pictures` | the layout pictures in `doc/` |
-| `make mismatch` | tuned at ff_cold and ss_cold and ring at ff_cold, 50 mismatch samples each on seed 9107, which CI does not use |
+| `make mismatch` | tuned at ff_cold and ss_cold, ring at ff_cold and model at tt, 50 mismatch samples each on seed 9107, which CI does not use |
+| `make channel`, `make sweep` | gain and image rejection over the channel at the five corners, and calibration over a supply and temperature grid, through the model (`benches/records/records.toml`, tables in `doc/`) |
 | `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
 | `make plots` | the datasheet's response plots |
 | `make logic` | the logic bench on a fresh model run (`LOGIC_PERIODS=DIR` reads DIR/CORNER/periods.csv instead) |
