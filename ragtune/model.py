@@ -10,15 +10,12 @@ beside them. The large-signal parameters come from the sweeps of ragtune/twotone
 import itertools
 import json
 import math
-import os
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from . import measure, trim, tuned
+from . import command, measure, trim, tuned
 from .ngspice import Session, SimulationError
 
 # small signal
@@ -492,21 +489,7 @@ def complex_tones_input(amplitude, frequencies):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; this command runs under signoff")
-    try:
-        found = figures(folder, header, netlist)
-    except (SimulationError, measure.MeasurementError, np.linalg.LinAlgError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
-    for name, value in found.items():
-        if not (isinstance(value, int) or math.isfinite(value)):
-            print(f"error: {name} is not finite")
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
+    command.run(figures)
 
 
 if __name__ == "__main__":

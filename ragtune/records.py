@@ -5,15 +5,9 @@ model, then prints the centre before and after, and the gain and image rejection
 from the transistors at the same code, and writes channel.csv.
 """
 
-import math
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from . import measure, model, trim
-from .ngspice import SimulationError
+from . import command, measure, model, trim
 
 CHANNEL_HZ = np.linspace(1.5e6, 2.5e6, 21)
 
@@ -66,21 +60,7 @@ def figures(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; this command runs under signoff")
-    try:
-        found = figures(folder, header, netlist)
-    except (SimulationError, measure.MeasurementError, np.linalg.LinAlgError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
-    for name, value in found.items():
-        if not (isinstance(value, int) or math.isfinite(value)):
-            print(f"error: {name} is not finite")
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
+    command.run(figures)
 
 
 if __name__ == "__main__":

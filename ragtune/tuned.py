@@ -4,15 +4,13 @@ Run by signoff as the command of bench tuned. It reads SIGNOFF_HEADER, SIGNOFF_N
 and prints 'name = value' lines.
 """
 
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import command, measure, trim
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,21 +192,7 @@ def figures(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; this command runs under signoff")
-    try:
-        found = figures(folder, header, netlist)
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
-    for name, value in found.items():
-        if not (isinstance(value, int) or math.isfinite(value)):
-            print(f"error: {name} is not finite")
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
+    command.run(figures)
 
 
 if __name__ == "__main__":

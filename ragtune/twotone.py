@@ -7,13 +7,12 @@ SIGNOFF_DIR, and prints 'name = value' lines.
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, trim
+from . import command, measure, model, trim
 from .ngspice import Session, SimulationError
 from .tuned import Bench
 
@@ -295,21 +294,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--transistors", action="store_true", help="also run the whole circuit through the tones at one level")
     arguments = parser.parse_args()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"error: {missing} is not set; this command runs under signoff")
-    try:
-        found = figures(folder, header, netlist, arguments.transistors)
-    except (SimulationError, measure.MeasurementError, model.ModelError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
-    for name, value in found.items():
-        if not (isinstance(value, int) or math.isfinite(value)):
-            print(f"error: {name} is not finite")
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
+    command.run(figures, arguments.transistors, failures=(model.ModelError,))
 
 
 if __name__ == "__main__":
