@@ -200,13 +200,15 @@ Third review
      - serious
      - Each section is a real I/Q two-port with its own input gain, real part and capacitance in each path and
        both cross terms, fitted from AC runs of port probes in the session and netlist of the transistor run.
-     - Row model_agreement at every corner with 3 samples, and the channel record (make channel).
+     - Row model_agreement at every corner with 3 samples, at most 0.020 dB in the CI run at commit 2455ce3, and
+       at most 0.078 dB on 50 fresh samples at tt (make mismatch). The channel record (make channel) agrees within
+       0.02 dB over 1.5 to 2.5 MHz.
    * - R3.8
      - M_IM carries 29% of each node's current and cpole_lo's nodes swing 1.7 times the input at 5 MHz, so a
        two-tone model with only the input pairs nonlinear is about 5 dB off at the +2 MHz product.
      - serious
      - The large-signal model fits each section's load currents over its four node voltages, common mode
        included, and each input pair's transfer, on forced copies of the extracted sections at the corner and code.
-     - make twotone, with one level checked against a transistor transient at tt: the product agrees within
-       0.04 dB. Without the load nonlinearity the model reads the product about 4 dB low (a fit at tt that was not
+     - make twotone at commit 6281439, with one level checked against a transistor transient at tt: the product
+       agrees within 0.04 dB. Without the load nonlinearity the model reads the product about 4 dB low (a fit at tt that was not
        kept), so the loads add to the pairs' product here rather than cancel part of it.
