@@ -191,13 +191,10 @@ ff_cold, the codes that the model bench reports for its own rule, and the slowes
 34.4 us after en. The stand-in files also gave 0 and 0. The planted fault ctrl_negedge_sampler, which clocks the
 falling-edge sampler of rep_out on the rising edge, was run on a patched copy of the project. It gave 117
 failures on the stand-in files through `signoff sim` of the logic bench, and 95 on the model's periods of the clean
-run through `make logic`, every one a trial count outside the rule's range. `signoff run` with the fault entry was
-not run.
-
-The nested `signoff sim` was run from inside the logic bench of `signoff sim` only. `signoff run` was not tried
-with it. The inner run has its own output folder and lock, and a fault run works in a copy of the project that
-holds the built netlists that the model needs, so no conflict is expected there. The model runs twice in a whole
-`signoff run`, once for its own rows and once inside the logic bench, because benches share no results.
+run through `make logic`, every one a trial count outside the rule's range. In the CI run at commit 2455ce3 the
+fault entry was caught by logic_bench, and the logic bench, with its nested `signoff sim` of the model, passed
+inside `signoff run`. The model runs twice in a whole `signoff run`, once for its own rows and once inside the logic
+bench, because benches share no results.
 
 ### Flow
 
