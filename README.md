@@ -71,7 +71,10 @@ ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench
 signoff/ragtune_sections.toml` ends SIGNOFF PASS: zero DRC errors in both cells, an LVS match for both, common-mode
 loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi) at every corner, and the planted layout fault
 im_gate_sign caught by LVS. The whole of `.ci/run` took 36.6 minutes on 8 cores, within 45 minutes but over the
-30 minutes aimed at.
+30 minutes aimed at. A second run of `.ci/run` on a fresh clone of commit 4997f62, whose benches differ only in
+sharing one entry point for their commands, took 35.8 minutes and gave the same verdicts. Its figures agree with
+the table's to the fifth digit, except the calibration time, which came out one clock (62.5 ns) later at
+ss_hot_lowcap, ss_cold and ff_cold. The cause of that run-to-run step was not looked into.
 
 ### Fresh mismatch samples
 
