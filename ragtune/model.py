@@ -16,7 +16,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 
 from . import command, measure, trim, tuned
-from .ngspice import Session, SimulationError
+from .ngspice import SimulationError, open_session
 
 # small signal
 
@@ -223,11 +223,9 @@ class Bench:
         return frequency, Filter(source, low, high), transistors
 
 
-def open_session(folder, header, netlist):
-    log = open(folder / "ngspice.log", "w")
-    session = Session(log)
-    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
-        session.command(line)
+def start_session(folder, header, netlist):
+    """The model deck sourced in a fresh session."""
+    session = open_session(folder)
     session.command(f"source {tuned.deck(folder, header, netlist, 'model')}")
     return session
 
@@ -244,7 +242,7 @@ def calibrate(bench, folder):
 
 
 def figures(folder, header, netlist):
-    bench = Bench(open_session(folder, header, netlist))
+    bench = Bench(start_session(folder, header, netlist))
     code, counts, periods, replicas = calibrate(bench, folder)
 
     frequency, model, transistors = bench.sections(code)

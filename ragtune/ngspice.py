@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+from pathlib import Path
 
 import numpy as np
 
@@ -93,6 +94,14 @@ class Session:
             return np.ctypeslib.as_array(info.real, shape=(info.length,)).copy()
         data = np.ctypeslib.as_array(info.complex, shape=(info.length,)).copy()
         return data["real"] + 1j * data["imag"] if data.dtype.names else data[..., 0] + 1j * data[..., 1]
+
+
+def open_session(folder):
+    """A session that logs to ngspice.log in the run folder, on one thread, with the settings of every bench."""
+    session = Session(open(Path(folder) / "ngspice.log", "w"))
+    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
+        session.command(line)
+    return session
 
 
 def environment_ready():

@@ -32,7 +32,7 @@ def over_channel(frequency, transfer, points=CHANNEL_HZ):
 
 
 def figures(folder, header, netlist):
-    bench = model.Bench(model.open_session(folder, header, netlist))
+    bench = model.Bench(model.start_session(folder, header, netlist))
     code, _, periods, _ = model.calibrate(bench, folder)
     found = {"code": code, "ring_mhz": 1e-6 / periods[code]}
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import command, measure, trim
-from .ngspice import Session, SimulationError
+from .ngspice import SimulationError, open_session
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 2e6
@@ -141,10 +141,7 @@ def write_response(path, frequency, curves):
 
 
 def figures(folder, header, netlist):
-    log = open(folder / "ngspice.log", "w")
-    session = Session(log)
-    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
-        session.command(line)
+    session = open_session(folder)
     session.command(f"source {deck(folder, header, netlist)}")
     session.command("save v(rep_out) v(avdd)")
     bench = Bench(session)

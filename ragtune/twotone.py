@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import command, measure, model, trim
-from .ngspice import Session, SimulationError
+from .ngspice import SimulationError, open_session
 from .tuned import Bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -256,10 +256,7 @@ def transistor_check(circuits, cascade, level):
 
 
 def figures(folder, header, netlist, transistors):
-    log = open(folder / "ngspice.log", "w")
-    session = Session(log)
-    for line in ("set num_threads=1", "set ngbehavior=hsa", "set norefvalue"):
-        session.command(line)
+    session = open_session(folder)
     circuits = Circuits(session, folder, header, netlist)
     circuits.select("twotone.sp")
     session.command("save v(rep_out) v(avdd) xdut.vtail xdut.vgate " + " ".join(
