@@ -1,23 +1,50 @@
-* ragtune tuned response: circuit of the trim search, AC and noise runs
+* ragtune tuned response: circuit of the trim search from en, AC and noise runs
 
-* code bits, 0 or 1, driven at the supply
-vbit0 bit0 0 0
-vbit1 bit1 0 0
-vbit2 bit2 0 1
-vbit3 bit3 0 1
-vbit4 bit4 0 0
-bcode0 code0 0 v=v(bit0)*v(avdd)
-bcode1 code1 0 v=v(bit1)*v(avdd)
-bcode2 code2 0 v=v(bit2)*v(avdd)
-bcode3 code3 0 v=v(bit3)*v(avdd)
-bcode4 code4 0 v=v(bit4)*v(avdd)
+* code bits, 0 or 1, driven at the supply; the trim search from en writes its steps into vstep
+vbit0 bit0 step0 0
+vbit1 bit1 step1 0
+vbit2 bit2 step2 1
+vbit3 bit3 step3 1
+vbit4 bit4 step4 0
+vstep0 step0 0 pwl(0 0 1 0)
+vstep1 step1 0 pwl(0 0 1 0)
+vstep2 step2 0 pwl(0 0 1 0)
+vstep3 step3 0 pwl(0 0 1 0)
+vstep4 step4 0 pwl(0 0 1 0)
+bcode0 code0_drive 0 v=v(bit0)*v(avdd)
+bcode1 code1_drive 0 v=v(bit1)*v(avdd)
+bcode2 code2_drive 0 v=v(bit2)*v(avdd)
+bcode3 code3_drive 0 v=v(bit3)*v(avdd)
+bcode4 code4_drive 0 v=v(bit4)*v(avdd)
 
 vavdd avdd 0 {vdd}
 iref avdd iref 10u
-ven en 0 {vdd}
-vshort bias_short 0 0
-vrepen rep_en 0 {vdd}
-vclamp rep_clamp 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+
+* the other controller outputs and en, with the settled ring's release at 300 ns
+ven en_drive 0 pwl(0 {vdd} 1 {vdd})
+vrepen rep_en_drive 0 pwl(0 {vdd} 1 {vdd})
+vshort bias_short_drive 0 pwl(0 0 1 0)
+vclamp rep_clamp_drive 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+
+* drive of about a buf_2
+ren en_drive en 1k
+rrepen rep_en_drive rep_en 1k
+rshort bias_short_drive bias_short 1k
+rclamp rep_clamp_drive rep_clamp 1k
+rcode0 code0_drive code0 1k
+rcode1 code1_drive code1 1k
+rcode2 code2_drive code2 1k
+rcode3 code3_drive code3 1k
+rcode4 code4_drive code4 1k
+Cwire_en en 0 10f
+Cwire_rep_en rep_en 0 30f
+Cwire_bias_short bias_short 0 40f
+Cwire_rep_clamp rep_clamp 0 30f
+Cwire_code0 code0 0 15f
+Cwire_code1 code1 0 15f
+Cwire_code2 code2 0 15f
+Cwire_code3 code3 0 15f
+Cwire_code4 code4 0 15f
 
 * unit differential input on I or Q, through noiseless 1 kOhm source resistors
 vip sip 0 dc 0.9 ac 0.5

@@ -1,5 +1,7 @@
 """The calibration rule of ragtune_ctrl, count for count, for a trim search outside the logic."""
 
+import math
+
 CLOCK_HZ = 16e6
 TICK_S = 0.5 / CLOCK_HZ
 TARGET = 128
@@ -45,3 +47,47 @@ def search(measure):
         counts[code] = measure(code)
     nearer_above = TARGET - counts[code + 1] <= counts[code] - TARGET
     return (code + 1 if nearer_above else code), counts
+
+
+def seen(edge, release_s):
+    """Half clocks from release to the rising clock edge at which the controller acts on a rising edge of rep_out.
+
+    The edge passes two synchroniser stages after its first sample, and the state machine runs on rising edges.
+    """
+    tick = -int(-(edge - release_s) // TICK_S) + 3
+    return tick + tick % 2
+
+
+def _walk(edges, release_s):
+    """(end, deadline) in half clocks from release over the edges so far: end is set once an edge ends the trial,
+    and deadline is where it ends without another edge."""
+    edges = sorted(edge for edge in edges if edge > release_s)
+    reset, second = 0, None
+    for number, edge in enumerate(edges[:SKIPPED + COUNTED], 1):
+        deadline = min(reset + round(GAP_S / TICK_S), math.inf if second is None else second + SATURATED + 1)
+        tick = seen(edge, release_s)
+        if tick > deadline:
+            return deadline, deadline
+        if number == SKIPPED + COUNTED:
+            return tick, tick
+        if number == SKIPPED:
+            second = tick
+        reset = tick
+    return None, min(reset + round(GAP_S / TICK_S), math.inf if second is None else second + SATURATED + 1)
+
+
+def deadline(edges, release_s):
+    """Half clocks from release to the rising clock edge that ends the trial unless another edge comes first."""
+    return _walk(edges, release_s)[1]
+
+
+def trial_end(edges, release_s, now_s):
+    """Half clocks from release to the rising clock edge that ends the trial, or None while an edge after now_s
+    could still change it. The trial ends on the last counted edge, on GAP_S without an edge, or on a full count."""
+    end, latest = _walk(edges, release_s)
+    if end is not None:
+        return end
+    # an edge after now_s is first sampled no earlier than the next half clock
+    soonest = math.floor(max(now_s - release_s, 0) / TICK_S) + 4
+    soonest += soonest % 2
+    return latest if latest < soonest else None

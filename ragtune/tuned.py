@@ -4,6 +4,8 @@ Run by signoff as the command of bench tuned. It reads SIGNOFF_HEADER, SIGNOFF_N
 and prints 'name = value' lines.
 """
 
+import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -131,6 +133,157 @@ class Bench:
         return min(supply - float(self.session.vector(drain)[0]) for drain in drains)
 
 
+class Sequence:
+    """ragtune_ctrl's trials in one transient from en, each code chosen by the rule as the trials end.
+
+    The transient halts at every corner of the controller's outputs, so that each is a breakpoint, and at checks
+    of rep_out between them. A corner written while the run halts lies in the future, so no waveform changes
+    behind the solver.
+    """
+
+    CLOCK_S = 1 / trim.CLOCK_HZ
+    # the calibrate bench's clock rises through half the supply at 1 ns, and en comes midway into its high phase
+    FIRST_EDGE_S = 1e-9
+    ENABLE_S = 516.625e-9
+    # d_cosim's delay and the dac_bridge's rise
+    OUTPUT_DELAY_S = 0.35e-9
+    OUTPUT_RISE_S = 0.12e-9
+    SETTLE_CLOCKS = 16
+    CLAMP_CLOCKS = 5
+    LAST_S = 45e-6
+    CHECKS = 4000
+
+    def __init__(self, session, supply):
+        self.session = session
+        self.supply = supply
+        self.points = {}
+        self.original = {}
+        self.corners = []
+        self.started = False
+        self.now = 0.0
+        self.trials = []
+
+    def posedge(self, time):
+        """The first rising clock edge at or after time."""
+        return self.FIRST_EDGE_S + math.ceil((time - self.FIRST_EDGE_S) / self.CLOCK_S - 1e-9) * self.CLOCK_S
+
+    def drive(self, source, time, level):
+        """The controller's output changes to level on the clock edge at time."""
+        points = self.points[source]
+        if points[-1][1] == level:
+            return
+        start = time + self.OUTPUT_DELAY_S
+        if start <= self.now:
+            raise SimulationError(f"{source} must change at {start:g} s, behind the run at {self.now:g} s")
+        points += [(start, points[-1][1]), (start + self.OUTPUT_RISE_S, level)]
+        self.corners += [start, start + self.OUTPUT_RISE_S]
+
+    def write(self):
+        for source, points in self.points.items():
+            values = " ".join(f"{time:.15g} {level:.15g}" for time, level in points)
+            self.session.command(f"alter @{source}[pwl] = [ {values} ]")
+        for corner in self.corners:
+            self.session.command(f"stop when time = {corner:.15g}")
+        self.corners = []
+
+    def run_until(self, time):
+        """Run the transient to exactly this time and halt there."""
+        self.write()
+        self.session.command(f"stop when time = {time:.15g}")
+        for _ in range(self.CHECKS):
+            if self.started:
+                self.session.command("resume")
+            else:
+                self.session.command(f"tran {TRIAL_STEP_S:g} {self.LAST_S:g} 0 {TRIAL_STEP_S:g}")
+                self.started = True
+            reached = float(self.session.vector("time")[-1])
+            if reached >= self.LAST_S * (1 - 1e-12):
+                raise SimulationError(f"the trim search from en ran past {self.LAST_S:g} s")
+            if abs(reached - time) <= 1e-13:
+                self.now = reached
+                return
+            if reached > time + 1e-13:
+                raise SimulationError(f"the transient halted at {reached:g} s, past {time:g} s")
+        raise SimulationError(f"the transient did not reach {time:g} s")
+
+    def start(self):
+        """Reset levels, and en rising midway between clock edges; returns the clock edge of the first trial's code."""
+        vdd = self.supply
+        levels = {"ven": 0.0, "vrepen": 0.0, "vshort": vdd, "vclamp": vdd}
+        levels |= {f"vstep{bit}": float(trim.NOMINAL >> bit & 1) for bit in range(trim.BITS)}
+        for bit in range(trim.BITS):
+            self.session.command(f"alter vbit{bit} dc = 0")
+        for source, level in levels.items():
+            self.original[source] = level
+            self.points[source] = [(0.0, level)]
+        self.points["ven"] += [(self.ENABLE_S - 1e-9, 0.0), (self.ENABLE_S + 1e-9, vdd)]
+        self.corners += [self.ENABLE_S - 1e-9, self.ENABLE_S + 1e-9]
+
+        # two synchroniser stages, then rep_en on the next edge and the settle
+        enabled = self.posedge(self.ENABLE_S) + 2 * self.CLOCK_S
+        self.drive("vrepen", enabled, vdd)
+        self.action = enabled + self.SETTLE_CLOCKS * self.CLOCK_S
+        self.first = True
+
+    def edges(self, release):
+        time = self.session.vector("time")
+        found = measure.rising_edges(time, self.session.vector("rep_out"), self.supply / 2)
+        return found[found > release]
+
+    def count(self, code):
+        """One trial at code: the code on the controller's edge, the clamp for five clocks, release and count."""
+        for bit in range(trim.BITS):
+            self.drive(f"vstep{bit}", self.action, float(code >> bit & 1))
+        self.drive("vshort" if self.first else "vclamp", self.action, 0.0 if self.first else self.supply)
+        self.first = False
+        release = self.action + self.CLAMP_CLOCKS * self.CLOCK_S
+        self.drive("vclamp", release, 0.0)
+
+        check = release + self.CLOCK_S
+        for _ in range(self.CHECKS):
+            self.run_until(check)
+            edges = self.edges(release)
+            end = trim.trial_end(edges, release, self.now)
+            if end is not None:
+                break
+            # jump towards the last counted edge, never past the deadline of the edges seen so far
+            ahead = self.now + 4 * self.CLOCK_S
+            if len(edges) >= 3:
+                period = (edges[-1] - edges[0]) / (len(edges) - 1)
+                ahead = edges[-1] + (trim.SKIPPED + trim.COUNTED - len(edges) - 0.5) * period
+            latest = release + trim.deadline(edges, release) * trim.TICK_S - self.CLOCK_S
+            check = max(self.now + self.CLOCK_S, min(ahead, latest))
+        else:
+            raise SimulationError(f"the trial at code {code} did not end")
+        self.action = release + end * trim.TICK_S
+        if self.action <= self.now:
+            raise SimulationError(f"the trial at code {code} ended at {self.action:g} s, before the check at {self.now:g} s")
+        value = trim.count(edges, release)
+        self.trials.append((code, value, release))
+        print(f"trial {len(self.trials)} at code {code}: release {release * 1e6:.4f} us, count {value}", file=sys.stderr)
+        return value
+
+    def finish(self):
+        """Stop the transient and give the sources back their settled waveforms."""
+        self.session.command("delete all")
+        self.session.command("destroy")
+        levels = {"ven": self.supply, "vrepen": self.supply, "vshort": 0.0}
+        for source, level in levels.items():
+            self.session.command(f"alter @{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        self.session.command(f"alter @vclamp[pwl] = [ 0 {self.supply:g} {trim.CLAMP_S:g} {self.supply:g} {trim.CLAMP_S + 2e-9:g} 0 ]")
+        for bit in range(trim.BITS):
+            self.session.command(f"alter @vstep{bit}[pwl] = [ 0 0 1 0 ]")
+
+
+def search(session, supply):
+    """The controller's trim search from en; returns (code, counts)."""
+    sequence = Sequence(session, supply)
+    sequence.start()
+    found = trim.search(sequence.count)
+    sequence.finish()
+    return found
+
+
 def write_response(path, frequency, curves):
     """Wanted (+f) and image (-f) gain in dB of each curve, for the datasheet's plots."""
     columns = {"frequency_hz": frequency}
@@ -147,10 +300,18 @@ def figures(folder, header, netlist):
     bench = Bench(session)
     found = {}
 
-    code, counts = trim.search(bench.count)
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SimulationError("SIGNOFF_VDD is not set, so the controller's levels are unknown")
+    code, counts = search(session, float(os.environ["SIGNOFF_VDD"]))
     found["code"] = code
+    # how many counts each decision lies from going the other way
     for trial, value in counts.items():
-        print(f"count at code {trial} = {value}", file=sys.stderr)
+        away = value - trim.TARGET if value > trim.TARGET else trim.TARGET + 1 - value
+        print(f"count at code {trial} = {value}, {away} from the other decision", file=sys.stderr)
+    slow = max([trial for trial, value in counts.items() if value > trim.TARGET], default=0)
+    if slow in counts and slow + 1 in counts:
+        balance = (counts[slow] - trim.TARGET) - (trim.TARGET - counts[slow + 1])
+        print(f"codes {slow} and {slow + 1}: balance {balance}, {balance + 1 if balance >= 0 else -balance} from the other code", file=sys.stderr)
 
     session.command("save all")
     frequency, out_i, out_q, mid_i, mid_q, q_from_i, q_from_q = bench.response(code)
@@ -165,8 +326,8 @@ def figures(folder, header, netlist):
     high = measure.complex_pole(frequency, measure.positive(out_i, out_q) / measure.positive(mid_i, mid_q))
     found |= {"lo_sigma_mhz": -low.real / 1e6, "lo_pole_mhz": low.imag / 1e6,
               "hi_sigma_mhz": -high.real / 1e6, "hi_pole_mhz": high.imag / 1e6}
-    edges = bench.rings.get(code)
-    if edges is None or len(edges) < trim.SKIPPED + trim.COUNTED:
+    edges = bench.ring(code)
+    if len(edges) < trim.SKIPPED + trim.COUNTED:
         raise SimulationError(f"the replica gave no full count at code {code}, so tracking can't be read")
     ring = trim.COUNTED / (edges[trim.SKIPPED + trim.COUNTED - 1] - edges[trim.SKIPPED - 1])
     expected = (low.imag * REPLICA_UNITS / LOW_UNITS + high.imag * REPLICA_UNITS / HIGH_UNITS) / 2

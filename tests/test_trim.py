@@ -67,3 +67,35 @@ def test_count_saturates_without_edges_or_past_timeout():
 def test_count_of_a_slow_ring_within_the_gap():
     edges = [0.3e-6 + 0.1e-6 + period * 1.1e-6 for period in range(12)]
     assert trim.count(edges, 0.3e-6) == pytest.approx(round(8 * 1.1e-6 * 32e6), abs=1)
+
+
+def test_an_edge_is_acted_on_two_stages_after_its_first_sample_on_a_rising_clock_edge():
+    release = 0.3e-6
+    assert trim.seen(release + 0.5 * trim.TICK_S, release) == 4
+    assert trim.seen(release + 1.5 * trim.TICK_S, release) == 6
+    assert trim.seen(release + 2.0 * trim.TICK_S, release) == 6
+
+
+def test_trial_ends_on_the_tenth_edge():
+    release = 0.3e-6
+    edges = [release + 0.1e-6 + period * 0.5e-6 for period in range(12)]
+    assert trim.trial_end(edges, release, edges[9] + 1e-9) == trim.seen(edges[9], release)
+    assert trim.trial_end(edges[:9], release, edges[8] + 1e-9) is None
+
+
+def test_trial_ends_on_the_gap_once_no_edge_can_come_in_time():
+    release = 0.3e-6
+    edges = [release + 0.1e-6 + period * 0.5e-6 for period in range(5)]
+    deadline = trim.seen(edges[-1], release) + round(trim.GAP_S / trim.TICK_S)
+    assert trim.deadline(edges, release) == deadline
+    assert trim.trial_end(edges, release, release + (deadline - 4) * trim.TICK_S) is None
+    assert trim.trial_end(edges, release, release + (deadline - 1.5) * trim.TICK_S) == deadline
+    late = edges + [release + (deadline + 2) * trim.TICK_S]
+    assert trim.trial_end(late, release, late[-1]) == deadline
+
+
+def test_trial_of_a_slow_ring_ends_on_a_full_count():
+    release = 0.3e-6
+    edges = [release + 0.1e-6 + period * 2.2e-6 for period in range(12)]
+    assert trim.trial_end(edges, release, edges[-1]) == trim.seen(edges[1], release) + trim.SATURATED + 1
+    assert trim.count(edges, release) == trim.SATURATED
