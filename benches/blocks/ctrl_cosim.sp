@@ -12,9 +12,11 @@ ragtune_ctrl in ngspice through d_cosim and Icarus
 vdd vdd 0 {supply}
 vclk clk_src 0 pulse(0 {supply} 0 2n 2n 29.25n 62.5n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 200n 0 202n {supply})
+* rst_n and en cross half the supply midway between a rising and a falling clock edge, so the solver's time
+* points cannot decide which clock edge takes them
+vrst rst_src 0 pwl(0 0 203.125n 0 205.125n {supply})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 1u 0 1.002u {supply})
+ven en_src 0 pwl(0 0 1.015625u 0 1.017625u {supply})
 ren en_src en 1k
 vrep rep_src 0 pulse(0 {supply} 100n 5n 5n {0.5u/rep_mhz - 5n} {1u/rep_mhz})
 rrep rep_src rep_out 1k
