@@ -1,4 +1,4 @@
-* ragtune whole circuit: calibration from enable with ragtune_ctrl in d_cosim, then a 2 MHz complex tone
+* ragtune whole circuit: calibration from enable with ragtune_ctrl in d_cosim, then complex tones
 
 .include ../spice/ragtune.spice
 
@@ -10,19 +10,32 @@ iref avdd iref 10u
 * clock, reset and enable with real edges through their source resistance
 vclk clock_source 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
 rclk clock_source clk 50
-vrst reset_source 0 pwl(0 0 200n 0 202n {vdd})
+* rst_n and en cross half the supply midway between a rising and a falling clock edge, so the solver's time
+* points cannot decide which clock edge takes them
+vrst reset_source 0 pwl(0 0 203.125n 0 205.125n {vdd})
 rrst reset_source rst_n 1k
-ven enable_source 0 pwl(0 0 500n 0 502n {vdd})
+ven enable_source 0 pwl(0 0 515.625n 0 517.625n {vdd})
 ren enable_source en 1k
 Cwire_clk clk 0 20f
 Cwire_rst_n rst_n 0 10f
 Cwire_en_bench en 0 10f
 
-* complex +2 MHz tone, Q lagging I, through 1 kOhm per pin
-vip sip 0 sin(0.9 {amplitude} 2meg 0 0 0)
-vin sin 0 sin(0.9 {amplitude} 2meg 0 0 180)
-vqp sqp 0 sin(0.9 {amplitude} 2meg 0 0 -90)
-vqn sqn 0 sin(0.9 {amplitude} 2meg 0 0 90)
+* complex tones at +1.5, +2.0 and +2.5 MHz, Q lagging I, through 1 kOhm per pin
+* From 48.375 us, where it crosses zero, a second source turns the Q path's 2 MHz tone to lead, which gives -2 MHz.
+vip sip ip_low sin(0.9 {amplitude} 2meg 0 0 0)
+vip_low ip_low ip_high sin(0 {amplitude} 1.5meg 0 0 0)
+vip_high ip_high 0 sin(0 {amplitude} 2.5meg 0 0 0)
+vin sin in_low sin(0.9 {amplitude} 2meg 0 0 180)
+vin_low in_low in_high sin(0 {amplitude} 1.5meg 0 0 180)
+vin_high in_high 0 sin(0 {amplitude} 2.5meg 0 0 180)
+vqp sqp qp_low sin(0.9 {amplitude} 2meg 0 0 -90)
+vqp_low qp_low qp_high sin(0 {amplitude} 1.5meg 0 0 -90)
+vqp_high qp_high qp_image sin(0 {amplitude} 2.5meg 0 0 -90)
+vqp_image qp_image 0 sin(0 {2 * amplitude} 2meg 48.375u 0 0)
+vqn sqn qn_low sin(0.9 {amplitude} 2meg 0 0 90)
+vqn_low qn_low qn_high sin(0 {amplitude} 1.5meg 0 0 90)
+vqn_high qn_high qn_image sin(0 {amplitude} 2.5meg 0 0 90)
+vqn_image qn_image 0 sin(0 {-2 * amplitude} 2meg 48.375u 0 0)
 rip sip in_ip 1k
 rin sin in_in 1k
 rqp sqp in_qp 1k
@@ -67,9 +80,9 @@ Cwire_done done 0 20f
 Cwire_rep_out rep_out 0 20f
 
 .control
-save v(out_ip) v(out_in) v(sip) v(sin) v(avdd) i(vavdd) v(en) v(done) v(rep_out) v(rep_clamp)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(sip) v(sin) v(sqp) v(sqn) v(avdd) i(vavdd) v(en) v(done) v(rep_out) v(rep_clamp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_ip) v(xdut.rep_in)
-tran 2n 48u 0 5n
+tran 2n 55.5u 0 5n
 meas tran enabled when v(en)=0.9 rise=1
 meas tran finished when v(done)=0.9 rise=1
 let done_us = (finished - enabled) * 1e6
@@ -83,7 +96,7 @@ meas tran level3 avg v(code3) from=44u to=48u
 meas tran level4 avg v(code4) from=44u to=48u
 let code = floor(level0 / supply + 0.5) + 2 * floor(level1 / supply + 0.5) + 4 * floor(level2 / supply + 0.5) + 8 * floor(level3 / supply + 0.5) + 16 * floor(level4 / supply + 0.5)
 print done_us power_mw code
-wrdata tone.data v(out_ip)-v(out_in) v(sip)-v(sin)
+wrdata tone.data v(out_ip)-v(out_in) v(sip)-v(sin) v(out_qp)-v(out_qn) v(sqp)-v(sqn)
 wrdata trials.data v(rep_clamp) v(xdut.rep_ip)-v(xdut.rep_in) v(rep_out) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end

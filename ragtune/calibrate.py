@@ -14,7 +14,15 @@ import numpy as np
 from . import measure, trim
 
 TONE_HZ = 2e6
-WINDOW_S = (44e-6, 48e-6)
+PERIODS = 8
+WINDOW_S = (44e-6, 44e-6 + PERIODS / TONE_HZ)
+# +1.5, +2.0 and +2.5 MHz in the first window, then the 2 MHz tone turned to -2 MHz and given 3.125 us to settle
+RESPONSE_HZ = (1.5e6, 2.0e6, 2.5e6)
+IMAGE_WINDOW_S = (51.5e-6, 51.5e-6 + PERIODS / TONE_HZ)
+# a complex tone's Q must lie within this of a quarter period from its I, and within this share of its amplitude
+QUADRATURE_DEG = 2.0
+BALANCE = 0.02
+SPAN_HZ = (0.5e6, 5e6)
 
 
 def read_wrdata(path):
@@ -33,15 +41,104 @@ def read_wrdata(path):
     return time, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
-def tone_gain_db(time, output, source, start=WINDOW_S[0], stop=WINDOW_S[1]):
-    chosen = (time >= start) & (time <= stop)
+def phasors(time, signal, frequencies, start, stop):
+    """Complex amplitude of each frequency in a real signal, over exactly start to stop.
+
+    The record is interpolated onto a uniform grid of that window, which must hold a whole number of periods of
+    every frequency, so that tones do not leak into one another whatever time points the solver took.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
+        raise measure.MeasurementError("a record needs matching time and signal arrays of at least eight points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("a record must be finite with rising time")
     if time[0] > start or time[-1] < stop:
         raise measure.MeasurementError(f"the record runs {time[0]:g} to {time[-1]:g} s, short of the window {start:g} to {stop:g} s")
-    wanted = measure.tone_amplitude(time[chosen], output[chosen], TONE_HZ)
-    given = measure.tone_amplitude(time[chosen], source[chosen], TONE_HZ)
+    periods = [(stop - start) * frequency for frequency in frequencies]
+    if any(frequency <= 0 or abs(count - round(count)) > 1e-6 or round(count) < 1 for frequency, count in zip(frequencies, periods)):
+        raise measure.MeasurementError(f"the window {start:g} to {stop:g} s holds no whole number of periods of {list(frequencies)}")
+    points = 64 * max(round(count) for count in periods)
+    uniform = start + (stop - start) * np.arange(points) / points
+    values = np.interp(uniform, time, signal)
+    return {frequency: complex(2 * np.mean(values * np.exp(-2j * math.pi * frequency * uniform))) for frequency in frequencies}
+
+
+def tone_gain_db(time, output, source, start=WINDOW_S[0], stop=WINDOW_S[1]):
+    wanted = abs(phasors(time, output, [TONE_HZ], start, stop)[TONE_HZ])
+    given = abs(phasors(time, source, [TONE_HZ], start, stop)[TONE_HZ])
     if given == 0:
         raise measure.MeasurementError("the input tone is zero")
     return 20 * math.log10(wanted / given)
+
+
+def transfers(time, out_i, source_i, out_q, source_q, frequencies, start, stop):
+    """{signed frequency: (I output, Q output) over their sources} for complex tones in one window.
+
+    A tone whose source Q lags its I by a quarter period is at +f, one whose Q leads is at -f.
+    """
+    found = {}
+    source = [phasors(time, part, frequencies, start, stop) for part in (source_i, source_q)]
+    output = [phasors(time, part, frequencies, start, stop) for part in (out_i, out_q)]
+    for frequency in frequencies:
+        given_i, given_q = source[0][frequency], source[1][frequency]
+        if given_i == 0 or given_q == 0:
+            raise measure.MeasurementError(f"no source tone at {frequency:g} Hz")
+        ratio = given_q / given_i
+        angle = math.degrees(math.atan2(ratio.imag, ratio.real))
+        if abs(abs(ratio) - 1) > BALANCE or abs(abs(angle) - 90) > QUADRATURE_DEG:
+            raise measure.MeasurementError(f"the source at {frequency:g} Hz is no complex tone (Q/I {abs(ratio):.3f} at {angle:.1f} degrees)")
+        # a phasor at -f is the conjugate of the response there
+        if angle < 0:
+            found[frequency] = (output[0][frequency] / given_i, output[1][frequency] / given_q)
+        else:
+            found[-frequency] = (np.conj(output[0][frequency] / given_i), np.conj(output[1][frequency] / given_q))
+    return found
+
+
+def fitted_poles(points):
+    """The poles in Hz of 1/(a s^2 + b s + c), s = j f, through the given {signed frequency: response} points."""
+    frequency = np.array(list(points), dtype=float)
+    response = np.array(list(points.values()), dtype=complex)
+    if frequency.size < 3 or np.any(response == 0) or not np.all(np.isfinite(response)):
+        raise measure.MeasurementError("the two-pole fit needs three finite, non-zero responses")
+    s = 1j * frequency
+    (a, b, c), *_ = np.linalg.lstsq(np.column_stack([s ** 2, s, np.ones_like(s)]), 1 / response, rcond=None)
+    if a == 0:
+        raise measure.MeasurementError("the fit found fewer than two poles")
+    poles = np.roots([a, b, c])
+    if np.any(poles.real >= 0):
+        raise measure.MeasurementError(f"the fitted poles {poles / 1e6} MHz are not damped")
+    return sorted(poles, key=lambda pole: abs(pole.imag)), (a, b, c)
+
+
+def centre_frequency(points):
+    """Middle of the -3 dB edges of the two-pole response fitted to points of one sign, signed as they are."""
+    signs = {math.copysign(1, frequency) for frequency in points}
+    if len(signs) != 1:
+        raise measure.MeasurementError("the centre is fitted to tones of one sign")
+    sign = signs.pop()
+    _, (a, b, c) = fitted_poles(points)
+    sweep = np.geomspace(*SPAN_HZ, 4001)
+    s = 1j * sign * sweep
+    low, high = measure.edges(sweep, 1 / (a * s ** 2 + b * s + c))
+    return sign * (low + high) / 2
+
+
+def image_rejection_db(wanted, image):
+    """Worse of the I and Q outputs, 20 log of the +f over the -f response; negative where -f passes."""
+    return min(20 * math.log10(abs(plus) / abs(minus)) for plus, minus in zip(wanted, image))
+
+
+def response(time, out_i, source_i, out_q, source_q):
+    """(centre in Hz, image rejection in dB at 2 MHz) from the calibrate bench's two windows of tones."""
+    first = transfers(time, out_i, source_i, out_q, source_q, RESPONSE_HZ, *WINDOW_S)
+    second = transfers(time, out_i, source_i, out_q, source_q, [TONE_HZ], *IMAGE_WINDOW_S)
+    both = first | second
+    if set(both) != {*RESPONSE_HZ, -TONE_HZ} and set(both) != {-frequency for frequency in RESPONSE_HZ} | {TONE_HZ}:
+        raise measure.MeasurementError(f"the tones lie at {sorted(both)} Hz, not at three of one sign and 2 MHz of the other")
+    centre = centre_frequency({frequency: outputs[0] for frequency, outputs in first.items()})
+    return centre, image_rejection_db(both[TONE_HZ], both[-TONE_HZ])
 
 
 def trials(time, clamp, replica, bits):
@@ -88,8 +185,11 @@ def rule_code(found):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, (output, source) = read_wrdata(folder / "tone.data")
+        time, (output, source, output_q, source_q) = read_wrdata(folder / "tone.data")
         print(f"tone_gain_db = {tone_gain_db(time, output, source):.4f}")
+        centre, rejection = response(time, output, source, output_q, source_q)
+        print(f"centre_mhz = {centre / 1e6:.5f}")
+        print(f"image_rejection_db = {rejection:.4f}")
         time, (clamp, replica, _, *bits) = read_wrdata(folder / "trials.data")
         found = trials(time, clamp, replica, bits)
         for code, value in found:
@@ -98,7 +198,7 @@ def main():
         expected = rule_code(found)
         print(f"rule_code = {expected}")
         print(f"code_error = {abs(final - expected)}")
-    except (measure.MeasurementError, ValueError) as error:
+    except (measure.MeasurementError, ValueError, np.linalg.LinAlgError) as error:
         print(f"error: {error}")
         sys.exit(1)
 
