@@ -1,8 +1,8 @@
-* ragtune whole circuit: calibration from enable with ragtune_ctrl in d_cosim, then complex tones
+* ragtune whole circuit: calibration from enable with ragtune_ctrl in d_cosim, then a 2 MHz complex tone and probes
 
 .include ../spice/ragtune.spice
 
-.param amplitude=0.25m
+.param amplitude=0.25m probe=0.05m
 
 vavdd avdd 0 {vdd}
 iref avdd iref 10u
@@ -20,22 +20,29 @@ Cwire_clk clk 0 20f
 Cwire_rst_n rst_n 0 10f
 Cwire_en_bench en 0 10f
 
-* complex tones at +1.5, +2.0 and +2.5 MHz, Q lagging I, through 1 kOhm per pin
-* From 48.375 us, where it crosses zero, a second source turns the Q path's 2 MHz tone to lead, which gives -2 MHz.
-vip sip ip_low sin(0.9 {amplitude} 2meg 0 0 0)
-vip_low ip_low ip_high sin(0 {amplitude} 1.5meg 0 0 0)
-vip_high ip_high 0 sin(0 {amplitude} 2.5meg 0 0 0)
-vin sin in_low sin(0.9 {amplitude} 2meg 0 0 180)
-vin_low in_low in_high sin(0 {amplitude} 1.5meg 0 0 180)
-vin_high in_high 0 sin(0 {amplitude} 2.5meg 0 0 180)
-vqp sqp qp_low sin(0.9 {amplitude} 2meg 0 0 -90)
-vqp_low qp_low qp_high sin(0 {amplitude} 1.5meg 0 0 -90)
-vqp_high qp_high qp_image sin(0 {amplitude} 2.5meg 0 0 -90)
-vqp_image qp_image 0 sin(0 {2 * amplitude} 2meg 48.375u 0 0)
-vqn sqn qn_low sin(0.9 {amplitude} 2meg 0 0 90)
-vqn_low qn_low qn_high sin(0 {amplitude} 1.5meg 0 0 90)
-vqn_high qn_high qn_image sin(0 {amplitude} 2.5meg 0 0 90)
-vqn_image qn_image 0 sin(0 {-2 * amplitude} 2meg 48.375u 0 0)
+* complex +2 MHz tone, Q lagging I, through 1 kOhm per pin
+vip sip ip_cut sin(0.9 {amplitude} 2meg 0 0 0)
+vin sin in_cut sin(0.9 {amplitude} 2meg 0 0 180)
+vqp sqp qp_cut sin(0.9 {amplitude} 2meg 0 0 -90)
+vqn sqn qn_cut sin(0.9 {amplitude} 2meg 0 0 90)
+
+* From 48 us the 2 MHz tone falls to the probe level and complex tones at +1.5 and +2.5 MHz join it, and from
+* 53.125 us the Q path's 2 MHz tone leads, which gives -2 MHz. The tone gain compresses by about 0.4 dB at the
+* function's level, so the probes are five times smaller. Every source starts where its own sine crosses zero.
+vip_cut ip_cut ip_low sin(0 {amplitude - probe} 2meg 48u 0 180)
+vin_cut in_cut in_low sin(0 {amplitude - probe} 2meg 48u 0 0)
+vqp_cut qp_cut qp_low sin(0 {amplitude - probe} 2meg 48.125u 0 180)
+vqn_cut qn_cut qn_low sin(0 {amplitude - probe} 2meg 48.125u 0 0)
+vip_low ip_low ip_high sin(0 {probe} 1.5meg 48u 0 0)
+vin_low in_low in_high sin(0 {probe} 1.5meg 48u 0 180)
+vqp_low qp_low qp_high sin(0 {probe} 1.5meg {48u + 1 / 6meg} 0 0)
+vqn_low qn_low qn_high sin(0 {probe} 1.5meg {48u + 1 / 6meg} 0 180)
+vip_high ip_high 0 sin(0 {probe} 2.5meg 48u 0 0)
+vin_high in_high 0 sin(0 {probe} 2.5meg 48u 0 180)
+vqp_high qp_high qp_image sin(0 {probe} 2.5meg 48.1u 0 0)
+vqn_high qn_high qn_image sin(0 {probe} 2.5meg 48.1u 0 180)
+vqp_image qp_image 0 sin(0 {2 * probe} 2meg 53.125u 0 180)
+vqn_image qn_image 0 sin(0 {2 * probe} 2meg 53.125u 0 0)
 rip sip in_ip 1k
 rin sin in_in 1k
 rqp sqp in_qp 1k
@@ -82,7 +89,7 @@ Cwire_rep_out rep_out 0 20f
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(sip) v(sin) v(sqp) v(sqn) v(avdd) i(vavdd) v(en) v(done) v(rep_out) v(rep_clamp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_ip) v(xdut.rep_in)
-tran 2n 55.5u 0 5n
+tran 2n 58u 0 5n
 meas tran enabled when v(en)=0.9 rise=1
 meas tran finished when v(done)=0.9 rise=1
 let done_us = (finished - enabled) * 1e6

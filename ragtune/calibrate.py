@@ -16,9 +16,10 @@ from . import measure, trim
 TONE_HZ = 2e6
 PERIODS = 8
 WINDOW_S = (44e-6, 44e-6 + PERIODS / TONE_HZ)
-# +1.5, +2.0 and +2.5 MHz in the first window, then the 2 MHz tone turned to -2 MHz and given 3.125 us to settle
+# probes at +1.5, +2.0 and +2.5 MHz, then at -2.0 MHz, each window about 3 us after the tones change
 RESPONSE_HZ = (1.5e6, 2.0e6, 2.5e6)
-IMAGE_WINDOW_S = (51.5e-6, 51.5e-6 + PERIODS / TONE_HZ)
+RESPONSE_WINDOW_S = (51e-6, 53e-6)
+IMAGE_WINDOW_S = (56e-6, 58e-6)
 # a complex tone's Q must lie within this of a quarter period from its I, and within this share of its amplitude
 QUADRATURE_DEG = 2.0
 BALANCE = 0.02
@@ -53,7 +54,8 @@ def phasors(time, signal, frequencies, start, stop):
         raise measure.MeasurementError("a record needs matching time and signal arrays of at least eight points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
         raise measure.MeasurementError("a record must be finite with rising time")
-    if time[0] > start or time[-1] < stop:
+    # the solver's last point can fall a rounding error short of the window's end
+    if time[0] > start or time[-1] < stop - 1e-12:
         raise measure.MeasurementError(f"the record runs {time[0]:g} to {time[-1]:g} s, short of the window {start:g} to {stop:g} s")
     periods = [(stop - start) * frequency for frequency in frequencies]
     if any(frequency <= 0 or abs(count - round(count)) > 1e-6 or round(count) < 1 for frequency, count in zip(frequencies, periods)):
@@ -132,7 +134,7 @@ def image_rejection_db(wanted, image):
 
 def response(time, out_i, source_i, out_q, source_q):
     """(centre in Hz, image rejection in dB at 2 MHz) from the calibrate bench's two windows of tones."""
-    first = transfers(time, out_i, source_i, out_q, source_q, RESPONSE_HZ, *WINDOW_S)
+    first = transfers(time, out_i, source_i, out_q, source_q, RESPONSE_HZ, *RESPONSE_WINDOW_S)
     second = transfers(time, out_i, source_i, out_q, source_q, [TONE_HZ], *IMAGE_WINDOW_S)
     both = first | second
     if set(both) != {*RESPONSE_HZ, -TONE_HZ} and set(both) != {-frequency for frequency in RESPONSE_HZ} | {TONE_HZ}:

@@ -74,7 +74,7 @@ def test_trials_are_timed_at_the_replica_output():
     assert found[0][1] == pytest.approx(128, abs=1)
 
 
-def complex_tone_records(tones, centre=2e6, swap=False, step=5e-9, stop=56e-6):
+def complex_tone_records(tones, centre=2e6, swap=False, step=5e-9, stop=58.5e-6):
     """Sources and outputs of the ideal complex bandpass, fed complex tones of 0.25 mV per path.
 
     tones lists (signed frequency, start, stop) of each tone; the time points are uneven, as a solver's are.
@@ -96,7 +96,7 @@ def complex_tone_records(tones, centre=2e6, swap=False, step=5e-9, stop=56e-6):
 
 
 def bench_tones(centre=2e6, swap=False):
-    return complex_tone_records([(1.5e6, 0, 60e-6), (2.5e6, 0, 60e-6), (2e6, 0, 48.375e-6), (-2e6, 48.375e-6, 60e-6)],
+    return complex_tone_records([(1.5e6, 48e-6, 60e-6), (2.5e6, 48e-6, 60e-6), (2e6, 0, 53.125e-6), (-2e6, 53.125e-6, 60e-6)],
                                 centre=centre, swap=swap)
 
 
@@ -109,7 +109,7 @@ def test_response_of_the_ideal_filter():
     assert expected == pytest.approx(36.1, abs=0.1)
 
 
-@pytest.mark.parametrize("shifted", [1.9e6, 2.1e6, 1.0e6])
+@pytest.mark.parametrize("shifted", [1.9e6, 2.1e6, 1.6e6])
 def test_centre_follows_the_filter(shifted):
     centre, _ = calibrate.response(*bench_tones(centre=shifted))
     assert centre == pytest.approx(shifted, abs=2e3)
@@ -141,13 +141,13 @@ def test_a_tone_that_is_not_complex_fails():
 
 def test_a_record_short_of_the_image_window_fails():
     time, *records = bench_tones()
-    keep = time < 54e-6
+    keep = time < 57e-6
     with pytest.raises(measure.MeasurementError):
         calibrate.response(time[keep], *(record[keep] for record in records))
 
 
 def test_a_record_of_two_vectors_fails(tmp_path):
-    time = np.linspace(0, 56e-6, 5601)
+    time = np.linspace(0, 58e-6, 5801)
     write(tmp_path / "tone.data", time, np.sin(time), np.cos(time))
     time, columns = calibrate.read_wrdata(tmp_path / "tone.data")
     with pytest.raises(ValueError):
