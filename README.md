@@ -74,7 +74,7 @@ im_gate_sign caught by LVS. The whole of `.ci/run` took 36.6 minutes on 8 cores,
 30 minutes aimed at. A second run of `.ci/run` on a fresh clone of commit 4997f62, whose benches differ only in
 sharing one entry point for their commands, took 35.8 minutes and gave the same verdicts. Its figures agree with
 the table's to the fifth digit, except the calibration time, which came out one clock (62.5 ns) later at
-ss_hot_lowcap, ss_cold and ff_cold. The cause of that run-to-run step was not looked into.
+ss_hot_lowcap, ss_cold and ff_cold. That step came from the calibrate bench, which raised en as a clock edge rose (both crossed half the supply at 501 ns), so the solver's time points decided which clock edge took it. en and rst_n now cross half the supply midway between a rising and a falling clock edge in every bench that co-simulates the controller (calibrate and the block bench `ctrl_cosim.sp`). No second CI run has been made since that change.
 
 ### Fresh mismatch samples
 
@@ -276,10 +276,10 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 
 | bench | kind | figures |
 |---|---|---|
-| calibrate | deck | the whole circuit with ragtune_ctrl in d_cosim, from enable through calibration to a complex +2 MHz tone: done_us, code, tone_gain_db, power_mw (avdd after done), and code_error, the controller's code against the rule applied to trial counts timed at the replica's analog output |
-| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
+| calibrate | deck | the whole circuit with ragtune_ctrl in d_cosim, from enable through calibration to a complex +2 MHz tone, then probes of 0.05 mV: done_us, code, tone_gain_db (exactly eight periods from 44 us), power_mw (avdd after done), code_error, the controller's code against the rule applied to trial counts timed at the replica's analog output, and its own die's centre_mhz (two poles fitted to probes at +1.5, +2.0 and +2.5 MHz over 51 to 53 us) and image_rejection_db (probes at +2 and -2 MHz, 56 to 58 us, worse output) |
+| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one transient from en, timed as the controller times its trials (the run halts at each of the controller's edges and at checks of rep_out, and the rule sets the next code), then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
-| startup | deck | replica and comparator from rep_en to the fourth transition of rep_out at codes 0 and 31 |
+| startup | deck | the analog top from en low, with the controller's edges: replica_us, from rep_en to the fourth transition of rep_out at codes 0 and 31, vbcn_error_mv and vgate_error_mv at the first release against an operating point with en high, and supply_peak_ma |
 | ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
