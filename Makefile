@@ -129,8 +129,8 @@ twotone: setup all
 clean:
 	rm -rf build
 
-# complex-pole cells drawn in Magic from the kit's device generators, extracted with their fingers merged
-DRAWN := cpole_lo cpole_hi
+# complex-pole cells and the replica drawn in Magic from the kit's device generators, extracted with their fingers merged
+DRAWN := cpole_lo cpole_hi replica
 .PHONY: layout extract layout-pictures
 all: extract
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -1,4 +1,4 @@
-"""Magic layout of the complex-pole cells, drawn from the kit's device generators.
+"""Magic layout of the complex-pole cells and the replica, drawn from the kit's device generators.
 
 python3 layout/cpole.py [CELL ...] [--extract | --pictures | --wiring]
 """
@@ -17,11 +17,14 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 PORTS = ["avdd", "avss", "vtail", "vgate", "bias_short",
          "in_ip", "in_in", "in_qp", "in_qn", "out_ip", "out_in", "out_qp", "out_qn"]
+REPLICA_PORTS = ["avdd", "avss", "vtail", "vgate", "rep_en", "rep_clamp", "out_ip", "out_in", "out_qp", "out_qn"]
 NODES = ["ip", "in", "qp", "qn"]
 
 # transistors: finger width, length and fingers of one common-centroid half, two halves a device
 # load: unit width and length, units a column and columns a half; coupling: units an input
 # bias: segment length and segments of one resistor
+# the replica takes cpole_hi's tail and pair fingers, and has no input network
+# its release row: name, n or p, finger width, length, fingers, and drain, gate, source and body nets
 CELLS = {
     "cpole_hi": {
         "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
@@ -34,6 +37,23 @@ CELLS = {
         "re": (40.55, 3, 4), "im": (30.8, 3, 4), "neg": (34.25, 3, 4),
         "switch": (1.0, 0.5, 1),
         "load": (30, 21.25, 2, 2), "coupling": (30, 30, 11), "bias": (0.35, 54.625, 8),
+    },
+    "replica": {
+        "ports": REPLICA_PORTS,
+        "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
+        "re": (31.07, 3, 1), "im": (34.0, 3, 1), "neg": (30.93, 3, 1),
+        "load": (29.99, 17.55, 1, 1),
+        "release": [
+            ("M_EN_PASS", "n", 1.0, 0.5, 1, ("vtail", "rep_en", "tail_gate", "avss")),
+            ("M_EN_OFF", "p", 1.0, 0.5, 1, ("tail_gate", "rep_en", "avdd", "avdd")),
+            ("M_STEP_SRC", "p", 3.0, 3, 1, ("step", "tail_gate", "avdd", "avdd")),
+            ("M_STEP_SW", "n", 2.0, 0.5, 1, ("step", "rep_clamp", "out_in", "avss")),
+            ("M_CLAMP_IP", "n", 4.0, 0.15, 1, ("out_ip", "rep_clamp", "copy_ip", "avss")),
+            ("M_COPY_IP", "n", 32.0, 3, 3, ("copy_ip", "copy_ip", "avss", "avss")),
+            ("M_CLAMP_IN", "n", 4.0, 0.15, 1, ("out_in", "rep_clamp", "copy_in", "avss")),
+            ("M_COPY_IN", "n", 32.0, 3, 3, ("copy_in", "copy_in", "avss", "avss")),
+            ("M_CLAMP_Q", "n", 8.0, 0.15, 1, ("out_qp", "rep_clamp", "out_qn", "avss")),
+        ],
     },
 }
 
@@ -180,9 +200,15 @@ def mos_pins(tcl, shapes, x0, y0, nets):
     pins = []
 
     # source and drain strips alternate
+    # at the shortest lengths the strips are too close for two pads, so each drain jogs right above the diffusion
+    tight = len(strips) > 1 and strips[1].center().x - strips[0].center().x < 0.6
     for index, strip in enumerate(strips):
         x = x0 + strip.center().x
         top = y0 + strip.top
+        if tight and index % 2:
+            tcl.paint("m1", x0 + strip.left, top - 0.1, x0 + strip.right, top + 0.7)
+            tcl.paint("m1", x0 + strip.left, top + 0.34, x + 0.7, top + 0.7)
+            x, top = x + 0.52, top + 0.7
         tcl.paint("m1", x - 0.18, top - 0.36, x + 0.18, top)
         tcl.square("via1", x, top - 0.18, 0.26)
         tcl.paint("m2", x - PIN_WIDTH / 2, top - 0.36, x + PIN_WIDTH / 2, top)
@@ -272,10 +298,60 @@ def groups_of(sizes):
 
     dummy_n = {"d": "avss", "g": "avss", "s": "avss", "b": "avss"}
     dummy_p = {"d": "avdd", "g": "avdd", "s": "avdd", "b": "avdd"}
+    dummy_c = {"top": "avss", "bottom": "avss"}
+    groups = []
+    section = "coupling" in sizes
+    if section:
+        groups += input_network()
+    tail_gate = "vtail" if section else "tail_gate"
+    pair_gate = (lambda node: f"gate_{node}") if section else (lambda node: "vgate")
+
+    # tails and input pairs, each in a well of its own
+    # a pair device's body is its tail node, so I and Q devices can never share a well
+    row = [("tail", dummy_p)]
+    row += [("tail", {"d": f"tail_{path}", "g": tail_gate, "s": "avdd", "b": "avdd"})
+            for path in ["i", "q", "q", "i"]]
+    row += [("tail", dummy_p)]
+    groups.append(("mos", 1.5, row))
+    row = [("pair", dummy_p)]
+    row += [("pair", {"d": f"out_{pair_drain[node]}", "g": pair_gate(node),
+                      "s": f"tail_{node[0]}", "b": f"tail_{node[0]}"}) for node in centroid]
+    row += [("pair", dummy_p)]
+    groups.append(("mos", 1.5, row))
+
+    # load rows
+    for kind, gate in [("re", lambda n: f"out_{n}"), ("im", lambda n: f"out_{other[n]}"),
+                       ("neg", lambda n: f"out_{opposite[n]}")]:
+        row = [(kind, dummy_n)] + [(kind, nmos(node, gate(node))) for node in centroid]
+        row += [(kind, dummy_n)]
+        groups.append(("mos", 0.6, row))
+
+    # replica release devices in one row beside the loads
+    if "release" in sizes:
+        row = [(name, dict(zip("dgsb", nets))) for name, *_, nets in sizes["release"]]
+        groups.append(("mos", 1.5, row))
+
+    # load capacitors, half A with the top plate on the + node and half B swapped
+    halves = {
+        "i_a": {"top": "out_ip", "bottom": "out_in"}, "i_b": {"top": "out_in", "bottom": "out_ip"},
+        "q_a": {"top": "out_qp", "bottom": "out_qn"}, "q_b": {"top": "out_qn", "bottom": "out_qp"},
+    }
+    columns = sizes["load"][3]
+    order = ["i_a", "q_a", "q_b", "i_b"] if columns == 1 else \
+        ["i_a", "q_a", "i_b", "q_b", "q_b", "i_b", "q_a", "i_a"]
+    ring = [("load_dummy", dummy_c)] * (len(order) + 2)
+    load = [("load", dummy_c)] + [("load", halves[half]) for half in order] + [("load", dummy_c)]
+    groups += [("cap", 3.0, ring), ("cap", 3.0, load), ("cap", 3.0, ring)]
+    return groups
+
+
+def input_network():
+    """Coupling capacitors, gate bias resistors and their shorting switches of a section."""
+    dummy_n = {"d": "avss", "g": "avss", "s": "avss", "b": "avss"}
+    dummy_c = {"top": "avss", "bottom": "avss"}
     groups = []
 
     # coupling capacitors in two columns each, bottom plate on the input
-    dummy_c = {"top": "avss", "bottom": "avss"}
     plates = {node: {"top": f"gate_{node}", "bottom": f"in_{node}"} for node in NODES}
     coupling = [("coupling_a", dummy_c)]
     coupling += [("coupling_a", plates[node]) for node in ["ip", "qp", "qn", "in"]]
@@ -295,38 +371,6 @@ def groups_of(sizes):
             for node in ["ip", "qp", "qn", "in"]]
     row += [("switch", dummy_n)]
     groups.append(("mos", 0.6, row))
-
-    # tails and input pairs, each in a well of its own
-    # a pair device's body is its tail node, so I and Q devices can never share a well
-    row = [("tail", dummy_p)]
-    row += [("tail", {"d": f"tail_{path}", "g": "vtail", "s": "avdd", "b": "avdd"})
-            for path in ["i", "q", "q", "i"]]
-    row += [("tail", dummy_p)]
-    groups.append(("mos", 1.5, row))
-    row = [("pair", dummy_p)]
-    row += [("pair", {"d": f"out_{pair_drain[node]}", "g": f"gate_{node}",
-                      "s": f"tail_{node[0]}", "b": f"tail_{node[0]}"}) for node in centroid]
-    row += [("pair", dummy_p)]
-    groups.append(("mos", 1.5, row))
-
-    # load rows
-    for kind, gate in [("re", lambda n: f"out_{n}"), ("im", lambda n: f"out_{other[n]}"),
-                       ("neg", lambda n: f"out_{opposite[n]}")]:
-        row = [(kind, dummy_n)] + [(kind, nmos(node, gate(node))) for node in centroid]
-        row += [(kind, dummy_n)]
-        groups.append(("mos", 0.6, row))
-
-    # load capacitors, half A with the top plate on the + node and half B swapped
-    halves = {
-        "i_a": {"top": "out_ip", "bottom": "out_in"}, "i_b": {"top": "out_in", "bottom": "out_ip"},
-        "q_a": {"top": "out_qp", "bottom": "out_qn"}, "q_b": {"top": "out_qn", "bottom": "out_qp"},
-    }
-    columns = sizes["load"][3]
-    order = ["i_a", "q_a", "q_b", "i_b"] if columns == 1 else \
-        ["i_a", "q_a", "i_b", "q_b", "q_b", "i_b", "q_a", "i_a"]
-    ring = [("load_dummy", dummy_c)] * (len(order) + 2)
-    load = [("load", dummy_c)] + [("load", halves[half]) for half in order] + [("load", dummy_c)]
-    groups += [("cap", 3.0, ring), ("cap", 3.0, load), ("cap", 3.0, ring)]
     return groups
 
 
@@ -335,19 +379,24 @@ def device_calls(sizes):
     for kind in ["pair", "tail"]:
         devices[kind] = mos_params("p", *sizes[kind])
     for kind in ["re", "im", "neg", "switch"]:
-        devices[kind] = mos_params("n", *sizes[kind])
+        if kind in sizes:
+            devices[kind] = mos_params("n", *sizes[kind])
+    for name, kind, width, length, fingers, _ in sizes.get("release", []):
+        devices[name] = mos_params(kind, width, length, fingers)
     width, length, count, _ = sizes["load"]
     devices["load"] = cap_params(width, length, count)
     devices["load_dummy"] = cap_params(width, length, 1)
-    width, length, count = sizes["coupling"]
-    devices["coupling_a"] = cap_params(width, length, (count + 1) // 2)
-    devices["coupling_b"] = cap_params(width, length, count // 2)
-    devices["bias"] = res_params(*sizes["bias"])
+    if "coupling" in sizes:
+        width, length, count = sizes["coupling"]
+        devices["coupling_a"] = cap_params(width, length, (count + 1) // 2)
+        devices["coupling_b"] = cap_params(width, length, count // 2)
+        devices["bias"] = res_params(*sizes["bias"])
     return devices
 
 
 def draw(cell):
     sizes = CELLS[cell]
+    ports = sizes.get("ports", PORTS)
     folder = os.path.join(ROOT, "build", "layout", cell)
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
@@ -434,8 +483,8 @@ def draw(cell):
         # every net named on its trunk, the ports made in schematic order
         tcl.box(trunk_x[net] - 0.1, (low + high) / 2 - 0.1, trunk_x[net] + 0.1, (low + high) / 2 + 0.1)
         tcl.lines.append(f"label {net} c m2")
-        if net in PORTS:
-            tcl.lines.append(f"port make {PORTS.index(net) + 1}")
+        if net in ports:
+            tcl.lines.append(f"port make {ports.index(net) + 1}")
             tcl.lines.append("port use " + ("power" if net == "avdd" else
                                             "ground" if net == "avss" else "signal"))
 

@@ -14,109 +14,109 @@ C {opin.sym} -400 -60 0 0 {name=p7 lab=out_ip}
 C {opin.sym} -400 -20 0 0 {name=p8 lab=out_in}
 C {opin.sym} -400 20 0 0 {name=p9 lab=out_qp}
 C {opin.sym} -400 60 0 0 {name=p10 lab=out_qn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M_TAIL_I W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M_TAIL_I W=25 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=avdd}
 C {lab_pin.sym} 20 -270 0 1 {name=l12 lab=tail_i}
 C {lab_pin.sym} -20 -300 0 0 {name=l13 lab=tail_gate}
 C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=avdd}
-T {10 dac units (25 uA), L as in the dac diode} -40 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {10 dac units (25 uA) as two of cpole_hi's tail fingers, L as in the dac diode} -40 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 0 {name=M_IN_IP W=25 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 -330 0 1 {name=l15 lab=tail_i}
 C {lab_pin.sym} 340 -270 0 1 {name=l16 lab=out_in}
 C {lab_pin.sym} 300 -300 0 0 {name=l17 lab=vgate}
 C {lab_pin.sym} 340 -300 0 1 {name=l18 lab=tail_i}
-T {as in cpole_hi, so the tails see the same Vsd and gds} 280 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {cpole_hi's eight fingers, so the tails see the same Vsd and gds} 280 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 0 {name=M_IN_IN W=25 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -330 0 1 {name=l19 lab=tail_i}
 C {lab_pin.sym} 660 -270 0 1 {name=l20 lab=out_ip}
 C {lab_pin.sym} 620 -300 0 0 {name=l21 lab=vgate}
 C {lab_pin.sym} 660 -300 0 1 {name=l22 lab=tail_i}
-T {as in cpole_hi, so the tails see the same Vsd and gds} 600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=M_TAIL_Q W=50 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0}
+T {cpole_hi's eight fingers, so the tails see the same Vsd and gds} 600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -300 0 0 {name=M_TAIL_Q W=25 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 -330 0 1 {name=l23 lab=avdd}
 C {lab_pin.sym} 980 -270 0 1 {name=l24 lab=tail_q}
 C {lab_pin.sym} 940 -300 0 0 {name=l25 lab=tail_gate}
 C {lab_pin.sym} 980 -300 0 1 {name=l26 lab=avdd}
-T {10 dac units (25 uA), L as in the dac diode} 920 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {10 dac units (25 uA) as two of cpole_hi's tail fingers, L as in the dac diode} 920 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=M_IN_QP W=25 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 -330 0 1 {name=l27 lab=tail_q}
 C {lab_pin.sym} 1300 -270 0 1 {name=l28 lab=out_qn}
 C {lab_pin.sym} 1260 -300 0 0 {name=l29 lab=vgate}
 C {lab_pin.sym} 1300 -300 0 1 {name=l30 lab=tail_q}
-T {as in cpole_hi, so the tails see the same Vsd and gds} 1240 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=200 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=58 as=58 pd=400.58 ps=400.58 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0}
+T {cpole_hi's eight fingers, so the tails see the same Vsd and gds} 1240 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M_IN_QN W=25 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -330 0 1 {name=l31 lab=tail_q}
 C {lab_pin.sym} 1620 -270 0 1 {name=l32 lab=out_qp}
 C {lab_pin.sym} 1580 -300 0 0 {name=l33 lab=vgate}
 C {lab_pin.sym} 1620 -300 0 1 {name=l34 lab=tail_q}
-T {as in cpole_hi, so the tails see the same Vsd and gds} 1560 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
+T {cpole_hi's eight fingers, so the tails see the same Vsd and gds} 1560 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_RE_IP W=31.07 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.0103 as=9.0103 pd=62.72 ps=62.72 nrd=0.00933 nrs=0.00933 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l35 lab=out_ip}
 C {lab_pin.sym} 20 30 0 1 {name=l36 lab=avss}
 C {lab_pin.sym} -20 0 0 0 {name=l37 lab=out_ip}
 C {lab_pin.sym} 20 0 0 1 {name=l38 lab=avss}
 T {diode, sized with M_NEG for a real part near zero} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M_IM_IP W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M_IM_IP W=34 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00853 nrs=0.00853 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 -30 0 1 {name=l39 lab=out_ip}
 C {lab_pin.sym} 340 30 0 1 {name=l40 lab=avss}
 C {lab_pin.sym} 300 0 0 0 {name=l41 lab=out_qp}
 C {lab_pin.sym} 340 0 0 1 {name=l42 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M_NEG_IP W=30.93 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=8.9697 as=8.9697 pd=62.44 ps=62.44 nrd=0.00938 nrs=0.00938 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -30 0 1 {name=l43 lab=out_ip}
 C {lab_pin.sym} 660 30 0 1 {name=l44 lab=avss}
 C {lab_pin.sym} 620 0 0 0 {name=l45 lab=out_in}
 C {lab_pin.sym} 660 0 0 1 {name=l46 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M_RE_IN W=31.07 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.0103 as=9.0103 pd=62.72 ps=62.72 nrd=0.00933 nrs=0.00933 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l47 lab=out_in}
 C {lab_pin.sym} 20 330 0 1 {name=l48 lab=avss}
 C {lab_pin.sym} -20 300 0 0 {name=l49 lab=out_in}
 C {lab_pin.sym} 20 300 0 1 {name=l50 lab=avss}
 T {diode, sized with M_NEG for a real part near zero} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=M_IM_IN W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=M_IM_IN W=34 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00853 nrs=0.00853 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 270 0 1 {name=l51 lab=out_in}
 C {lab_pin.sym} 340 330 0 1 {name=l52 lab=avss}
 C {lab_pin.sym} 300 300 0 0 {name=l53 lab=out_qn}
 C {lab_pin.sym} 340 300 0 1 {name=l54 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=M_NEG_IN W=30.93 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=8.9697 as=8.9697 pd=62.44 ps=62.44 nrd=0.00938 nrs=0.00938 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 270 0 1 {name=l55 lab=out_in}
 C {lab_pin.sym} 660 330 0 1 {name=l56 lab=avss}
 C {lab_pin.sym} 620 300 0 0 {name=l57 lab=out_ip}
 C {lab_pin.sym} 660 300 0 1 {name=l58 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M_RE_QP W=31.07 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.0103 as=9.0103 pd=62.72 ps=62.72 nrd=0.00933 nrs=0.00933 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l59 lab=out_qp}
 C {lab_pin.sym} 20 630 0 1 {name=l60 lab=avss}
 C {lab_pin.sym} -20 600 0 0 {name=l61 lab=out_qp}
 C {lab_pin.sym} 20 600 0 1 {name=l62 lab=avss}
 T {diode, sized with M_NEG for a real part near zero} -40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M_IM_QP W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 600 0 0 {name=M_IM_QP W=34 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00853 nrs=0.00853 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 570 0 1 {name=l63 lab=out_qp}
 C {lab_pin.sym} 340 630 0 1 {name=l64 lab=avss}
 C {lab_pin.sym} 300 600 0 0 {name=l65 lab=out_in}
 C {lab_pin.sym} 340 600 0 1 {name=l66 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=M_NEG_QP W=30.93 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=8.9697 as=8.9697 pd=62.44 ps=62.44 nrd=0.00938 nrs=0.00938 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 570 0 1 {name=l67 lab=out_qp}
 C {lab_pin.sym} 660 630 0 1 {name=l68 lab=avss}
 C {lab_pin.sym} 620 600 0 0 {name=l69 lab=out_qn}
 C {lab_pin.sym} 660 600 0 1 {name=l70 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=62.14 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=18.0206 as=18.0206 pd=124.86 ps=124.86 nrd=0.00467 nrs=0.00467 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_RE_QN W=31.07 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.0103 as=9.0103 pd=62.72 ps=62.72 nrd=0.00933 nrs=0.00933 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 870 0 1 {name=l71 lab=out_qn}
 C {lab_pin.sym} 20 930 0 1 {name=l72 lab=avss}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=out_qn}
 C {lab_pin.sym} 20 900 0 1 {name=l74 lab=avss}
 T {diode, sized with M_NEG for a real part near zero} -40 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 900 0 0 {name=M_IM_QN W=68 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=19.72 as=19.72 pd=136.58 ps=136.58 nrd=0.00426 nrs=0.00426 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 900 0 0 {name=M_IM_QN W=34 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00853 nrs=0.00853 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 870 0 1 {name=l75 lab=out_qn}
 C {lab_pin.sym} 340 930 0 1 {name=l76 lab=avss}
 C {lab_pin.sym} 300 900 0 0 {name=l77 lab=out_ip}
 C {lab_pin.sym} 340 900 0 1 {name=l78 lab=avss}
 T {17 of 48 units sets the ring at 2 MHz} 280 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=61.86 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=17.9394 as=17.9394 pd=124.3 ps=124.3 nrd=0.00469 nrs=0.00469 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 900 0 0 {name=M_NEG_QN W=30.93 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=8.9697 as=8.9697 pd=62.44 ps=62.44 nrd=0.00938 nrs=0.00938 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 870 0 1 {name=l79 lab=out_qn}
 C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
@@ -192,27 +192,3 @@ C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
 C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
 C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
 T {holds the Q pair at zero, wide so it adds no code-dependent term to the step} 1880 1350 0 0 0.2 0.2 {}
-C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=132f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
-C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}
-T {written by ragtune/wiring.py} -80 1750 0 0 0.2 0.2 {}
-C {capa.sym} 280 1700 0 0 {name=Cwire_out_in m=1 value=121f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 280 1670 0 1 {name=lw_out_in_top lab=out_in}
-C {lab_pin.sym} 280 1730 0 1 {name=lw_out_in_bottom lab=avss}
-T {written by ragtune/wiring.py} 240 1750 0 0 0.2 0.2 {}
-C {capa.sym} 600 1700 0 0 {name=Cwire_out_qp m=1 value=113f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1670 0 1 {name=lw_out_qp_top lab=out_qp}
-C {lab_pin.sym} 600 1730 0 1 {name=lw_out_qp_bottom lab=avss}
-T {written by ragtune/wiring.py} 560 1750 0 0 0.2 0.2 {}
-C {capa.sym} 920 1700 0 0 {name=Cwire_out_qn m=1 value=117f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 920 1670 0 1 {name=lw_out_qn_top lab=out_qn}
-C {lab_pin.sym} 920 1730 0 1 {name=lw_out_qn_bottom lab=avss}
-T {written by ragtune/wiring.py} 880 1750 0 0 0.2 0.2 {}
-C {capa.sym} 1240 1700 0 0 {name=Cwire_i m=1 value=57f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1240 1670 0 1 {name=lw_i_top lab=out_ip}
-C {lab_pin.sym} 1240 1730 0 1 {name=lw_i_bottom lab=out_in}
-T {written by ragtune/wiring.py} 1200 1750 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1700 0 0 {name=Cwire_q m=1 value=52f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 1670 0 1 {name=lw_q_top lab=out_qp}
-C {lab_pin.sym} 1560 1730 0 1 {name=lw_q_bottom lab=out_qn}
-T {written by ragtune/wiring.py} 1520 1750 0 0 0.2 0.2 {}
