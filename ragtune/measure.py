@@ -179,6 +179,38 @@ def rising_edges(time, signal, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def ring_frequency(edges, release_s, skipped, counted):
+    """Frequency over the counted periods of a ring, after the skipped ones that follow the release."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("edge times must be a finite list")
+    edges = edges[edges > release_s]
+    if skipped < 1 or counted < 1 or edges.size < skipped + counted:
+        raise MeasurementError(f"{edges.size} edges after release, and {skipped} + {counted} are needed")
+    return counted / (edges[skipped + counted - 1] - edges[skipped - 1])
+
+
+def tracking_pct(ring, low_pole, high_pole, units):
+    """Ring against the mean of both sections' pole frequencies, each scaled by its M_IM units to the replica's.
+
+    units is (replica, cpole_lo, cpole_hi).
+    """
+    values = np.array([ring, low_pole, high_pole], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"ring and pole frequencies {ring!r}, {low_pole!r}, {high_pole!r} are not all positive")
+    replica, low, high = units
+    expected = (low_pole * replica / low + high_pole * replica / high) / 2
+    return (ring / expected - 1) * 100
+
+
+def worst_signed(values):
+    """The value of largest magnitude, sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"no worst of {values!r}")
+    return max(values, key=abs)
+
+
 def complex_tones(time, i_signal, q_signal, frequencies, grid=1e6, periods=None):
     """Complex amplitudes of I + jQ at signed frequencies, over the last whole periods of the common grid.
 

@@ -131,6 +131,28 @@ class Bench:
         return min(supply - float(self.session.vector(drain)[0]) for drain in drains)
 
 
+def ring_at(bench, code):
+    """The replica's ring frequency at a fixed code, from the search's own trial where it made one."""
+    edges = bench.rings.get(code)
+    if edges is None:
+        edges = bench.ring(code)
+    try:
+        return measure.ring_frequency(edges, trim.CLAMP_S, trim.SKIPPED, trim.COUNTED)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"the replica gave no full count at code {code}, so tracking can't be read: {error}") from error
+
+
+def poles(frequency, out_i, out_q, mid_i, mid_q):
+    """Fitted complex poles of cpole_lo and cpole_hi."""
+    low = measure.complex_pole(frequency, measure.positive(mid_i, mid_q))
+    high = measure.complex_pole(frequency, measure.positive(out_i, out_q) / measure.positive(mid_i, mid_q))
+    return low, high
+
+
+def tracking(ring, low, high):
+    return measure.tracking_pct(ring, low.imag, high.imag, (REPLICA_UNITS, LOW_UNITS, HIGH_UNITS))
+
+
 def write_response(path, frequency, curves):
     """Wanted (+f) and image (-f) gain in dB of each curve, for the datasheet's plots."""
     columns = {"frequency_hz": frequency}
@@ -151,6 +173,7 @@ def figures(folder, header, netlist):
     found["code"] = code
     for trial, value in counts.items():
         print(f"count at code {trial} = {value}", file=sys.stderr)
+    rings = {other: ring_at(bench, other) for other in (code, 0, trim.NOMINAL, 31)}
 
     session.command("save all")
     frequency, out_i, out_q, mid_i, mid_q, q_from_i, q_from_q = bench.response(code)
@@ -161,25 +184,21 @@ def figures(folder, header, netlist):
     found["image_rejection_db"] = min(measure.image_rejection_db(frequency, out_i, out_q, CENTRE_HZ),
                                       measure.image_rejection_db(frequency, q_from_i, q_from_q, CENTRE_HZ))
 
-    low = measure.complex_pole(frequency, measure.positive(mid_i, mid_q))
-    high = measure.complex_pole(frequency, measure.positive(out_i, out_q) / measure.positive(mid_i, mid_q))
+    low, high = poles(frequency, out_i, out_q, mid_i, mid_q)
     found |= {"lo_sigma_mhz": -low.real / 1e6, "lo_pole_mhz": low.imag / 1e6,
               "hi_sigma_mhz": -high.real / 1e6, "hi_pole_mhz": high.imag / 1e6}
-    edges = bench.rings.get(code)
-    if edges is None or len(edges) < trim.SKIPPED + trim.COUNTED:
-        raise SimulationError(f"the replica gave no full count at code {code}, so tracking can't be read")
-    ring = trim.COUNTED / (edges[trim.SKIPPED + trim.COUNTED - 1] - edges[trim.SKIPPED - 1])
-    expected = (low.imag * REPLICA_UNITS / LOW_UNITS + high.imag * REPLICA_UNITS / HIGH_UNITS) / 2
-    found["ring_mhz"] = ring / 1e6
-    found["tracking_pct"] = (ring / expected - 1) * 100
+    found["ring_mhz"] = rings[code] / 1e6
+    found["tracking_calibrated_pct"] = tracking(rings[code], low, high)
 
     curves = {"tuned": (out_i, out_q)}
     for name, other in (("centre_before_mhz", trim.NOMINAL), ("centre_code0_mhz", 0), ("centre_code31_mhz", 31)):
-        sweep, other_i, other_q, *_ = bench.response(other)
+        sweep, other_i, other_q, other_mid_i, other_mid_q, *_ = bench.response(other)
         found[name] = measure.centre_frequency(sweep, other_i, other_q) / 1e6
+        found[f"tracking_code{other}_pct"] = tracking(rings[other], *poles(sweep, other_i, other_q, other_mid_i, other_mid_q))
         curves.setdefault("nominal" if other == trim.NOMINAL else f"code{other}", (other_i, other_q))
     write_response(folder / "response.csv", frequency, curves)
     found["centre_error_before_pct"] = (found["centre_before_mhz"] * 1e6 / CENTRE_HZ - 1) * 100
+    found["tracking_pct"] = measure.worst_signed(found[f"tracking_{name}_pct"] for name in ("calibrated", "code0", "code12", "code31"))
 
     found["tail_vsd_min_v"] = bench.tail_vsd(code, tail_drains(netlist))
 

@@ -148,3 +148,45 @@ def test_garbled_records_raise():
         measure.input_noise(float("nan"), 1, 1)
     with pytest.raises(measure.MeasurementError):
         measure.input_noise(1e-8, 0, 0)
+
+
+def test_ring_frequency_counts_after_the_skipped_periods():
+    # an early edge before release and a slow first period, then a 2 MHz ring
+    edges = [0.1e-6, 1.8e-6, *(2.5e-6 + 0.5e-6 * np.arange(10))]
+    assert measure.ring_frequency(edges, 1.0e-6, 2, 8) == pytest.approx(2e6)
+    assert measure.ring_frequency(edges[::-1], 1.0e-6, 2, 8) == pytest.approx(2e6)
+
+
+@pytest.mark.parametrize("edges", [[1e-6, 2e-6, 3e-6], [], [1e-6, float("nan")] + [2e-6] * 10])
+def test_ring_frequency_without_a_full_count_raises(edges):
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_frequency(edges, 0.0, 2, 8)
+
+
+def test_tracking_reads_the_ring_against_the_scaled_poles():
+    # poles at 14/17 and 20/17 of 2 MHz scale back to 2 MHz each
+    low, high = 2e6 * 14 / 17, 2e6 * 20 / 17
+    assert measure.tracking_pct(2e6, low, high, (17, 14, 20)) == pytest.approx(0, abs=1e-9)
+    assert measure.tracking_pct(2.01e6, low, high, (17, 14, 20)) == pytest.approx(0.5)
+    assert measure.tracking_pct(1e6, low, high, (17, 14, 20)) == pytest.approx(-50)
+    # swapping the sections' units is a different answer
+    assert measure.tracking_pct(2e6, low, high, (17, 20, 14)) == pytest.approx(-6.04, abs=0.01)
+
+
+@pytest.mark.parametrize("ring", [float("nan"), 0.0, -2e6, None])
+def test_tracking_of_a_missing_ring_raises(ring):
+    with pytest.raises((measure.MeasurementError, TypeError)):
+        measure.tracking_pct(ring, 1.6e6, 2.4e6, (17, 14, 20))
+
+
+def test_worst_signed_keeps_the_sign_in_either_order():
+    assert measure.worst_signed([0.2, -0.45, 0.3]) == -0.45
+    assert measure.worst_signed([0.3, -0.45, 0.2][::-1]) == -0.45
+    assert measure.worst_signed([-0.2, 0.6]) == 0.6
+    assert measure.worst_signed([0.6, -0.2]) == 0.6
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], ["x"]])
+def test_worst_signed_of_garbled_values_raises(values):
+    with pytest.raises((measure.MeasurementError, ValueError)):
+        measure.worst_signed(values)
