@@ -131,8 +131,8 @@ Second review
      - serious
      - tuned simulates both sections' extracted netlists and fails where they are missing, and the replica
        gets the extracted wiring capacitance per unit of g_eff.
-     - Every bench simulates the sections' extracted netlists (signoff/ragtune.toml), and ragtune/wiring.py writes
-       the replica's wire loads from them. Met.
+     - Every bench simulates the extracted netlists of the sections and of the replica, which the sections'
+       layout script draws (signoff/ragtune.toml). Met.
    * - R2.4
      - No signal tells the analog side when to open the bias shorting switches, and rep_clamp or rep_en would
        short the inputs at the wrong times.
@@ -191,7 +191,7 @@ Third review
    * - R3.6
      - The cells carry different shares of MIM per unit, so tracking moves 1.1% between the cap corners.
      - serious
-     - The replica's wire loads follow the extracted sections per unit, and its MIM is retrimmed on them.
+     - The replica is drawn in the sections' placement and its MIM is retrimmed on its extracted netlist.
      - Row tracking at every corner. The cap corners now agree within 0.1%, but a spread of about 1% with
        temperature and process remains (+0.51% to -0.53%), and the row stays in signoff/pending.
    * - R3.7

@@ -126,8 +126,8 @@ transistor transient at tt. The two-tone model is fitted on copies of the extrac
 
 ## Layout
 
-cpole_lo (369.8 x 639.0 um) and cpole_hi (369.8 x 462.0 um) are drawn by `layout/cpole.py` from the kit's
-device generators in Magic, with one placement for both and their sizes as data. The script draws its own straps
+cpole_lo (369.8 x 639.0 um), cpole_hi (369.8 x 462.0 um) and the replica (226.7 x 329.9 um) are drawn by
+`layout/cpole.py` from the kit's device generators in Magic, with one placement for all three and their sizes as data. The script draws its own straps
 and labels every port on metal 2 in the top cell.
 
 | group | arrangement |
@@ -138,17 +138,21 @@ and labels every port on metal 2 in the top cell.
 | load MIM | a unit array, common centroid for I and Q with the A and B halves interleaved, a ring of dummy units |
 | coupling MIM | two columns for each input in common-centroid order, dummy columns at the ends, bottom plate on the input side |
 | bias resistors | a row with a dummy at each end |
+| replica enable, step and clamp devices | one row between the load rows and the MIM array, listed as data in the script |
 
 Every bus keeps the I nets apart from the Q nets, with a supply or a ground line between them. Three points differ
 from the plan. The MIM arrays sit beside the load devices, not over them. Every device has its own guard ring, and
 every pfet its own n-well, because each pair device's body is its tail node. The load array is common centroid in
-one dimension only. The
-replica is not drawn. It carries the sections' extracted wiring per um of tail width instead, written into its
-schematic by `python3 -m ragtune.wiring --write`.
+one dimension only.
+
+The replica has no coupling capacitors, bias resistors or shorting switches, and its pair gates take `vgate`. Its
+tails and pairs are drawn with cpole_hi's fingers (25 um), so every device is binned as its section counterpart. Its
+load devices keep one finger a half at their own widths, because the replica's split of the 48 load units differs
+from either section's.
 
 `make extract` extracts each cell with Magic (capacitance only) and merges the parallel fingers of each device into
 one instance, which the benches simulate about seven times faster than one instance a finger. Both configurations
-simulate that netlist, and `signoff run signoff/ragtune_sections.toml` matches it against the schematic.
+simulate that netlist, and `signoff run signoff/ragtune_layout.toml` matches it against the schematic.
 
 ![cpole_lo layout](doc/cpole_lo_layout.png)
 
@@ -235,7 +239,7 @@ Other targets build parts on their own, or make records that CI does not run:
 
 | command | what it does |
 |---|---|
-| `make layout`, `make extract` | draws cpole_lo and cpole_hi in Magic into `build/layout/` and extracts them into `build/pex/` |
+| `make layout`, `make extract` | draws cpole_lo, cpole_hi and the replica in Magic into `build/layout/` and extracts them into `build/pex/` |
 | `make layout-pictures` | the layout pictures in `doc/` |
 | `make mismatch` | tuned at ff_cold and ss_cold, ring at ff_cold and model at tt, 50 mismatch samples each on seed 9107, which CI does not use |
 | `make channel`, `make sweep` | gain and image rejection over the channel at the five corners, and calibration over a supply and temperature grid, through the model (`benches/records/records.toml`, tables in `doc/`) |
@@ -254,8 +258,9 @@ from the project's root, for example `ngspice -b benches/blocks/cpole_ac.sp`.
 `signoff` is the project's sign-off tool, which the project needs and does not contain. It runs the project's
 benches over the corners and mismatch samples of `signoff/ragtune.limits.toml` (a copy of the locked limits) and
 holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending` with its reason. `signoff/ragtune_sections.toml` checks the
-drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its extracted netlist.
+that everything that failed stands in `signoff/pending` with its reason. `signoff/ragtune_layout.toml` checks the
+drawn leaves alone: DRC, LVS, the common-mode loop gain of each section and the replica's ring at codes 0 and 31,
+each on its extracted netlist.
 
 ## Files
 
@@ -267,8 +272,8 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
 | `flow/` | the OpenROAD flow script of ragtune_ctrl, its flow settings, constraints and step hooks |
 | `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned, model and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
-| `ragtune/` | measurements, the model (`model.py`), the controller's rule for the trim search, the tuned, records and two-tone commands, the logic bench's cases from replica periods, the replica's wire loads from the extracted sections, and the datasheet's table and plots |
-| `tests/` | tests of the measurements, the model, the rule, the logic bench's cases, the flow's report reading, the datasheet's table and the wire loads, with their inputs in `cases/`, and the planted faults in `faults/` |
+| `ragtune/` | measurements, the model (`model.py`), the controller's rule for the trim search, the tuned, records and two-tone commands, the logic bench's cases from replica periods, and the datasheet's table and plots |
+| `tests/` | tests of the measurements, the model, the rule, the logic bench's cases, the flow's report reading and the datasheet's table, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | datasheet with its plots and generated characteristics, the records through the model, layout pictures, design review table and design notes |
 
@@ -277,11 +282,12 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | bench | kind | figures |
 |---|---|---|
 | calibrate | deck | the whole circuit with ragtune_ctrl in d_cosim, from enable through calibration to a complex +2 MHz tone: done_us, code, tone_gain_db, power_mw (avdd after done), and code_error, the controller's code against the rule applied to trial counts timed at the replica's analog output |
-| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
+| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking at the calibrated code and at codes 0, 12 and 31 (tracking_calibrated_pct, tracking_code0_pct, tracking_code12_pct, tracking_code31_pct) and the worst of the four by magnitude (tracking_pct), tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | replica and comparator from rep_en to the fourth transition of rep_out at codes 0 and 31 |
 | ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
-| sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
+| sections | deck | in `ragtune_layout.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
+| replica_reach | deck | in `ragtune_layout.toml`: the replica alone on a DAC diode fed by a bench current, loaded by the comparator and its dummy, ring frequency at codes 0 and 31 (ring_code0_mhz, ring_code31_mhz) |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
 | flow | command | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate: violations (routing DRC and antenna), setup_slack_ns and hold_slack_ns, each the worst of both corners |
 | model | command | the whole circuit at one code in one ngspice session: the replica fitted at every code, the code that the controller's rule keeps on those periods, both sections fitted as I/Q two-ports at that code, and the transistors' AC at the same code: code, ring_mhz, centre_mhz, gain_db, image_rejection_db (worse output) with the transistors' figures beside them (transistor_*), image_rejection_error_db (the larger difference of the two outputs), and the sections' poles |
