@@ -268,10 +268,10 @@ each on its extracted netlist.
 |---|---|
 | `xschem/` | leaf schematics: cpole_lo, cpole_hi, replica, comparator, idac, bias |
 | `spice/` | hand-written levels above them: filter, ragtune (the analog top) |
-| `layout/` | the Magic layout script of the complex-pole cells and their extraction |
+| `layout/` | the Magic layout script of the complex-pole cells and the replica, and their extraction |
 | `rtl/` | ragtune_ctrl and its wrapper for d_cosim |
 | `flow/` | the OpenROAD flow script of ragtune_ctrl, its flow settings, constraints and step hooks |
-| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, and the circuits of tuned, model and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
+| `benches/` | sign-off benches (calibrate, cmloop, startup, ring, sections, replica_reach, and the circuits of tuned, model and twotone), block benches in `blocks/`, logic testbenches in `logic/`, the crossed corners in `crossed/`, records outside CI in `records/` |
 | `ragtune/` | measurements, the model (`model.py`), the controller's rule for the trim search, the tuned, records and two-tone commands, the logic bench's cases from replica periods, and the datasheet's table and plots |
 | `tests/` | tests of the measurements, the model, the rule, the logic bench's cases, the flow's report reading and the datasheet's table, with their inputs in `cases/`, and the planted faults in `faults/` |
 | `signoff/` | configurations, locked limits and the pending list |
