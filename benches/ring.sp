@@ -29,7 +29,7 @@ rclamp rep_clamp_drive rep_clamp 1k
 Cwire_rep_en rep_en 0 30f
 Cwire_rep_clamp rep_clamp 0 30f
 
-xbias avdd 0 iref en vbn vbcn vgate bias
+xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xdac avdd 0 vbn vbcn code0 code1 code2 code3 code4 vtail idac
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
 xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator

@@ -4,7 +4,7 @@
 
 .subckt ragtune avdd avss in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn iref en bias_short
 + code0 code1 code2 code3 code4 rep_en rep_clamp rep_out
-xbias avdd avss iref en vbn vbcn vgate bias
+xbias avdd avss iref en vbn vbcn vgate bias_short bias
 xdac avdd avss vbn vbcn code0 code1 code2 code3 code4 vtail idac
 xfilter avdd avss vtail vgate bias_short in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn filter
 

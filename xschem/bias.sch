@@ -11,6 +11,7 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=en}
 C {opin.sym} -300 160 0 0 {name=p5 lab=vbn}
 C {opin.sym} -300 200 0 0 {name=p6 lab=vbcn}
 C {opin.sym} -300 240 0 0 {name=p7 lab=vgate}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=bias_short}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 T {enable inverter, logic size} -20 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
@@ -112,6 +113,70 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 440 0 0 {name=C3 model=cap_mim_m3_1 W=20 
 T {0.8 pF against switching kicks} 1580 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 410 0 1 {name=l64 lab=vbcn}
 C {lab_pin.sym} 1600 470 0 1 {name=l65 lab=avss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {bias_short inverter, logic size} -20 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 630 0 1 {name=l66 lab=avdd}
+C {lab_pin.sym} -20 660 0 0 {name=l67 lab=bias_short}
+C {lab_pin.sym} 20 690 0 1 {name=l68 lab=bias_short_b}
+C {lab_pin.sym} 20 660 0 1 {name=l69 lab=avdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M16 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+T {bias_short inverter, logic size} 300 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 630 0 1 {name=l70 lab=bias_short_b}
+C {lab_pin.sym} 300 660 0 0 {name=l71 lab=bias_short}
+C {lab_pin.sym} 340 690 0 1 {name=l72 lab=avss}
+C {lab_pin.sym} 340 660 0 1 {name=l73 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {connects the fast copy to vbn, carries no dc} 620 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 630 0 1 {name=l74 lab=vbn}
+C {lab_pin.sym} 620 660 0 0 {name=l75 lab=bias_short}
+C {lab_pin.sym} 660 690 0 1 {name=l76 lab=fast_vbn}
+C {lab_pin.sym} 660 660 0 1 {name=l77 lab=avss}
+C {sky130_fd_pr/res_high_po.sym} 960 660 0 0 {name=R2 W=1 L=143 model=res_high_po spiceprefix=X mult=1}
+T {one R1 segment, 0.2 us with the M18 gates so the start-up overshoot of vbn never reaches the copy} 940 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 630 0 1 {name=l78 lab=fast_vbn}
+C {lab_pin.sym} 960 690 0 1 {name=l79 lab=fast_gate}
+C {lab_pin.sym} 940 660 0 0 {name=l80 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=M18 W=4 L=2 nf=1 mult=60 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+T {60 copies of the M9 unit} 1260 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 630 0 1 {name=l81 lab=fast_pbias}
+C {lab_pin.sym} 1260 660 0 0 {name=l82 lab=fast_gate}
+C {lab_pin.sym} 1300 690 0 1 {name=l83 lab=avss}
+C {lab_pin.sym} 1300 660 0 1 {name=l84 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {holds the copy off} 1580 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 630 0 1 {name=l85 lab=fast_gate}
+C {lab_pin.sym} 1580 660 0 0 {name=l86 lab=bias_short_b}
+C {lab_pin.sym} 1620 690 0 1 {name=l87 lab=avss}
+C {lab_pin.sym} 1620 660 0 1 {name=l88 lab=avss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M20 W=2 L=4 nf=1 mult=60 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {60 copies of the M10 diode} -20 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 850 0 1 {name=l89 lab=avdd}
+C {lab_pin.sym} -20 880 0 0 {name=l90 lab=fast_pbias}
+C {lab_pin.sym} 20 910 0 1 {name=l91 lab=fast_pbias}
+C {lab_pin.sym} 20 880 0 1 {name=l92 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 880 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {holds the copy off, as M11} 300 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 850 0 1 {name=l93 lab=avdd}
+C {lab_pin.sym} 300 880 0 0 {name=l94 lab=bias_short}
+C {lab_pin.sym} 340 910 0 1 {name=l95 lab=fast_pbias}
+C {lab_pin.sym} 340 880 0 1 {name=l96 lab=avdd}
+C {sky130_fd_pr/pfet_01v8.sym} 640 880 0 0 {name=M22 W=2 L=4 nf=1 mult=300 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {300 copies of the M14 unit, 300 uA} 620 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 850 0 1 {name=l97 lab=avdd}
+C {lab_pin.sym} 620 880 0 0 {name=l98 lab=fast_pbias}
+C {lab_pin.sym} 660 910 0 1 {name=l99 lab=fast_out}
+C {lab_pin.sym} 660 880 0 1 {name=l100 lab=avdd}
+C {sky130_fd_pr/res_high_po.sym} 960 880 0 0 {name=R3 W=1 L=143 model=res_high_po spiceprefix=X mult=60}
+T {60 R1 segments in parallel, the same voltage as R1 at 60 times the current} 940 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 850 0 1 {name=l101 lab=fast_out}
+C {lab_pin.sym} 960 910 0 1 {name=l102 lab=avss}
+C {lab_pin.sym} 940 880 0 0 {name=l103 lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=M23 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
+T {joins the copy to vgate, 0.2 k against the 0.8 k of R3} 1260 930 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 850 0 1 {name=l104 lab=fast_out}
+C {lab_pin.sym} 1260 880 0 0 {name=l105 lab=bias_short}
+C {lab_pin.sym} 1300 910 0 1 {name=l106 lab=vgate}
+C {lab_pin.sym} 1300 880 0 1 {name=l107 lab=avss}
 C {capa.sym} -40 1700 0 0 {name=Cwire_vbn m=1 value=60f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -40 1670 0 1 {name=lw_vbn_top lab=vbn}
 C {lab_pin.sym} -40 1730 0 1 {name=lw_vbn_bottom lab=avss}

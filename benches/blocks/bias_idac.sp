@@ -17,7 +17,7 @@ iref avdd_ref iref 10u
 ven en_source 0 pwl(0 0 200n 0 201n {vdd})
 ren en_source en 1k
 
-xbias avdd_bias 0 iref en vbn vbcn vgate bias
+xbias avdd_bias 0 iref en vbn vbcn vgate 0 bias
 xdac avdd_dac 0 vbn vbcn code0 code1 code2 code3 code4 vtail idac
 
 * vgate carries only the bias resistors of the sections

@@ -20,7 +20,7 @@ vbias_supply avdd_bias 0 {supply}
 vcmp_supply avdd_cmp 0 {supply}
 vref_supply avdd_ref 0 {supply}
 iref avdd_ref iref 10u
-xbias avdd_bias 0 iref supply_on vbn vbcn vgate bias
+xbias avdd_bias 0 iref supply_on vbn vbcn vgate 0 bias
 vbias_en supply_on 0 {supply}
 
 * common mode from a copy of one replica node's loads at the code-12 current

@@ -18,7 +18,7 @@ xdac vtail vtail avdd_dac avdd_dac sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4
 idac vtail avss {idac}
 iref avdd_dac iref 10u
 ven en 0 {supply}
-xbias avdd_dac avss iref en vbn vbcn vgate bias
+xbias avdd_dac avss iref en vbn vbcn vgate avss bias
 vrep_en rep_en 0 {supply}
 vrep_clamp rep_clamp 0 pwl(0 {supply} {release} {supply} {release + 2n} 0)
 
