@@ -132,7 +132,7 @@ C {lab_pin.sym} 620 660 0 0 {name=l75 lab=bias_short}
 C {lab_pin.sym} 660 690 0 1 {name=l76 lab=fast_vbn}
 C {lab_pin.sym} 660 660 0 1 {name=l77 lab=avss}
 C {sky130_fd_pr/res_high_po.sym} 960 660 0 0 {name=R2 W=1 L=143 model=res_high_po spiceprefix=X mult=1}
-T {one R1 segment, 0.2 us with the M18 gates so the start-up overshoot of vbn never reaches the copy} 940 710 0 0 0.2 0.2 {}
+T {one R1 segment, about 0.2 us with the M18 gates, so the copy sees little of the start-up overshoot of vbn} 940 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 630 0 1 {name=l78 lab=fast_vbn}
 C {lab_pin.sym} 960 690 0 1 {name=l79 lab=fast_gate}
 C {lab_pin.sym} 940 660 0 0 {name=l80 lab=avss}
