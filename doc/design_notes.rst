@@ -160,9 +160,9 @@ Layout wiring three to four times the estimate
 The drawn sections carry 81 to 113 fF from each cpole_hi output to avss against the 30 fF estimated, and 200 to
 252 fF on each cpole_lo output against 66 fF. Each output also has 90 to 100 fF (cpole_hi) or 332 to 345 fF
 (cpole_lo) to the other nets of its own path, mostly its tail and its p or n partner, and 18 to 20 fF or 51 to 53 fF
-to the other path (``python3 layout/cpole.py --wiring`` on the netlist of ``make extract``). The replica, which is not
-drawn, therefore carries the sections' wiring per um of tail width, to avss on each node and between p and n of each
-path, written into its schematic by ``python3 -m ragtune.wiring --write`` from the extracted sections.
+to the other path (``python3 layout/cpole.py --wiring`` on the netlist of ``make extract``). Until the replica was drawn,
+it carried the sections' wiring per um of tail width as estimated loads in its schematic. It is now drawn by the
+same script and simulated extracted, and the estimate and its generator are gone.
 
 Replica tracking after extraction
 ---------------------------------
@@ -242,3 +242,96 @@ The logic testbench first checked only the final code, and with the falling-edge
 the rising edge the final code still fell among those that the rule allows, so the fault passed. The testbench now
 holds every trial's count to the range that the model's periods allow, and the same fault gave 95 failures on the
 model's periods.
+
+Replica tail binned apart from the sections' tails
+--------------------------------------------------
+
+The replica's tail was one finger of W = 50 um, while cpole_hi's tails are drawn as two fingers of 25 um and
+cpole_lo's as eight of 27.5 um. The kit's models are binned by W and L, so at each corner's calibrated code the
+replica's tail carried 0.982 to 0.990 of cpole_hi's current per um, and that ratio moved by 0.8% over the corners
+(operating points on the circuit of the CI run at commit 2455ce3). This was most of the tracking spread that three
+MIM trims could not remove. Every replica device is now built from cpole_hi's finger width and length where the
+sections have that device (tail 2 x 25 um, pair 8 x 25 um), the replica is drawn by the sections' script, and its
+MIM was retrimmed on the extracted cell to W = 29.99 um, L = 17.85 um. Tracking at the calibrated code then lies
+within -0.36 to -0.03% at the five corners (tuned, no mismatch, extracted sections and replica). The load devices
+keep one finger a half at their own widths (31.07, 34 and 30.93 um), because 68 um of M_IM cannot be made from
+whole fingers of either section. An operating point of a 34 um against a 40 um finger gives -0.04 to -0.13% of
+current per um at tt, ss and 85 C and ff and -40 C, so that departure costs at most about 0.1%.
+
+Tracking follows the code
+-------------------------
+
+Once tuned read tracking at codes 0, 12 and 31 as well as at the calibrated code, it read +0.70, +0.10 and -0.58%
+at tt and up to +1.02% (ss_hot, code 0) and -1.06% (ff_cold, code 31) on the drawn replica. The comparator loads
+only the replica, and its preamplifier's gates sat at the replica's common mode, so its input capacitance rose with
+the code (226, 245 and 269 fF a pin at codes 0, 12 and 31 at tt, block bench comparator_input). A scratch ring run
+with fixed MIM in place of the comparator's pins removed 0.71% of the 1.28% fall from code 0 to code 31 at tt. The
+comparator's input is now AC-coupled (see Ring cancelled by the replica's own offset).
+
+Replica clamp devices failed DRC
+--------------------------------
+
+The L = 0.15 um clamp devices have source and drain strips 0.44 um apart, and two via pads do not fit there
+(met1.2, met2.2). Where the strips are closer than 0.6 um, the layout script now jogs each drain to the right above
+the diffusion.
+
+Replica fault no longer reached its row
+---------------------------------------
+
+The planted fault replica_im_width changed the replica's schematic alone. Once the replica was simulated extracted,
+the patch no longer changed what was simulated, and a patch of the layout alone makes signoff refuse the netlist as
+no extraction of the cell. The fault now changes M_IM to 24 um a half in both the layout script and the schematic,
+as a designer who edits both would, and model_centre read 2.431 MHz at code 25 at tt on a patched copy.
+
+Trim search counted differently from the controller
+---------------------------------------------------
+
+At ss_hot without mismatch, calibrate's controller counted 128 at code 24 and kept it, while tuned, whose trials
+each started from a settled operating point, counted 130 at code 24 and ended on 25. The binding centre row was
+then read at a code that the controller would not choose (2.007 MHz at code 25, 1.963 MHz at code 24). tuned now runs
+its search as one transient from en, timed as ragtune_ctrl times its trials, with the code changed during each
+clamp. At tt and ss_hot its counts then agree with calibrate's within one count, and both end on codes 17 and 24.
+
+Probe tones compressed the sections
+-----------------------------------
+
+calibrate's first measurement of its own centre used three complex tones of 0.25 mV at once, and the sections
+compressed: the gain at 2 MHz read 38.22 dB against 37.11 dB from AC, and the centre 1.859 MHz (ss_hot). The
+response is now probed with tones of 0.05 mV after the function tone.
+
+Calibration time moved by a clock between runs
+----------------------------------------------
+
+The calibrate bench raised en while a clock edge rose, both crossing half the supply at about 501 ns, so the edge
+that first saw en depended on the solver's time points, and two CI runs differed by one clock (62.5 ns). en and
+rst_n now cross midway between a rising and a falling clock edge in every bench that co-simulates the controller.
+
+Tone fitted over seven periods
+------------------------------
+
+calibrate found the whole number of tone periods in its window with a floor, and a window whose first sample lay
+just after 44 us held only seven. The tone is now fitted over exactly eight periods, interpolated onto a uniform
+grid.
+
+Gate bias low at the first release
+----------------------------------
+
+While en is low the bias tree is off and the section gates sit at 0 V. After en the vgate line, which behaves as
+about 230 pF (the coupling capacitors through the short switches, and the pair gates), charged from a 5 uA source
+into 46 kOhm, so at the first release it sat about 60 mV low at ss_cold and several mV low 28 us later (startup
+from en low). A second copy of the vgate generator at 60 times the current, into 60 of the same resistor segments in
+parallel, now drives the line through one pass switch while bias_short is high, and leaves -7.4 to +5.1 mV at the
+first release over the five corners. Three details were needed. The copy's input is filtered (about 0.2 us),
+because vbn overshoots by 100 to 160 mV at start and an unfiltered copy left +13 to +28 mV. Current and resistors
+join before one pass switch, because two switches that opened at different times left a step of -12 to -22 mV.
+The copy is switched off at its gates, because switching at the drains kicked vbn by -19 mV and vbcn by -50 mV.
+A follower amplifier that drove vgate for 2.5 us was tried first and not kept, since its offset and the reference's
+overshoot left +8 to +14 mV at the first release and it drifted to +22 mV after it turned off.
+
+vbcn slow and sagging
+---------------------
+
+The cascode line vbcn was charged from 1 uA and sat 60 to 70 mV low at the first release. The comparator's four
+1 MOhm bias resistors to vbcn also pulled it down by 17 mV at ss_hot, which raised the vgate generator's current by
+about 2.4%. The vbcn diode now takes 12 uA at the old current density, which leaves it within -2.3 mV of settled at
+the first release at every corner (startup).
