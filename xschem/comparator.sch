@@ -37,18 +37,18 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=rep_en_b}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=avss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=avss}
 T {turns every sink off} 940 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M_PRE_P W=48 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M_PRE_P W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=pre_n}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=in_p}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pre_gate_p}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=avss}
-T {short copy of the replica loads, about 5 uA at code 12, 0.28 pF at the pin} 1260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M_PRE_N W=48 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
+T {a mirror unit of vbn at its gate bias, about 5 uA at every code} 1260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M_PRE_N W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=pre_p}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=in_n}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pre_gate_n}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=avss}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=avss}
-T {short copy of the replica loads, about 5 uA at code 12, 0.28 pF at the pin} 1580 50 0 0 0.2 0.2 {}
+T {a mirror unit of vbn at its gate bias, about 5 uA at every code} 1580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R_LOAD_P W=1 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 190 0 1 {name=l25 lab=avdd}
 C {lab_pin.sym} 0 250 0 1 {name=l26 lab=pre_p}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 660 630 0 1 {name=l73 lab=stage2}
 C {lab_pin.sym} 620 660 0 0 {name=l74 lab=sink}
 C {lab_pin.sym} 660 690 0 1 {name=l75 lab=avss}
 C {lab_pin.sym} 660 660 0 1 {name=l76 lab=avss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=M_HYS W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 960 660 0 0 {name=M_HYS W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 630 0 1 {name=l77 lab=hysteresis}
 C {lab_pin.sym} 940 660 0 0 {name=l78 lab=bias_on}
 C {lab_pin.sym} 980 690 0 1 {name=l79 lab=avss}
 C {lab_pin.sym} 980 660 0 1 {name=l80 lab=avss}
-T {about 50 nA, steered to hold the present state} 940 710 0 0 0.2 0.2 {}
+T {about 0.1 uA, steered to hold the present state, about 3 mV at the input} 940 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=M_HYS_P W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 630 0 1 {name=l81 lab=drain_p}
 C {lab_pin.sym} 1260 660 0 0 {name=l82 lab=rep_out}
@@ -203,3 +203,43 @@ C {capa.sym} 1280 1100 0 0 {name=Cwire_stage2 m=1 value=3f footprint=1206 device
 C {lab_pin.sym} 1280 1070 0 1 {name=l121 lab=stage2}
 C {lab_pin.sym} 1280 1130 0 1 {name=l122 lab=avss}
 T {short route to the inverter} 1260 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=C_IN_P model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 1 {name=l400 lab=pre_gate_p}
+C {lab_pin.sym} 0 1350 0 1 {name=l401 lab=in_p}
+T {0.5 pF, bottom plate on the replica side, so the pin load holds at every code} -20 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1320 0 0 {name=M_ZERO_P W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 1290 0 1 {name=l402 lab=pre_gate_p}
+C {lab_pin.sym} 300 1320 0 0 {name=l403 lab=rep_clamp}
+C {lab_pin.sym} 340 1350 0 1 {name=l404 lab=bias_on}
+C {lab_pin.sym} 340 1320 0 1 {name=l405 lab=avss}
+T {sets the gate to bias_on while clamped, when the damped replica sits at its own offset} 300 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1320 0 0 {name=M_GATE_OFF_P W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 1290 0 1 {name=l406 lab=pre_gate_p}
+C {lab_pin.sym} 620 1320 0 0 {name=l407 lab=rep_en_b}
+C {lab_pin.sym} 660 1350 0 1 {name=l408 lab=avss}
+C {lab_pin.sym} 660 1320 0 1 {name=l409 lab=avss}
+T {holds the preamp off while disabled} 620 1370 0 0 0.2 0.2 {}
+C {capa.sym} 160 1540 0 0 {name=Cwire_pre_gate_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 1510 0 1 {name=l410 lab=pre_gate_p}
+C {lab_pin.sym} 160 1570 0 1 {name=l411 lab=avss}
+T {short route to the preamp} 140 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1320 0 0 {name=C_IN_N model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 1290 0 1 {name=l420 lab=pre_gate_n}
+C {lab_pin.sym} 960 1350 0 1 {name=l421 lab=in_n}
+T {0.5 pF, bottom plate on the replica side, so the pin load holds at every code} 940 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=M_ZERO_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 1290 0 1 {name=l422 lab=pre_gate_n}
+C {lab_pin.sym} 1260 1320 0 0 {name=l423 lab=rep_clamp}
+C {lab_pin.sym} 1300 1350 0 1 {name=l424 lab=bias_on}
+C {lab_pin.sym} 1300 1320 0 1 {name=l425 lab=avss}
+T {sets the gate to bias_on while clamped, when the damped replica sits at its own offset} 1260 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1320 0 0 {name=M_GATE_OFF_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1290 0 1 {name=l426 lab=pre_gate_n}
+C {lab_pin.sym} 1580 1320 0 0 {name=l427 lab=rep_en_b}
+C {lab_pin.sym} 1620 1350 0 1 {name=l428 lab=avss}
+C {lab_pin.sym} 1620 1320 0 1 {name=l429 lab=avss}
+T {holds the preamp off while disabled} 1580 1370 0 0 0.2 0.2 {}
+C {capa.sym} 1120 1540 0 0 {name=Cwire_pre_gate_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 1510 0 1 {name=l430 lab=pre_gate_n}
+C {lab_pin.sym} 1120 1570 0 1 {name=l431 lab=avss}
+T {short route to the preamp} 1100 1590 0 0 0.2 0.2 {}

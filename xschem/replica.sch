@@ -150,48 +150,62 @@ C {lab_pin.sym} 340 1330 0 1 {name=l96 lab=tail_gate}
 C {lab_pin.sym} 300 1300 0 0 {name=l97 lab=rep_en}
 C {lab_pin.sym} 340 1300 0 1 {name=l98 lab=avdd}
 T {pulls the tail gates to avdd while disabled} 280 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=M_STEP_SRC W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 1270 0 1 {name=l99 lab=avdd}
-C {lab_pin.sym} 660 1330 0 1 {name=l100 lab=step}
-C {lab_pin.sym} 620 1300 0 0 {name=l101 lab=tail_gate}
-C {lab_pin.sym} 660 1300 0 1 {name=l102 lab=avdd}
-T {1 uA at the nominal code} 600 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1300 0 0 {name=M_STEP_SW W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 1270 0 1 {name=l103 lab=step}
-C {lab_pin.sym} 980 1330 0 1 {name=l104 lab=out_in}
-C {lab_pin.sym} 940 1300 0 0 {name=l105 lab=rep_clamp}
-C {lab_pin.sym} 980 1300 0 1 {name=l106 lab=avss}
-T {steers the step into out_in, so the ring starts low and rises within a quarter period} 920 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1300 0 0 {name=M_CLAMP_IP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1270 0 1 {name=l107 lab=out_ip}
 C {lab_pin.sym} 1300 1330 0 1 {name=l108 lab=copy_ip}
 C {lab_pin.sym} 1260 1300 0 0 {name=l109 lab=rep_clamp}
 C {lab_pin.sym} 1300 1300 0 1 {name=l110 lab=avss}
-T {clamp switch, wide against the copy's 1/gm} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M_COPY_IP W=96 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0}
+T {damping switch, wide against the copy's 1/gm} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M_COPY_IP W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1270 0 1 {name=l111 lab=copy_ip}
 C {lab_pin.sym} 1620 1330 0 1 {name=l112 lab=avss}
 C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=copy_ip}
 C {lab_pin.sym} 1620 1300 0 1 {name=l114 lab=avss}
-T {copy of half a node's loads, so the step follows the loads at every code and corner} 1560 1350 0 0 0.2 0.2 {}
+T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=M_CLAMP_IN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1470 0 1 {name=l200 lab=out_in}
 C {lab_pin.sym} 1300 1530 0 1 {name=l201 lab=copy_in}
 C {lab_pin.sym} 1260 1500 0 0 {name=l202 lab=rep_clamp}
 C {lab_pin.sym} 1300 1500 0 1 {name=l203 lab=avss}
-T {clamp switch, wide against the copy's 1/gm} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M_COPY_IN W=96 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0}
+T {damping switch, wide against the copy's 1/gm} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M_COPY_IN W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1470 0 1 {name=l204 lab=copy_in}
 C {lab_pin.sym} 1620 1530 0 1 {name=l205 lab=avss}
 C {lab_pin.sym} 1580 1500 0 0 {name=l206 lab=copy_in}
 C {lab_pin.sym} 1620 1500 0 1 {name=l207 lab=avss}
-T {copy of half a node's loads, so the step follows the loads at every code and corner} 1560 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1300 0 0 {name=M_CLAMP_Q W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 1270 0 1 {name=l114 lab=out_qp}
-C {lab_pin.sym} 1940 1330 0 1 {name=l115 lab=out_qn}
-C {lab_pin.sym} 1900 1300 0 0 {name=l116 lab=rep_clamp}
-C {lab_pin.sym} 1940 1300 0 1 {name=l117 lab=avss}
-T {holds the Q pair at zero, wide so it adds no code-dependent term to the step} 1880 1350 0 0 0.2 0.2 {}
+T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1900 0 0 {name=M_CLAMP_QP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 1870 0 1 {name=l300 lab=out_qp}
+C {lab_pin.sym} 1300 1930 0 1 {name=l301 lab=copy_qp}
+C {lab_pin.sym} 1260 1900 0 0 {name=l302 lab=rep_clamp}
+C {lab_pin.sym} 1300 1900 0 1 {name=l303 lab=avss}
+T {damping switch, wide against the copy's 1/gm} 1240 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1900 0 0 {name=M_COPY_QP W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1870 0 1 {name=l304 lab=copy_qp}
+C {lab_pin.sym} 1620 1930 0 1 {name=l305 lab=avss}
+C {lab_pin.sym} 1580 1900 0 0 {name=l306 lab=copy_qp}
+C {lab_pin.sym} 1620 1900 0 1 {name=l307 lab=avss}
+T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2100 0 0 {name=M_CLAMP_QN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 2070 0 1 {name=l320 lab=out_qn}
+C {lab_pin.sym} 1300 2130 0 1 {name=l321 lab=copy_qn}
+C {lab_pin.sym} 1260 2100 0 0 {name=l322 lab=rep_clamp}
+C {lab_pin.sym} 1300 2100 0 1 {name=l323 lab=avss}
+T {damping switch, wide against the copy's 1/gm} 1240 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=M_COPY_QN W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 2070 0 1 {name=l324 lab=copy_qn}
+C {lab_pin.sym} 1620 2130 0 1 {name=l325 lab=avss}
+C {lab_pin.sym} 1580 2100 0 0 {name=l326 lab=copy_qn}
+C {lab_pin.sym} 1620 2100 0 1 {name=l327 lab=avss}
+T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=C_KICK model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1270 0 1 {name=l340 lab=out_ip}
+C {lab_pin.sym} 1920 1330 0 1 {name=l341 lab=rep_clamp}
+T {the falling clamp pulls out_ip down by about 17 mV, so the ring starts low at its own offset} 1880 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1500 0 0 {name=C_KICK_DUMMY model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1470 0 1 {name=l342 lab=out_in}
+C {lab_pin.sym} 1920 1530 0 1 {name=l343 lab=avss}
+T {balances C_KICK on out_in} 1880 1550 0 0 0.2 0.2 {}
 C {capa.sym} -40 1700 0 0 {name=Cwire_out_ip m=1 value=132f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -40 1670 0 1 {name=lw_out_ip_top lab=out_ip}
 C {lab_pin.sym} -40 1730 0 1 {name=lw_out_ip_bottom lab=avss}

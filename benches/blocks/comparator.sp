@@ -10,6 +10,7 @@ comparator on a replica-like ring at 2 MHz, the smallest ring it squares, and it
 .param offset=9m
 .param source_resistance=30k
 .param node_capacitance=9p
+.param ramp=10u
 * the source amplitude is raised by |1 + j w R C| so the pins see the ring itself
 .param gain={sqrt(1+(6.2832*2e6*source_resistance*node_capacitance)**2)}
 .csparam supply_level={supply}
@@ -38,9 +39,9 @@ vrep_clamp_step rep_clamp_step 0 pwl(0 {supply} 3u {supply} 3.002u 0)
 vrep_clamp_hold rep_clamp_source rep_clamp_step 0
 rrep_clamp rep_clamp_source rep_clamp 1k
 
-* a dc offset steps in at the release, as a released replica's own offset would, and the ring grows from 0 to {ring} over 10 us
+* a dc offset steps in at the release, as a released replica's own offset would, and the ring grows from 0 to {ring} over {ramp}
 vsine sine 0 sin(0 1 2meg)
-bstimulus stimulus 0 v = (time > 3u ? offset : 0) + ring * gain * min(1, max(0, (time - 3u) / 10u)) * v(sine)
+bstimulus stimulus 0 v = (time > 3u ? offset : 0) + ring * gain * min(1, max(0, (time - 3u) / ramp)) * v(sine)
 
 * replica nodes, 30 k and 9 pF each
 bsource_p source_p_raw 0 v = v(common) + v(stimulus) / 2
@@ -97,6 +98,38 @@ echo "current_on_ua $&current_on"
 echo "current_off_ua $&current_off"
 echo "tail_min_v $&tail_min"
 
+* hysteresis: twice the least ring that toggles rep_out, on a slow ramp with no offset
+alterparam offset=0
+alterparam ring=4m
+alterparam ramp=40u
+reset
+tran 1n 44u 0 2n
+let threshold = supply_level / 2
+
+* the first rise followed by another within a period starts the toggling, so a lone settling glitch is passed over
+let hysteresis_rise = 0
+let k = 1
+while k < 40
+  let after = k + 1
+  let rise_this = 0
+  let rise_next = 0
+  meas tran rise_this when v(rep_out)=$&threshold rise=$&k from=3.2u
+  meas tran rise_next when v(rep_out)=$&threshold rise=$&after from=3.2u
+  if rise_next - rise_this < 0.6e-6
+    if rise_this > 0
+      let hysteresis_rise = rise_this
+      let k = 40
+    end
+  end
+  let k = k + 1
+end
+if hysteresis_rise > 0
+  let hysteresis = 2 * 4e-3 * (hysteresis_rise - 3e-6) / 40e-6 * 1e3
+  echo "hysteresis_mv $&hysteresis"
+else
+  echo "hysteresis_mv missing: rep_out never toggled on the ramp"
+end
+
 * operating point while on, inputs at the common mode
 alterparam offset=0
 alterparam ring=0
@@ -110,10 +143,17 @@ echo "op tail_v $&tail_v"
 print v(common) v(xcmp.pre_p) v(xcmp.pre_n) v(xcmp.gate_p) v(xcmp.gate_n) v(xcmp.tail) v(xcmp.drain_p) v(xcmp.drain_n) v(xcmp.sink) v(xcmp.stage2) v(rep_out) v(vbn) v(vbcn)
 print i(vcmp_supply)
 
-* input capacitance of one pin at 2 MHz while on
-alter vac_p ac=1
-ac lin 1 2meg 2meg
-let input_capacitance = imag(i(vsense_p) / v(in_p_pin)) / (6.2832 * 2e6) * 1e15
-echo "input_capacitance_ff $&input_capacitance"
+* input capacitance of one pin at 2 MHz while on, at the node currents of codes 0, 12 and 31
+foreach current 7.5u 12.5u 20.4u
+  alterparam node_current=$current
+  reset
+  let release = -supply_level
+  alter vrep_en_hold dc=$&supply_level
+  alter vrep_clamp_hold dc=$&release
+  alter vac_p ac=1
+  ac lin 1 2meg 2meg
+  let input_capacitance = imag(i(vsense_p) / v(in_p_pin)) / (6.2832 * 2e6) * 1e15
+  echo "input_capacitance_ff at $current: $&input_capacitance"
+end
 .endc
 .end
