@@ -207,7 +207,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=C_IN_P model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 0 1290 0 1 {name=l400 lab=pre_gate_p}
 C {lab_pin.sym} 0 1350 0 1 {name=l401 lab=in_p}
 T {0.5 pF, bottom plate on the replica side, so the pin load holds at every code} -20 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1320 0 0 {name=M_ZERO_P W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1320 0 0 {name=M_ZERO_P W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 1290 0 1 {name=l402 lab=pre_gate_p}
 C {lab_pin.sym} 300 1320 0 0 {name=l403 lab=rep_clamp}
 C {lab_pin.sym} 340 1350 0 1 {name=l404 lab=bias_on}
@@ -227,7 +227,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1320 0 0 {name=C_IN_N model=cap_mim_m3_1 W
 C {lab_pin.sym} 960 1290 0 1 {name=l420 lab=pre_gate_n}
 C {lab_pin.sym} 960 1350 0 1 {name=l421 lab=in_n}
 T {0.5 pF, bottom plate on the replica side, so the pin load holds at every code} 940 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=M_ZERO_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1320 0 0 {name=M_ZERO_N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1290 0 1 {name=l422 lab=pre_gate_n}
 C {lab_pin.sym} 1260 1320 0 0 {name=l423 lab=rep_clamp}
 C {lab_pin.sym} 1300 1350 0 1 {name=l424 lab=bias_on}

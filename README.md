@@ -280,7 +280,7 @@ drawn sections alone: DRC, LVS, and the common-mode loop gain of each on its ext
 | tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one ngspice session, then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking_pct, tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | replica and comparator from rep_en to the fourth transition of rep_out at codes 0 and 31 |
-| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
+| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct; with foursigma=1 the replica instead carries a 4-sigma pair offset with a 4-sigma decay, and with 4-sigma growth, and pull_pct adds the grown ring's last two periods against the two after the skipped ones |
 | sections | deck | in `ragtune_sections.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
 | flow | command | the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate: violations (routing DRC and antenna), setup_slack_ns and hold_slack_ns, each the worst of both corners |
