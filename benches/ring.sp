@@ -113,6 +113,7 @@ let release = 0
 let stop = 0
 let negative = 0
 let unclamp = 0
+let ring_level = 0
 
 foreach code 0 12 31
   alterparam code = $code
@@ -236,6 +237,13 @@ foreach code 0 12 31
     alterparam period = $&ring_period
     reset
 
+    * the released level with the injection, where the grown ring's analog crossings are timed
+    if four_sigma > 0
+      alter vrepen_hold dc = $&supply
+      alter vclamp_hold dc = $&unclamp
+      op
+      let ring_level = v(rep_ip) - v(rep_in)
+    end
     alter vrepen_hold dc = 0
     alter vclamp_hold dc = 0
     let release_first = 1.4e-6
@@ -311,7 +319,19 @@ foreach code 0 12 31
         let duty = high_mean / mean(v(avdd)) * 100
         let low_ns = shortest_low * 1e9
         let trial_mhz = 1e-6 / trial_period
-        let ring_end = (rises[5] - rises[3]) / (rises[10] - rises[8])
+        if four_sigma > 0
+          let crossings = vector(11)
+          let ring_i = v(rep_ip) - v(rep_in)
+          let k = 3
+          while k le 10
+            let crossing = -1
+            let after = rises[$&k] - 0.5 * trial_period
+            meas tran crossing when ring_i=$&ring_level rise=1 from=$&after
+            let crossings[$&k] = crossing
+            let k = k + 1
+          end
+          let ring_end = (crossings[5] - crossings[3]) / (crossings[10] - crossings[8])
+        end
         echo code $code case $&case trial $trial: ring $&trial_mhz MHz, first edge $&first_us us, largest gap $&gap_us us, duty $&duty %, shortest low $&low_ns ns
       else
         echo code $code case $&case trial $trial: $&found rising edges of ten
@@ -345,7 +365,7 @@ foreach code 0 12 31
       end
     end
 
-    * pull: the last two periods of each trial against the two after the skipped ones, worst of the grown ring
+    * pull: the ring's own last two periods in each trial against the two after the skipped ones, worst of the grown ring
     if four_sigma > 0
       let pull_1 = 99
       let pull_2 = 99
