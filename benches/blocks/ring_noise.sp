@@ -67,7 +67,6 @@ rhold_dummy_n xcomparator_dummy.pre_gate_n xcomparator_dummy.bias_on 10g
 
 .control
 set num_threads=1
-save v(rep_out) v(rep_ip) v(rep_in)
 let supply = @vavdd[dc]
 let ring_hz = 0
 let density = 0
@@ -124,7 +123,17 @@ while k < samples
 end
 alterparam period = $&ring_period
 reset
-alter @inoise[pwl] = points
+save v(rep_out) v(avdd)
+let release_first = 1.4e-6
+let release_second = release_first + 11.3 * ring_period + 0.3e-6
+let window_end = 0
+let release = 0
+
+* the same sequence without (0) and then with (1) the noise source
+foreach noisy 0 1
+if $noisy = 1
+  alter @inoise[pwl] = points
+end
 tran 5n $&stop 0 5n
 
 * every rising edge in each trial, against the ten that the controller needs, and the shortest low phase
@@ -163,7 +172,8 @@ foreach trial 1 2
   end
   let low_ns = shortest_low * 1e9
   let expected = floor((window_end - release) * ring_hz)
-  echo trial $trial: $&rises rising edges in the trial, about $&expected ring periods, shortest low phase $&low_ns ns
+  echo noise $noisy trial $trial: $&rises rising edges in the trial, about $&expected ring periods, shortest low phase $&low_ns ns
+end
 end
 .endc
 .end
