@@ -19,7 +19,7 @@ vclamp rep_clamp_drive 0 pwl(0 {vdd} 1.4u {vdd} 1.402u 0)
 rrepen rep_en_drive rep_en 1k
 rclamp rep_clamp_drive rep_clamp 1k
 
-xbias avdd 0 iref en vbn vbcn vgate bias
+xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
 xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
 xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator

@@ -25,6 +25,7 @@ NODES = ["ip", "in", "qp", "qn"]
 # bias: segment length and segments of one resistor
 # the replica takes cpole_hi's tail and pair fingers, and has no input network
 # its release row: name, n or p, finger width, length, fingers, and drain, gate, source and body nets
+# its kick capacitors: name, width, length, and top and bottom plate nets
 CELLS = {
     "cpole_hi": {
         "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
@@ -46,13 +47,18 @@ CELLS = {
         "release": [
             ("M_EN_PASS", "n", 1.0, 0.5, 1, ("vtail", "rep_en", "tail_gate", "avss")),
             ("M_EN_OFF", "p", 1.0, 0.5, 1, ("tail_gate", "rep_en", "avdd", "avdd")),
-            ("M_STEP_SRC", "p", 3.0, 3, 1, ("step", "tail_gate", "avdd", "avdd")),
-            ("M_STEP_SW", "n", 2.0, 0.5, 1, ("step", "rep_clamp", "out_in", "avss")),
             ("M_CLAMP_IP", "n", 4.0, 0.15, 1, ("out_ip", "rep_clamp", "copy_ip", "avss")),
-            ("M_COPY_IP", "n", 32.0, 3, 3, ("copy_ip", "copy_ip", "avss", "avss")),
+            ("M_COPY_IP", "n", 31.405, 3, 1, ("copy_ip", "copy_ip", "avss", "avss")),
             ("M_CLAMP_IN", "n", 4.0, 0.15, 1, ("out_in", "rep_clamp", "copy_in", "avss")),
-            ("M_COPY_IN", "n", 32.0, 3, 3, ("copy_in", "copy_in", "avss", "avss")),
-            ("M_CLAMP_Q", "n", 8.0, 0.15, 1, ("out_qp", "rep_clamp", "out_qn", "avss")),
+            ("M_COPY_IN", "n", 31.405, 3, 1, ("copy_in", "copy_in", "avss", "avss")),
+            ("M_CLAMP_QP", "n", 4.0, 0.15, 1, ("out_qp", "rep_clamp", "copy_qp", "avss")),
+            ("M_COPY_QP", "n", 31.405, 3, 1, ("copy_qp", "copy_qp", "avss", "avss")),
+            ("M_CLAMP_QN", "n", 4.0, 0.15, 1, ("out_qn", "rep_clamp", "copy_qn", "avss")),
+            ("M_COPY_QN", "n", 31.405, 3, 1, ("copy_qn", "copy_qn", "avss", "avss")),
+        ],
+        "kick": [
+            ("C_KICK", 5.9, 5.9, ("out_ip", "rep_clamp")),
+            ("C_KICK_DUMMY", 5.9, 5.9, ("out_in", "avss")),
         ],
     },
 }
@@ -331,6 +337,11 @@ def groups_of(sizes):
         row = [(name, dict(zip("dgsb", nets))) for name, *_, nets in sizes["release"]]
         groups.append(("mos", 1.5, row))
 
+    # release kick capacitor and its balance on the other I node
+    if "kick" in sizes:
+        row = [(name, {"top": top, "bottom": bottom}) for name, _, _, (top, bottom) in sizes["kick"]]
+        groups.append(("cap", 3.0, row))
+
     # load capacitors, half A with the top plate on the + node and half B swapped
     halves = {
         "i_a": {"top": "out_ip", "bottom": "out_in"}, "i_b": {"top": "out_in", "bottom": "out_ip"},
@@ -383,6 +394,8 @@ def device_calls(sizes):
             devices[kind] = mos_params("n", *sizes[kind])
     for name, kind, width, length, fingers, _ in sizes.get("release", []):
         devices[name] = mos_params(kind, width, length, fingers)
+    for name, width, length, _ in sizes.get("kick", []):
+        devices[name] = cap_params(width, length, 1)
     width, length, count, _ = sizes["load"]
     devices["load"] = cap_params(width, length, count)
     devices["load_dummy"] = cap_params(width, length, 1)

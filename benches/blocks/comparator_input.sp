@@ -10,7 +10,7 @@ comparator_input: input capacitance of the comparator at the replica's common mo
 vdd avdd 0 {supply}
 iref avdd iref 10u
 ven en 0 {supply}
-xbias avdd 0 iref en vbn vbcn vgate bias
+xbias avdd 0 iref en vbn vbcn vgate 0 bias
 
 * dac diode at the code's current, replica clamped, comparator and dummy as at the top level
 xdiode vtail vtail avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=12 m=12

@@ -285,7 +285,7 @@ each on its extracted netlist.
 | tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one transient from en, timed as the controller times its trials (the run halts at each of the controller's edges and at checks of rep_out, and the rule sets the next code), then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking at the calibrated code and at codes 0, 12 and 31 (tracking_calibrated_pct, tracking_code0_pct, tracking_code12_pct, tracking_code31_pct) and the worst of the four by magnitude (tracking_pct), tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | the analog top from en low, with the controller's edges: replica_us, from rep_en to the fourth transition of rep_out at codes 0 and 31, vbcn_error_mv and vgate_error_mv at the first release against an operating point with en high, and supply_peak_ma |
-| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the worst over codes and trials), duty_min_pct and duty_max_pct |
+| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct; with foursigma=1 the replica instead carries a 4-sigma pair offset with a 4-sigma decay, and with 4-sigma growth, and pull_pct adds the grown ring's last two periods against the two after the skipped ones |
 | sections | deck | in `ragtune_layout.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | replica_reach | deck | in `ragtune_layout.toml`: the replica alone on a DAC diode fed by a bench current, loaded by the comparator and its dummy, ring frequency at codes 0 and 31 (ring_code0_mhz, ring_code31_mhz) |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
