@@ -335,3 +335,43 @@ The cascode line vbcn was charged from 1 uA and sat 60 to 70 mV low at the first
 1 MOhm bias resistors to vbcn also pulled it down by 17 mV at ss_hot, which raised the vgate generator's current by
 about 2.4%. The vbcn diode now takes 12 uA at the old current density, which leaves it within -2.3 mV of settled at
 the first release at every corner (startup).
+
+Ring cancelled by the replica's own offset
+------------------------------------------
+
+The clamp tied the I nodes to switched load copies and shorted the Q nodes, which set a level unrelated to the one
+that the released replica settles at (its Q pair's offset through M_IM, about 2.3 mV sigma). Over 20 fresh samples
+at ff_cold, code 16, the ring at release ranged from 3.4 to 18.5 mV, so an offset of about 2.7 sigma along the step
+cancelled it, and such a die read slow in every trial and calibrated to code 31. The clamp now ties every node to
+one M_RE finger through a switch, so the replica is damped and settles near its own offset, and at release a 35 fF
+MIM driven by rep_clamp pulls out_ip down by about 14 mV, a fixed charge whatever the offset. The comparator's
+preamplifier gates are AC-coupled through 0.5 pF and set by switches while clamped, so the comparator takes its
+reference from the replica's own level, and its input capacitance no longer follows the code (84.7 fF a pin at
+codes 0, 12 and 31 at tt, block bench comparator, against 226 to 269 fF before). The ring rows hold at 20 samples
+at every corner, and 50 fresh samples at ff_cold (seed 7731) hold them too.
+
+Four steps of the way failed first (ring bench, schematic). A resistor of 370 kOhm that biased the coupled gates
+added about 1.1 uS to each node, so the replica decayed at every code, and the gates are now set by switches
+alone. A step applied during the clamp put the auto-zeroed reference at the ring's extreme and lost the first
+trial's edges, so the step became the release kick. Auto-zero switches of 0.42 um let the start-up transient
+through (23 mV at the pair at release, first trial lost in three ss_hot samples), and they are now 2 um wide. A
+second-stage switch to vbcn pulled vbcn from 0.47 to 0.94 V at start-up, and vbcn also biases the DAC, so it was
+removed.
+
+Growth at 4 sigma pulls the ring
+--------------------------------
+
+The ring bench injects a 4-sigma pair offset and a 4-sigma real part at the replica's nodes (a bench current and a
+resistor, sized from the kit's Pelgrom terms in the deck). Every edge is kept with decay and with growth, but a
+ring that grows at 4 sigma compresses the loads, and its last two periods run 1.1% (ss_hot) to 5.1% (ff_cold) slower
+than its first counted ones, against 0.5%. The decaying case pulls +0.05 to +0.32%. A trim of the replica's real part
+at each enable, or an amplitude regulation, is what the pull would need. It was not built, and the row stays
+pending.
+
+Pull read on rep_out edges
+--------------------------
+
+The first frequency pull figure was timed on rep_out's edges and read about 1% even on decaying rings, because the
+comparator's delay changes with the ring's amplitude. It is now timed on the replica's own crossings. An offset
+current that the bench injected while the replica was off also drove its nodes to -0.24 V, so it now ramps with
+the tails.
