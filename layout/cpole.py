@@ -43,7 +43,7 @@ CELLS = {
         "ports": REPLICA_PORTS,
         "pair": (25.0, 0.5, 4), "tail": (25.0, 2, 1),
         "re": (31.07, 3, 1), "im": (34.0, 3, 1), "neg": (30.93, 3, 1),
-        "load": (29.99, 17.85, 1, 1),
+        "load": (29.99, 18.24, 1, 1),
         "release": [
             ("M_EN_PASS", "n", 1.0, 0.5, 1, ("vtail", "rep_en", "tail_gate", "avss")),
             ("M_EN_OFF", "p", 1.0, 0.5, 1, ("tail_gate", "rep_en", "avdd", "avdd")),

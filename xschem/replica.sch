@@ -122,19 +122,19 @@ C {lab_pin.sym} 660 930 0 1 {name=l80 lab=avss}
 C {lab_pin.sym} 620 900 0 0 {name=l81 lab=out_qp}
 C {lab_pin.sym} 660 900 0 1 {name=l82 lab=avss}
 T {M_RE plus the node gds and drain-charge term, real part near zero} 600 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=29.99 L=17.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_I_A model=cap_mim_m3_1 W=29.99 L=18.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=out_ip}
 C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=out_in}
 T {half of the path capacitor, trimmed for tracking against the extracted sections} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=29.99 L=17.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=C_I_B model=cap_mim_m3_1 W=29.99 L=18.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=out_in}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=out_ip}
 T {half of the path capacitor, trimmed for tracking against the extracted sections} 1380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=29.99 L=17.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C_Q_A model=cap_mim_m3_1 W=29.99 L=18.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 -30 0 1 {name=l87 lab=out_qp}
 C {lab_pin.sym} 1740 30 0 1 {name=l88 lab=out_qn}
 T {half of the path capacitor, trimmed for tracking against the extracted sections} 1700 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=29.99 L=17.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C_Q_B model=cap_mim_m3_1 W=29.99 L=18.24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -30 0 1 {name=l89 lab=out_qn}
 C {lab_pin.sym} 2060 30 0 1 {name=l90 lab=out_qp}
 T {half of the path capacitor, trimmed for tracking against the extracted sections} 2020 50 0 0 0.2 0.2 {}
