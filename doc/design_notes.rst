@@ -252,8 +252,9 @@ replica's tail carried 0.982 to 0.990 of cpole_hi's current per um, and that rat
 (operating points on the circuit of the CI run at commit 2455ce3). This was most of the tracking spread that three
 MIM trims could not remove. Every replica device is now built from cpole_hi's finger width and length where the
 sections have that device (tail 2 x 25 um, pair 8 x 25 um), the replica is drawn by the sections' script, and its
-MIM was retrimmed on the extracted cell to W = 29.99 um, L = 17.85 um. Tracking at the calibrated code then lies
-within -0.36 to -0.03% at the five corners (tuned, no mismatch, extracted sections and replica). The load devices
+MIM was retrimmed on the extracted cell to W = 29.99 um, L = 17.85 um. Tracking at the calibrated code then lay
+within -0.36 to -0.03% at the five corners (tuned, no mismatch, extracted sections and replica, with the first-cut
+comparator). The load devices
 keep one finger a half at their own widths (31.07, 34 and 30.93 um), because 68 um of M_IM cannot be made from
 whole fingers of either section. An operating point of a 34 um against a 40 um finger gives -0.04 to -0.13% of
 current per um at tt, ss and 85 C and ff and -40 C, so that departure costs at most about 0.1%.
@@ -364,9 +365,11 @@ Growth at 4 sigma pulls the ring
 The ring bench injects a 4-sigma pair offset and a 4-sigma real part at the replica's nodes (a bench current and a
 resistor, sized from the kit's Pelgrom terms in the deck). Every edge is kept with decay and with growth, but a
 ring that grows at 4 sigma compresses the loads, and its last two periods run 1.1% (ss_hot) to 5.1% (ff_cold) slower
-than its first counted ones, against 0.5%. The decaying case pulls +0.05 to +0.32%. A trim of the replica's real part
-at each enable, or an amplitude regulation, is what the pull would need. It was not built, and the row stays
-pending.
+than its first counted ones, against 0.5%. The decaying case pulls +0.05 to +0.32%. A scratch run with the kick capacitors halved in area
+(ring bench at the five corners, MIM at 18.23 um, not kept) left the pull at -4.8% at ff_cold, because a growing ring
+ends near the same amplitude whatever its start, and it lost every edge of the 4-sigma decay case at two corners and
+one low phase (119 ns) among the CI samples at ff_cold. A trim of the replica's real part at each enable, or an
+amplitude regulation, is what the pull would need. It was not built, and the row stays pending.
 
 Pull read on rep_out edges
 --------------------------
@@ -375,3 +378,16 @@ The first frequency pull figure was timed on rep_out's edges and read about 1% e
 comparator's delay changes with the ring's amplitude. It is now timed on the replica's own crossings. An offset
 current that the bench injected while the replica was off also drove its nodes to -0.24 V, so it now ramps with
 the tails.
+
+Tracking with the release kick
+------------------------------
+
+With the damped clamp, the kick and the AC-coupled comparator, each replica node lost about 165 fF of comparator
+input, and tracking read +0.62 to +1.65% over the five corners and four codes (tuned, no mismatch, extracted
+sections and replica, MIM at 17.85 um). The spread over codes fell to about 0.2% at each corner. The spread over
+corners follows temperature (ss_hot +1.53% against ss_cold +0.85% at code 12) and comes mostly from the ring's own
+compression: with the kick capacitors halved, the spread over the five corners fell from about 0.8% to 0.35% (scratch
+run at three corners). The kick was kept for the edge rows (Growth at 4 sigma pulls the ring), and the MIM was
+retrimmed to L = 18.24 um, which puts tracking at -0.47 to +0.47% over every corner and the four codes
+(``signoff sim signoff/ragtune.toml tuned --corner tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0`` on
+the circuit of commit d2b44f0). L = 18.23 um had given -0.43 to +0.50%.
