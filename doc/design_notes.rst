@@ -386,8 +386,8 @@ With the damped clamp, the kick and the AC-coupled comparator, each replica node
 input, and tracking read +0.62 to +1.65% over the five corners and four codes (tuned, no mismatch, extracted
 sections and replica, MIM at 17.85 um). The spread over codes fell to about 0.2% at each corner. The spread over
 corners follows temperature (ss_hot +1.53% against ss_cold +0.85% at code 12) and comes mostly from the ring's own
-compression: with the kick capacitors halved, the spread over the five corners fell from about 0.8% to 0.35% (scratch
-run at three corners). The kick was kept for the edge rows (Growth at 4 sigma pulls the ring), and the MIM was
+compression: with the kick capacitors halved, the spread over ss_hot_lowcap, ss_cold and ff_cold fell from about 0.8% to
+0.35% (scratch run). The kick was kept for the edge rows (Growth at 4 sigma pulls the ring), and the MIM was
 retrimmed to L = 18.24 um, which puts tracking at -0.47 to +0.47% over every corner and the four codes
 (``signoff sim signoff/ragtune.toml tuned --corner tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0`` on
 the circuit of commit d2b44f0). L = 18.23 um had given -0.43 to +0.50%.
