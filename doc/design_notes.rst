@@ -391,3 +391,14 @@ compression: with the kick capacitors halved, the spread over ss_hot_lowcap, ss_
 retrimmed to L = 18.24 um, which puts tracking at -0.47 to +0.47% over every corner and the four codes
 (``signoff sim signoff/ragtune.toml tuned --corner tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0`` on
 the circuit of commit d2b44f0). L = 18.23 um had given -0.43 to +0.50%.
+
+Gate bias high again after the comparator's auto-zero
+-----------------------------------------------------
+
+With the AC-coupled comparator merged, startup read vgate +7.6 to +41.6 mV above settled at the first release over
+the five corners (circuit of commit d2b44f0), against -7.4 to +5.1 mV before. The comparator's auto-zero switch joins
+about 2 pF of gates to vbn when rep_en rises, during vbn's own start, so vbn's overshoot comes about 0.2 us later
+(0.684 V at 1.0 us against 0.602 V settled, tt), and the fast copy of the vgate generator, which follows vbn through
+its 0.2 us filter, is still high when bias_short falls. In a scratch run with the comparators' vbn held apart,
+vgate read +2 mV at tt. A 250 kOhm resistor between vbn and the comparator's bias_on node left +9.6 mV at tt and was
+not kept. The startup_vgate row stays pending.
