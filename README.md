@@ -126,7 +126,7 @@ transistor transient at tt. The two-tone model is fitted on copies of the extrac
 
 ## Layout
 
-cpole_lo (369.8 x 639.0 um), cpole_hi (369.8 x 462.0 um) and the replica (226.7 x 329.9 um) are drawn by
+cpole_lo (369.8 x 639.0 um), cpole_hi (369.8 x 462.0 um) and the replica (227.9 x 348.2 um) are drawn by
 `layout/cpole.py` from the kit's device generators in Magic, with one placement for all three and their sizes as data. The script draws its own straps
 and labels every port on metal 2 in the top cell.
 
@@ -138,7 +138,8 @@ and labels every port on metal 2 in the top cell.
 | load MIM | a unit array, common centroid for I and Q with the A and B halves interleaved, a ring of dummy units |
 | coupling MIM | two columns for each input in common-centroid order, dummy columns at the ends, bottom plate on the input side |
 | bias resistors | a row with a dummy at each end |
-| replica enable, step and clamp devices | one row between the load rows and the MIM array, listed as data in the script |
+| replica enable and clamp devices | one row between the load rows and the MIM array, listed as data in the script |
+| replica kick capacitor and its balance | a row of their own between that row and the MIM array, one on each I node |
 
 Every bus keeps the I nets apart from the Q nets, with a supply or a ground line between them. Three points differ
 from the plan. The MIM arrays sit beside the load devices, not over them. Every device has its own guard ring, and
@@ -155,6 +156,8 @@ one instance, which the benches simulate about seven times faster than one insta
 simulate that netlist, and `signoff run signoff/ragtune_layout.toml` matches it against the schematic.
 
 ![cpole_lo layout](doc/cpole_lo_layout.png)
+
+![replica layout](doc/replica_layout.png)
 
 
 ## Controller logic
