@@ -123,11 +123,13 @@ example), the worst of them at that corner is used. The source column gives the 
 
    * - Source
      - Netlist
+   * - extracted core
+     - cpole_lo, cpole_hi and the replica from their extracted layout (capacitance only), the comparator, the DAC
+       and the bias tree from their schematics with estimated wire loads
    * - extracted sections
-     - cpole_lo and cpole_hi from their extracted layout (capacitance only), every other block from its schematic
-       with estimated wire loads
+     - cpole_lo and cpole_hi from their extracted layout, every other block from its schematic
    * - schematic
-     - every block from its schematic with estimated wire loads
+     - every block from its schematic, the undrawn ones with estimated wire loads
 
 Image rejection is the ratio of the differential output for a complex +2 MHz input (Q lagging I by 90 degrees) to
 that for a complex -2 MHz input, the worse of the I and Q outputs. Gain is the +2 MHz output over the input

@@ -166,6 +166,8 @@ def source(run, bench, figure, netlists):
     cells = extracted_cells(run, bench)
     if cells == {"cpole_lo", "cpole_hi"}:
         netlist = "extracted sections"
+    elif cells == {"cpole_lo", "cpole_hi", "replica"}:
+        netlist = "extracted core"
     elif cells:
         netlist = "extracted " + ", ".join(sorted(cells))
     else:

@@ -85,6 +85,15 @@ def test_source_follows_the_extracted_cells():
     assert found["cmloop.loop_gain"]["source"] == "schematic"
 
 
+def test_sections_and_replica_extracted_read_as_the_core(tmp_path):
+    run = tmp_path / "run" / "spec" / "tuned" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* cpole_lo, extracted\n* replica, extracted\n* cpole_hi, extracted\n* idac, schematic\n")
+    assert datasheet.source(tmp_path / "run", "tuned", "tuned.centre_mhz", set()) == "extracted core"
+    (run / "cells.spice").write_text("* cpole_lo, extracted\n* replica, extracted\n")
+    assert datasheet.source(tmp_path / "run", "tuned", "tuned.centre_mhz", set()) == "extracted cpole_lo, replica"
+
+
 def test_generated_file_names_its_generator_and_run(tmp_path):
     output = tmp_path / "characteristics.rst"
     datasheet.main(["--config", str(CONFIG), "--output", str(output), str(CASES / "run"), "case run"])
