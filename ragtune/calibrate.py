@@ -52,11 +52,18 @@ def phasors(time, signal, frequencies, start, stop):
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
         raise measure.MeasurementError("a record needs matching time and signal arrays of at least eight points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
-        raise measure.MeasurementError("a record must be finite with rising time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise measure.MeasurementError("a record must be finite")
     # the solver's last point can fall a rounding error short of the window's end
     if time[0] > start or time[-1] < stop - 1e-12:
         raise measure.MeasurementError(f"the record runs {time[0]:g} to {time[-1]:g} s, short of the window {start:g} to {stop:g} s")
+
+    # wrdata prints time to eleven digits, so steps of a femtosecond elsewhere in the run can print as equal
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, stop, side="left")) + 1
+    time, signal = time[first:last], signal[first:last]
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("a record must have rising time over its window")
     periods = [(stop - start) * frequency for frequency in frequencies]
     if any(frequency <= 0 or abs(count - round(count)) > 1e-6 or round(count) < 1 for frequency, count in zip(frequencies, periods)):
         raise measure.MeasurementError(f"the window {start:g} to {stop:g} s holds no whole number of periods of {list(frequencies)}")

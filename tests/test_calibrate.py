@@ -175,3 +175,19 @@ def test_a_window_of_broken_periods_fails():
     time = np.linspace(40e-6, 50e-6, 10001)
     with pytest.raises(measure.MeasurementError):
         calibrate.phasors(time, np.sin(time), [1.7e6], 44e-6, 48e-6)
+
+
+def test_equal_printed_times_outside_the_window_are_passed_over():
+    # three points of a solver's crunch that wrdata printed as one time, long before the window
+    time = np.linspace(30e-6, 50e-6, 20001)
+    time = np.concatenate([time[:689], [time[689]] * 2, time[689:]])
+    tone = np.sin(2 * math.pi * 2e6 * time)
+    assert calibrate.tone_gain_db(time, 2 * tone, tone) == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_equal_times_inside_the_window_fail():
+    time = np.linspace(30e-6, 50e-6, 20001)
+    time = np.concatenate([time[:15000], [time[15000]], time[15000:]])
+    tone = np.sin(2 * math.pi * 2e6 * time)
+    with pytest.raises(measure.MeasurementError):
+        calibrate.tone_gain_db(time, tone, tone)
