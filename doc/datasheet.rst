@@ -140,7 +140,7 @@ from the clock, which keeps running in ragtune_ctrl after done, is not included.
 done, while a complex 2 MHz tone of 0.5 mV differential per path passes, and the tone gain is measured over the
 same window.
 
-The table is made by ``make datasheet`` from the sign-off run of ``.ci/run`` on a fresh clone of commit 2455ce3,
+The table is made by ``make datasheet`` from the sign-off run of ``.ci/run`` on a fresh clone of commit 8117df7,
 with the fixed-seed mismatch samples of each row. The model bench fits the model and runs the transistors' AC in
 one ngspice session, so its rows give the model and the transistors at the same code and on the same sample. The
 logic and flow rows have no analog corner and are given once.
@@ -160,9 +160,10 @@ approximation trials from the MSB.
 
    * - Step
      - Duration
-   * - input gates settle with bias_short asserted, replica on
+   * - input gates settle with bias_short asserted and the vgate line driven by its fast copy, replica on
      - 1 us (16 clocks)
-   * - each trial: replica clamped at its step (rep_clamp asserted)
+   * - each trial: replica held damped at its own offset (rep_clamp asserted), then kicked by a fixed charge as
+       rep_clamp falls
      - 0.31 us (5 clocks)
    * - each trial: release, skip two rising edges of rep_out, count eight periods
      - about 5 us at 2 MHz
@@ -194,12 +195,12 @@ keeps its bit while the replica is still slower than that target.
 
 .. image:: calibration_tt.png
 
-Calibration at tt, from the calibrate bench of the CI run at commit 2455ce3 (nominal, without mismatch), with
-ragtune_ctrl in d_cosim, the sections extracted and every other block
+Calibration at tt, from the calibrate bench of the CI run at commit 8117df7 (nominal, without mismatch), with
+ragtune_ctrl in d_cosim, the sections and the replica extracted and every other block
 from its schematic. The top panel shows the code, and the count of each trial over its counting window (shaded).
 Counts are timed at the replica's analog output as the controller's rule counts them. The trials at codes 16,
-24, 20, 18 and 17 read 131, 107, 118, 124 and 127, so n is 16, three counts slow, and code 17, one count fast, is
-kept. The vertical line marks the end of the last trial, one clock before done. The middle panel shows the
+24, 20, 18 and 17 read 132, 108, 118, 125 and 129, so n is 17, one count slow, and code 18, three counts fast, is
+not taken. The vertical line marks the end of the last trial, one clock before done. The middle panel shows the
 replica's differential I node and rep_out. The bottom panel shows the differential I output for the complex 2 MHz
 tone applied after done, against the source scaled by the measured gain. The plot is made by ``python3 -m
 ragtune.plots --calibration build/signoff/ragtune doc``.
@@ -210,16 +211,16 @@ Response
 .. image:: response_tt.png
 
 The complex response at tt after calibration (code 17), with the wanted response at the reset code and the ideal
-Butterworth response scaled to the same peak. The sections are extracted and every other block is from its
-schematic.
+Butterworth response scaled to the same peak. The sections and the replica are extracted and every other block is
+from its schematic.
 
 .. image:: response_corners.png
 
-The wanted response at every corner after calibration (solid) and at code 12 (dashed), with the sections
-extracted.
+The wanted response at every corner after calibration (solid) and at code 12 (dashed), with the sections and the
+replica extracted.
 
 Both plots are made by ``python3 -m ragtune.plots build/signoff/ragtune doc`` from the nominal tuned runs of the CI
-run at commit 2455ce3.
+run at commit 8117df7.
 
 Model and linearity
 -------------------
@@ -235,35 +236,37 @@ nodes) in the ngspice session of the transistor run, at the same corner and on t
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI run at 2455ce3)
+   * - Figure (CI run at 8117df7)
      - Model
      - Transistors
      - Difference
    * - code at tt, ss_hot, ss_hot_lowcap, ss_cold, ff_cold
-     - 17, 24, 18, 14, 10
-     - 17, 24, 19, 14, 10 (calibrate)
+     - 16, 24, 18, 14, 9
+     - 17, 25, 19, 15, 10 (calibrate)
      -
    * - centre after calibration, nominal (MHz)
-     - 1.954 to 2.002
-     - 1.953 to 2.001
+     - 1.933 to 1.982
+     - 1.932 to 1.982
      - at most 0.001
    * - centre after calibration, 3 samples a corner (MHz)
-     - 1.955 to 2.034
-     - 1.954 to 2.034
+     - 1.948 to 2.006
+     - 1.947 to 2.007
      - at most 0.001
    * - image rejection at 2 MHz, nominal (dB)
-     - 35.47 to 35.92
-     - 35.47 to 35.92
-     - at most 0.014
+     - 35.48 to 36.25
+     - 35.47 to 36.23
+     - at most 0.022
    * - image rejection at 2 MHz, 3 samples a corner (dB)
-     - 34.30 to 36.45
-     - 34.30 to 36.45
-     - at most 0.020
+     - 33.67 to 35.92
+     - 33.67 to 35.93
+     - at most 0.023
 
 The transistors' figures of the model bench are the AC response of the whole circuit at the model's code, with the
-sections extracted. On 50 fresh samples at tt (``make mismatch``, seed 9107, on the circuits of that run) the
-difference stays within 0.078 dB while image rejection spreads from 30.2 to 36.0 dB. The model's ring runs 0.8%
-faster than the transistor replica at tt, which moves the code by one at ss_hot_lowcap. Gain and image rejection
+sections and the replica extracted. On 50 fresh samples at tt (``make mismatch``, seed 9107, on the circuits of the
+CI run at commit 2455ce3, before the replica was drawn) the difference stayed within 0.078 dB while image rejection
+spread from 30.2 to 36.0 dB; that record was not rerun on the drawn replica. The model's replica is a small-signal
+complex pole and rings about 1% faster than the transistor replica, whose 14 mV ring is slowed by the loads'
+compression, so the model calibrates one code below the controller at every corner. Gain and image rejection
 over the channel and calibration over supply and temperature through the model are recorded in the records
 document (``doc/records.rst``).
 

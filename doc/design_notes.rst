@@ -402,3 +402,11 @@ about 2 pF of gates to vbn when rep_en rises, during vbn's own start, so vbn's o
 its 0.2 us filter, is still high when bias_short falls. In a scratch run with the comparators' vbn held apart,
 vgate read +2 mV at tt. A 250 kOhm resistor between vbn and the comparator's bias_on node left +9.6 mV at tt and was
 not kept. The startup_vgate row stays pending.
+
+Equal times in a calibrate record
+---------------------------------
+
+One calibrate run of the first CI run with the drawn replica (ff_cold, sample 2, commit 8fa12bd) held three time
+points at 30.69 us that wrdata printed as one time, from a solver step of under a femtosecond, and the tone fit
+refused the whole record as not rising in time. The fit now judges rising time over its own window alone, since
+points outside it never enter the fit, and a record whose time fails to rise inside the window still fails.

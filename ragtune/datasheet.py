@@ -23,6 +23,8 @@ PARAMETERS = {
     "calibrate.power_mw": "Supply power after calibration",
     "calibrate.code": "Code found by ragtune_ctrl",
     "calibrate.code_error": "ragtune_ctrl code against the calibration rule",
+    "calibrate.centre_mhz": "Centre frequency of the calibrated die, from probe tones",
+    "calibrate.image_rejection_db": "Image rejection of the calibrated die, from probe tones",
     "tuned.centre_mhz": "Centre frequency after calibration",
     "tuned.centre_error_pct": "Centre-frequency error after calibration",
     "tuned.centre_before_mhz": "Centre frequency at code 12, before calibration",
@@ -36,6 +38,9 @@ PARAMETERS = {
     "tuned.tail_vsd_min_v": "Least tail source-drain voltage",
     "cmloop.loop_gain": "Common-mode loop gain of the complex loads",
     "startup.replica_us": "Replica start-up, rep_en to the fourth rep_out transition",
+    "startup.vgate_error_mv": "vgate at the first release against settled",
+    "startup.vbcn_error_mv": "vbcn at the first release against settled",
+    "ring.pull_pct": "Pull of a ring grown at 4 sigma",
     "ring.first_edge_periods": "Release to the first rep_out edge",
     "ring.largest_gap_periods": "Largest gap between rep_out edges",
     "ring.low_min_ns": "Shortest low phase of rep_out",
@@ -243,6 +248,8 @@ def worst(values, row):
         return max(values)
     if "min" in row and "max" not in row:
         return min(values)
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
     if len(set(values)) > 1:
         raise DatasheetError(f"the row {row['name']} has no single bound to pick the worst of {len(values)} values "
                              "at one place")

@@ -50,7 +50,7 @@ def typical(run, output):
     axes.plot(frequency, table["tuned_image_db"], label="image (-f), calibrated")
     axes.plot(frequency, table["nominal_wanted_db"], "--", label="wanted at code 12")
     axes.plot(frequency, reference, ":", color="black", label="ideal, same peak")
-    finish(figure, axes, output / "response_tt.png", ylim=(peak - 40, peak + 3), title="ragtune at tt, sections extracted")
+    finish(figure, axes, output / "response_tt.png", ylim=(peak - 40, peak + 3), title="ragtune at tt, sections and replica extracted")
 
 
 def corners(run, output):
@@ -62,7 +62,7 @@ def corners(run, output):
         axes.plot(frequency, table["tuned_wanted_db"], color=colour, label=corner)
         axes.plot(frequency, table["nominal_wanted_db"], "--", color=colour, linewidth=0.8)
     finish(figure, axes, output / "response_corners.png", ylim=(10, 42),
-           title="calibrated (solid) and at code 12 (dashed), sections extracted")
+           title="calibrated (solid) and at code 12 (dashed), sections and replica extracted")
 
 
 def code_of(bits, supply):
@@ -74,7 +74,7 @@ def calibration(run, output, corner="tt"):
     time, (clamp, replica, comparator, *bits) = calibrate.read_wrdata(folder / "trials.data")
     if len(bits) != trim.BITS:
         raise measure.MeasurementError(f"{folder / 'trials.data'} holds {len(bits)} code bits, not {trim.BITS}")
-    tone_time, (tone, source) = calibrate.read_wrdata(folder / "tone.data")
+    tone_time, (tone, source, *_) = calibrate.read_wrdata(folder / "tone.data")
     supply = float(np.max(clamp))
     found = calibrate.trials(time, clamp, replica, bits)
     releases = measure.rising_edges(time, -clamp, -supply / 2)
@@ -107,7 +107,7 @@ def calibration(run, output, corner="tt"):
     axes_code.axvline(end * 1e6, color="C3", linewidth=0.8)
     axes_code.annotate(f"final code {final}", (end * 1e6, final), textcoords="offset points", xytext=(6, -10),
                        fontsize=7, color="C3")
-    axes_code.set(ylabel="code", ylim=(0, 32), title=f"calibration at {corner}, sections extracted: code and the count "
+    axes_code.set(ylabel="code", ylim=(0, 32), title=f"calibration at {corner}, sections and replica extracted: code and the count "
                   f"of each trial (target {trim.TARGET})")
     axes_code.title.set_fontsize(9)
     axes_code.set_yticks([0, 8, 16, 24, 31])

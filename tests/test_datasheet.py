@@ -51,6 +51,14 @@ def test_worst_of_repeats_under_a_lower_limit(tmp_path):
     assert (line["min"], line["typical"], line["max"]) == (29.0, 31.0, 31.0)
 
 
+def test_worst_of_repeats_between_two_limits_is_the_nearer_to_either():
+    row = {"name": "startup_vgate", "min": -10, "max": 10}
+    assert datasheet.worst([-3.0, 7.0], row) == 7.0
+    assert datasheet.worst([7.0, -3.0], row) == 7.0
+    assert datasheet.worst([-8.0, 5.0], row) == -8.0
+    assert datasheet.worst([41.6, 35.4], row) == 41.6
+
+
 def test_no_typical_without_a_nominal_tt_run():
     line = lines_of(CASES / "run")["tuned.noise_nv"]
     assert line["typical"] is None

@@ -21,93 +21,95 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 ## Results
 
 Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
-on a fresh clone of commit 2455ce3, whose figures are in `build/signoff/ragtune/spec/values.csv`. In calibrate,
-tuned, model and cmloop the two sections are simulated from their extracted layout (`make extract`) and every other block
-from its schematic. startup simulates the whole analog top, so its sections are extracted too. ring simulates only
-the replica, comparator, bias and DAC, whose schematics carry estimated wire loads. The model bench fits the model
-and runs the transistors' AC in one ngspice session, at the code that the model's replica and the controller's rule
-choose. Rows with mismatch give the range over the fixed-seed samples at each corner. The limits are the
-specification's except where a row is marked as the project's own.
+on a fresh clone of commit 8117df7, whose figures are in `build/signoff/ragtune/spec/values.csv`. Every bench
+simulates cpole_lo, cpole_hi and the replica from their extracted layout (`make extract`), and the comparator, the
+DAC and the bias tree from their schematics with estimated wire loads (extracted core). The ring bench simulates the
+replica, the comparator, the bias tree and the DAC alone. The model bench fits the model and runs the transistors'
+AC in one ngspice session, at the code that the model's replica and the controller's rule choose. Rows with
+mismatch give the range over the fixed-seed samples at each corner. The limits are the specification's except where
+a row is marked as the project's own.
 
-| figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | netlist | bench |
-|---|---|---|---|---|---|---|---|---|
-| code found by ragtune_ctrl |  | 17 | 24 | 19 | 14 | 10 | extracted sections | calibrate |
-| calibration time (us) | at most 40 | 25.4 | 28.6 | 26.4 | 27.9 | 25.8 | extracted sections | calibrate |
-| 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.5 | 37.5 | 37.3 | 37.1 | extracted sections | calibrate |
-| 2 MHz tone gain, 3 samples (dB) | at least 24 | 36.8 to 37.0 | 37.6 to 37.7 | 37.6 to 37.8 | 37.4 to 37.6 | 37.3 to 37.5 | extracted sections | calibrate |
-| controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | extracted sections | calibrate |
-| power after calibration (mW) | at most 1.2 at tt | 0.62 | 0.66 | 0.59 | 0.50 | 0.54 | extracted sections | calibrate |
-| centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.865 | 2.138 | extracted sections | tuned |
-| centre frequency at code 0 and 31 (MHz) | | 1.051, 2.746 | 0.866, 2.268 | 0.999, 2.610 | 1.137, 2.953 | 1.303, 3.396 | extracted sections | tuned |
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 1.983 | 2.001 | extracted sections | tuned |
-| the same, 5 samples (MHz) | 1.90 to 2.10 | 1.980 to 2.031 | 1.974 to 2.004 | 1.979 to 2.011 | 1.952 to 2.010 | 1.976 to 2.037 | extracted sections | tuned |
-| replica tracking (%) | within 0.5 (own row) | 0.15 | 0.51 | 0.41 | -0.13 | -0.53 | extracted sections | tuned |
-| least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.30 | 0.74 | extracted sections | tuned |
-| gain at 2 MHz (dB) | at least 24 | 36.3 | 37.1 | 37.1 | 36.5 | 36.4 | extracted sections | tuned |
-| image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.6 | 35.9 | extracted sections | tuned |
-| the same, 5 samples (dB) | at least 27 | 34.5 to 36.1 | 34.5 to 35.7 | 34.7 to 36.0 | 34.3 to 36.1 | 34.6 to 36.5 | extracted sections | tuned |
-| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.8 | 9.7 | extracted sections | tuned |
-| first edge after release, 20 samples (periods) | at most 1 | 0.26 to 0.35 | 0.25 to 0.33 | 0.24 to 0.35 | 0.26 to 0.35 | 0.22 to 0.36 | schematic | ring |
-| largest gap between edges, 20 samples (periods) | at most 1.5 | 1.05 to 1.09 | 1.04 to 1.06 | 1.05 to 1.09 | 1.08 to 1.21 | 1.07 to 1.20 | schematic | ring |
-| shortest low phase, 20 samples (ns) | at least 125 | 171 to 187 | 206 to 223 | 179 to 199 | 161 to 173 | 137 to 154 | schematic | ring |
-| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 45.4 to 57.4 | 42.2 to 64.6 | 42.9 to 62.1 | 45.3 to 54.1 | 45.6 to 58.5 | schematic | ring |
-| common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | extracted sections | cmloop |
-| replica start-up at code 0 and 31 (us) | at most 5 | 2.98, 1.97 | 3.32, 2.11 | 3.06, 2.00 | 2.86, 1.93 | 2.67, 1.85 | extracted sections | startup |
-| code found by the model's replica and rule |  | 17 | 24 | 18 | 14 | 10 | model of extracted sections | model |
-| centre frequency after calibration, model (MHz) | 1.90 to 2.10 (own row) | 2.001 | 1.964 | 1.954 | 1.983 | 2.002 | model of extracted sections | model |
-| the same, transistors at the model's code (MHz) |  | 2.001 | 1.963 | 1.953 | 1.983 | 2.001 | extracted sections | model |
-| image rejection at 2 MHz, model (dB) |  | 35.63 | 35.47 | 35.82 | 35.63 | 35.92 | model of extracted sections | model |
-| the same, transistors at the model's code (dB) |  | 35.63 | 35.47 | 35.81 | 35.63 | 35.92 | extracted sections | model |
-| image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0016 to 0.020 | 0.0029 to 0.0094 | 0.0029 to 0.019 | 0.0042 to 0.0068 | 0.0034 to 0.012 | model of extracted sections | model |
+| figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|---|
+| code found by ragtune_ctrl |  | 17 | 25 | 19 | 15 | 10 | calibrate |
+| code found by the trim search from en |  | 17 | 25 | 19 | 15 | 10 | tuned |
+| calibration time (us) | at most 40 | 25.7 | 27.4 | 26.4 | 28.1 | 26.0 | calibrate |
+| 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.6 | 37.5 | 37.4 | 37.1 | calibrate |
+| the same, 3 samples (dB) | at least 24 | 36.4 to 36.7 | 37.3 to 37.5 | 37.2 to 37.5 | 37.0 to 37.2 | 36.8 to 37.1 | calibrate |
+| controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 1 | calibrate |
+| power after calibration (mW) | at most 1.2 at tt | 0.64 | 0.69 | 0.61 | 0.53 | 0.57 | calibrate |
+| centre frequency of calibrate's own die (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 2.032 | 1.993 | calibrate |
+| the same, 3 samples (MHz) | 1.90 to 2.10 (own row) | 2.003 to 2.046 | 2.001 to 2.024 | 1.997 to 2.026 | 1.998 to 2.047 | 2.032 to 2.074 | calibrate |
+| image rejection of calibrate's own die (dB) | at least 27 (own row) | 35.8 | 35.4 | 35.7 | 35.6 | 36.2 | calibrate |
+| the same, 3 samples (dB) | at least 27 (own row) | 34.1 to 35.5 | 34.0 to 35.4 | 34.3 to 35.8 | 33.5 to 35.2 | 33.5 to 35.6 | calibrate |
+| centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.864 | 2.138 | tuned |
+| centre frequency at code 0 and 31 (MHz) | | 1.051, 2.745 | 0.866, 2.268 | 0.999, 2.610 | 1.136, 2.951 | 1.303, 3.396 | tuned |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 2.041 | 2.001 | tuned |
+| the same, 5 samples (MHz) | 1.90 to 2.10 | 2.001 to 2.053 | 1.978 to 2.029 | 1.970 to 2.031 | 2.007 to 2.056 | 2.009 to 2.084 | tuned |
+| replica tracking at the calibrated code (%) | | -0.02 | +0.18 | +0.32 | -0.37 | -0.45 | tuned |
+| replica tracking at codes 0, 12 and 31 (%) | | +0.13, +0.01, -0.04 | +0.29, +0.26, +0.17 | +0.47, +0.38, +0.30 | -0.26, -0.36, -0.35 | -0.29, -0.46, -0.47 | tuned |
+| replica tracking, worst of the four (%) | within 0.5 (own row) | +0.13 | +0.29 | +0.47 | -0.37 | -0.47 | tuned |
+| least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.29 | 0.74 | tuned |
+| gain at 2 MHz (dB) | at least 24 | 36.3 | 37.2 | 37.1 | 36.6 | 36.4 | tuned |
+| image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.4 | 35.9 | tuned |
+| the same, 5 samples (dB) | at least 27 | 34.0 to 35.5 | 34.0 to 35.4 | 34.2 to 35.9 | 33.4 to 35.2 | 33.4 to 35.6 | tuned |
+| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.7 | 9.7 | tuned |
+| first edge after release, 20 samples (periods) | at most 1 (own row) | 0.35 to 0.42 | 0.37 to 0.44 | 0.33 to 0.41 | 0.35 to 0.45 | 0.33 to 0.41 | ring |
+| largest gap between edges, 20 samples (periods) | at most 1.5 (own row) | 1.02 to 1.05 | 1.02 to 1.04 | 1.01 to 1.04 | 1.02 to 1.05 | 1.02 to 1.04 | ring |
+| shortest single low phase, 20 samples (ns) | at least 125 (own row) | 161 to 184 | 194 to 220 | 166 to 203 | 156 to 176 | 134 to 155 | ring |
+| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 46.9 to 54.0 | 47.3 to 54.9 | 45.8 to 58.1 | 46.9 to 52.3 | 46.6 to 54.1 | ring |
+| 4-sigma offset with decay, and with growth: first edge (periods), largest gap (periods), low phase (ns) | 1, 1.5, 125 (own rows) | 0.49, 1.03, 168 | 0.46, 1.04, 195 | 0.48, 1.04, 170 | 0.47, 1.04, 167 | 0.42, 1.04, 138 | ring |
+| pull of a ring grown at 4 sigma (%) | within 0.5 (own row) | -2.40 | -0.97 | -1.48 | -4.08 | -4.86 | ring |
+| common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | cmloop |
+| replica start-up at code 0 and 31 (us) | at most 5 | 3.00, 1.99 | 3.34, 2.12 | 3.07, 2.02 | 2.88, 1.94 | 2.69, 1.86 | startup |
+| vgate at the first release, code 0 and 31 (mV) | within 10 (own row) | +30.0, +23.6 | +41.6, +35.4 | +23.1, +18.6 | +25.0, +19.9 | +10.2, +7.6 | startup |
+| vbcn at the first release, code 0 and 31 (mV) | within 5 (own row) | -0.7, -0.6 | -1.2, -1.1 | 0.0, 0.0 | -0.7, -0.5 | -0.3, -0.3 | startup |
+| code found by the model's replica and rule |  | 16 | 24 | 18 | 14 | 9 | model |
+| centre frequency after calibration, model (MHz) | 1.90 to 2.10 (own row) | 1.947 | 1.964 | 1.954 | 1.982 | 1.933 | model |
+| the same, transistors at the model's code (MHz) |  | 1.946 | 1.963 | 1.953 | 1.982 | 1.932 | model |
+| image rejection at 2 MHz, model (dB) |  | 35.87 | 35.48 | 35.82 | 35.64 | 36.25 | model |
+| the same, transistors at the model's code (dB) |  | 35.86 | 35.47 | 35.81 | 35.63 | 36.23 | model |
+| image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0084 to 0.013 | 0.0045 to 0.017 | 0.0052 to 0.013 | 0.0019 to 0.020 | 0.013 to 0.023 | model |
+
+The trim search of tuned runs as one transient from en, timed as ragtune_ctrl, and without mismatch it ends on the
+controller's code at all five corners. The closest decision lies two counts from going the other way (tt, code 17),
+so no corner sits on a count boundary. The model's replica, a small-signal complex pole, rings about 1% faster than
+the transistor replica, whose 14 mV ring is slowed by the loads' compression, so the model calibrates one code below
+the controller at every corner. Its agreement with the transistors at its own code is unchanged.
 
 The logic testbench, run on the model's replica periods at the five corners, reports 0 failures, and the reset
 test 0 unknown outputs. The stock flow leaves 0 routing and antenna violations, a worst setup slack of 18.30 ns and
-a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. `signoff run
-signoff/ragtune.toml` ends SIGNOFF OPEN with 22 of its 23 rows met. The row not met is the tracking row of the
-project's own, which misses by 0.01% at ss_hot (+0.51%) and 0.03% at ff_cold (-0.53%) after three recorded trims
-(design notes, Replica tracking after extraction) and stands in `signoff/pending` with its best figure. Every
-binding row of the specification is met. The planted faults comparator_pullup_enable, replica_im_width and
-ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench. `signoff run
-signoff/ragtune_sections.toml` ends SIGNOFF PASS: zero DRC errors in both cells, an LVS match for both, common-mode
-loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi) at every corner, and the planted layout fault
-im_gate_sign caught by LVS. The whole of `.ci/run` took 36.6 minutes on 8 cores, within 45 minutes but over the
-30 minutes aimed at. A second run of `.ci/run` on a fresh clone of commit 4997f62, whose benches differ only in
-sharing one entry point for their commands, took 35.8 minutes and gave the same verdicts. Its figures agree with
-the table's to the fifth digit, except the calibration time, which came out one clock (62.5 ns) later at
-ss_hot_lowcap, ss_cold and ff_cold. That step came from the calibrate bench, which raised en as a clock edge rose (both crossed half the supply at 501 ns), so the solver's time points decided which clock edge took it. en and rst_n now cross half the supply midway between a rising and a falling clock edge in every bench that co-simulates the controller (calibrate and the block bench `ctrl_cosim.sp`). No second CI run has been made since that change.
+a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. `signoff run signoff/ragtune.toml`
+ends SIGNOFF OPEN. Every binding row of the specification is met, and so is the project's tracking row. Two rows of
+the project's own miss and stand in `signoff/pending` with their figures: the pull of a replica ring that grows at
+4 sigma (-0.97 to -4.86% against 0.5%) and vgate at the first release (+7.6 to +41.6 mV against 10 mV). The
+stretch row of a 3% centre misses on one ff_cold sample (2.084 MHz). The planted faults comparator_pullup_enable,
+replica_im_width and ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench. `signoff run
+signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an LVS match in cpole_lo, cpole_hi and the
+replica, common-mode loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi), the replica's ring at most 1.295
+MHz at code 0 and at least 2.278 MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole
+of `.ci/run` took 34.5 minutes on 8 cores, within 45 minutes but over the 30 minutes aimed at.
+
+The calibration time of earlier runs moved by one clock (62.5 ns) between two CI runs of the same commit. The
+calibrate bench raised en as a clock edge rose (both crossed half the supply at 501 ns), so the solver's time points
+decided which clock edge took it. en and rst_n now cross half the supply midway between a rising and a falling
+clock edge in every bench that co-simulates the controller (calibrate and the block bench `ctrl_cosim.sp`). A run
+of `.ci/run` on commit 8fa12bd, the same circuit, gave the same calibration times at every corner, and it failed on
+one calibrate sample (ff_cold, sample 2), whose record held three time points that wrdata printed as one, 13 us
+before the fit window. calibrate now judges rising time over its fit window alone (commit 8117df7).
 
 ### Fresh mismatch samples
 
-`make mismatch` ran tuned on 50 samples at each of ff_cold and ss_cold, and its second command ran ring on 50 at
-ff_cold, on seed 9107, which CI does not use (schematic replica and comparator, extracted sections, at commit
-c06a5ef, whose circuits are those of the table). The calibrate rows were not run on fresh samples.
-
-| figure | limit | ff_cold, 50 samples | ss_cold, 50 samples |
-|---|---|---|---|
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 1.971 to 2.066 | 1.952 to 2.051 |
-| image rejection at 2 MHz, I output (dB) | at least 27 | 29.1 to 49.6 | 29.3 to 53.7 |
-| first edge after release (periods) | at most 1 | 0.25 to 0.38 | not run |
-| largest gap between edges (periods) | at most 1.5 | 1.07 to 1.21 | not run |
-| shortest low phase (ns) | at least 125 | 139 to 155 | not run |
-
-Every binding figure holds on all 100 samples. One ff_cold sample misses the 3% stretch row (2.066 MHz), 12 of the
-100 fall below the 32 dB stretch row of image rejection, and one ring sample reads a duty cycle of 60.2%, over
-the 60% stretch row. These tuned runs read image rejection at the I output alone, which tuned did until commit
-72d49d9. It now reads the worse of both outputs, and the 50 tuned samples were not run again.
-
-The third command of `make mismatch` ran the model bench on 50 samples at tt, where model_agreement is tightest in
-CI, on seed 9107 and the circuits of the table. The model's image rejection differs from the transistors' by 0.0022
-to 0.078 dB against the limit of 2 dB, while the transistors' image rejection spreads from 30.2 to 36.0 dB and the
-centre after the model's calibration from 1.934 to 2.019 MHz. Every sample holds the model_agreement and
-model_centre limits.
+MISMATCH_RECORD
 
 ### Crossed corners
 
 `make crossed` ran cmloop, startup, tuned and the bias and DAC bench, and `signoff sim
 benches/crossed/crossed.toml ring --samples 0` the ring bench, at eleven crossings of process (ss, ff, sf, fs),
 supply, temperature and passives that the locked corners leave out, and `make crossed-calibrate` ran calibrate at
-sf_cold, sf_hot and fs_cold, all without mismatch on the circuits of the table. Every specification limit is met
-there. The least tail Vsd is 0.26 V (sf_cold), the centre after calibration lies within 1.971 to 2.028 MHz, image
+sf_cold, sf_hot and fs_cold, all without mismatch, on the circuit of commit 0d30732, before the replica was drawn
+and before the release, comparator and bias changes of commit 8117df7. They were not run again on the present
+circuit. Every specification limit was met there. The least tail Vsd is 0.26 V (sf_cold), the centre after calibration lies within 1.971 to 2.028 MHz, image
 rejection within 35.3 to 35.9 dB, noise at most 12.1 nV/rtHz, the common-mode loop gain at most 0.506 and start-up at
 most 3.37 us, and calibrate finishes in 27.7 to 28.5 us with 37.2 to 37.6 dB of tone gain and the controller's code
 equal to the rule's. Replica tracking reads +0.55% at sf_hot, outside the project's own 0.5%, and -0.45 to +0.31%
@@ -116,7 +118,8 @@ elsewhere. The DAC's sink headroom at code 31 is 0.085 V at sf_cold, its least.
 ### Records through the model
 
 Records too long for CI go through the model and are kept in `doc/records.rst` and `doc/twotone.rst`, each table
-with the run that made it. `make channel` (commit 3c69c20) gives the model and the transistors within 0.02 dB of
+with the run that made it. Every record below was made before the replica was drawn and was not run again on the
+present circuit. `make channel` (commit 3c69c20) gives the model and the transistors within 0.02 dB of
 each other over 1.5 to 2.5 MHz at the five corners, with and without the three CI samples, and image rejection of
 at least 29.6 dB over the channel. `make sweep` (commit 3c69c20) calibrates the model over 1.62 to 1.98 V and -40 to
 85 C at tt, and at ss and ff at the ends of that grid, and puts the centre within 1.951 to 2.007 MHz at codes 11 to
