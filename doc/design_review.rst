@@ -235,8 +235,8 @@ side by side. Each finding is covered by a run of the CI configuration unless th
      - serious
      - Every replica device is built from the sections' finger geometry, the replica is drawn by the sections'
        script and simulated extracted, its estimated loads and their generator are gone, and its MIM is retrimmed.
-     - signoff/ragtune_layout.toml (DRC, LVS and the ring at codes 0 and 31 on the replica alone), and the
-       tracking row of signoff/ragtune.toml at every corner.
+     - signoff/ragtune_layout.toml (DRC, LVS and the ring at codes 0 and 31 on the replica alone), SIGNOFF PASS
+       in the CI run at commit 8117df7, and the tracking row of signoff/ragtune.toml at every corner.
    * - R5.2
      - The comparator's input capacitance followed the code, so tracking read +0.72% at code 0 and -0.22% at code
        31 at tt.
@@ -244,7 +244,7 @@ side by side. Each finding is covered by a run of the CI configuration unless th
      - The comparator's preamplifier gates are AC-coupled and set while clamped, so its input no longer follows the
        replica's common mode. tuned reads tracking at codes 0, 12 and 31 and at the calibrated code, and the
        row takes the worst.
-     - Row tracking (tuned.tracking_pct) at every corner.
+     - Row tracking (tuned.tracking_pct) at every corner, met in the CI run at commit 8117df7 (-0.47 to +0.47%).
    * - R5.3
      - An offset of about 2.7 sigma along the clamp step cancels the ring, and such a die calibrates to code 31.
        A 4-sigma real part changes the ring threefold over a trial.
@@ -252,16 +252,16 @@ side by side. Each finding is covered by a run of the CI configuration unless th
      - The clamp damps every node with a switched load finger so the replica settles at its own offset, and a
        fixed charge from rep_clamp starts the ring at release.
      - The ring rows at 20 samples a corner, and the same rows with a 4-sigma offset and a 4-sigma decay or
-       growth injected (at = foursigma). The pull of a grown ring (ring_pull_4sigma) misses and stays in
-       signoff/pending.
+       growth injected (at = foursigma), met in the CI run at commit 8117df7. The pull of a grown ring
+       (ring_pull_4sigma, -0.97 to -4.86%) misses and stays in signoff/pending.
    * - R5.4
      - tuned started every trial from a settled operating point, counted 130 where calibrate's controller counted
        128 at ss_hot, and read the centre at code 25 while the controller chose 24.
      - serious
      - tuned runs its search as one transient from en, timed as the controller, and calibrate measures its own
        die's centre and image rejection after done.
-     - Rows calibrate_centre and calibrate_image_rejection at every corner with 3 samples, and the codes of
-       calibrate and tuned at every corner in the README.
+     - Rows calibrate_centre and calibrate_image_rejection at every corner with 3 samples, met in the CI run at
+       commit 8117df7, where calibrate and tuned also end on the same code at all five corners (README).
    * - R5.5
      - en rose on a clock edge in the co-simulated benches, the tone fit could take seven periods, startup began
        with en high, and vgate and vbcn were 60 to 80 mV low at the first release.
@@ -270,4 +270,5 @@ side by side. Each finding is covered by a run of the CI configuration unless th
        a fast copy of the vgate generator drives the line while bias_short is high, and the vbcn diode takes
        12 uA.
      - tests/test_calibrate.py (the seven-period case), and rows startup_vgate and startup_vbcn at every corner
-       at codes 0 and 31.
+       at codes 0 and 31. startup_vbcn is met. startup_vgate was met before the comparator's auto-zero was
+       merged and now misses (+7.6 to +41.6 mV in the CI run at commit 8117df7), and stays in signoff/pending.
