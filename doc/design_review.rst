@@ -186,14 +186,15 @@ Third review
      - serious
      - An edge every period to 4 sigma with at most 0.5% pull is required. With the larger step and the AC
        coupling, a 4 sigma offset or a 4 sigma decay alone keeps every edge.
-     - The ring rows. Not met at 4 sigma of both at once (code 0 loses edges, pull up to -1.5%), listed in
-       signoff/pending. A trim of the replica's real part was not attempted.
+     - The ring rows, and the same rows with 4-sigma offset and decay or growth injected (R5.3). Every edge is
+       kept at 4 sigma, but a grown ring pulls -0.97 to -4.86% and that row stays in signoff/pending. A trim of the
+       replica's real part was not attempted.
    * - R3.6
      - The cells carry different shares of MIM per unit, so tracking moves 1.1% between the cap corners.
      - serious
      - The replica is drawn in the sections' placement and its MIM is retrimmed on its extracted netlist.
-     - Row tracking at every corner. The cap corners now agree within 0.1%, but a spread of about 1% with
-       temperature and process remains (+0.51% to -0.53%), and the row stays in signoff/pending.
+     - Row tracking at every corner. The cap corners agreed within 0.1%, and the spread of about 1% that
+       remained came mostly from the replica's tail fingers (R5.1). The row is met on the drawn replica (R5.2).
    * - R3.7
      - Fed each first-cut sample's own fitted poles, a scalar complex-pole model gives 35.8 to 36.7 dB of image
        rejection where the transistors give 34.2 to 40.2 dB, more than 2 dB off in 6 of 25 samples.
