@@ -410,3 +410,9 @@ One calibrate run of the first CI run with the drawn replica (ff_cold, sample 2,
 points at 30.69 us that wrdata printed as one time, from a solver step of under a femtosecond, and the tone fit
 refused the whole record as not rising in time. The fit now judges rising time over its own window alone, since
 points outside it never enter the fit, and a record whose time fails to rise inside the window still fails.
+
+A gate-to-drain auto-zero of the preamplifier was tried against the same fault (scratch branch, not kept). With each
+preamplifier device's gate shorted to its drain while clamped, the gates no longer come from vbn, and vgate read
+-6.3 to +6.8 mV at the first release over the five corners, with vbcn within -2.7 mV. The preamplifier's gain rose
+from about 5 to 10 to 15, the hysteresis fell to 1.2 mV at tt (2.0 mV with M_HYS 2.5 times wider), and the 4-sigma
+case at ff_cold read a shortest low phase of 98.7 ns against 125 ns, so the change was reverted.
