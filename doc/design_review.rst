@@ -179,7 +179,9 @@ Third review
        (3.6 to 7 mV) follows the code and the resistor corner.
      - serious
      - The comparator's preamplifier is AC-coupled into its second stage, and the clamp step comes from
-       switched copies of the load devices (about 16.7 mV at every code).
+       switched copies of the load devices (about 16.7 mV at every code). That step could still be cancelled by
+       the replica's own offset, and both were replaced by the damped clamp, the release kick and the auto-zeroed
+       comparator input of R5.3.
      - The ring rows at 20 samples at every corner, and make mismatch.
    * - R3.5
      - The replica's real part has about 12 kHz sigma, so the ring can change threefold over a trial.
