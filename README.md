@@ -100,7 +100,23 @@ before the fit window. calibrate now judges rising time over its fit window alon
 
 ### Fresh mismatch samples
 
-MISMATCH_RECORD
+Two runs of `make mismatch`, tuned and ring at ff_cold, were made again on the circuit of commit 8117df7, each on 50
+samples on seed 9107, which CI does not use (extracted sections and replica, the other blocks from their
+schematics). ff_cold is where the centre and the low phase are tightest in CI. Its other two runs, tuned at ss_cold
+and the model at tt, were not made again on this circuit, and the calibrate rows were not run on fresh samples.
+
+| figure | limit | ff_cold, 50 samples |
+|---|---|---|
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 1.974 to 2.091 |
+| image rejection at 2 MHz, worse output (dB) | at least 27 | 29.5 to 36.3 |
+| first edge after release (periods) | at most 1 (own row) | 0.33 to 0.43 |
+| largest gap between edges (periods) | at most 1.5 (own row) | 1.01 to 1.05 |
+| shortest single low phase (ns) | at least 125 (own row) | 130 to 156 |
+| duty cycle of rep_out (%) | 40 to 60 (stretch) | 46.2 to 54.4 |
+
+Every binding figure holds on all 50 samples, with the highest centre 0.45% inside the limit. Six samples miss the
+3% stretch row of the centre (up to 2.091 MHz) and five fall below the 32 dB stretch row of image rejection. The
+ring's shortest low phase keeps 4.8 ns of margin at its worst sample.
 
 ### Crossed corners
 
