@@ -85,7 +85,7 @@ C {lab_pin.sym} 1580 220 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 1620 250 0 1 {name=l47 lab=vbcn}
 C {lab_pin.sym} 1620 220 0 1 {name=l48 lab=avdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M13 W=2.8 L=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0}
-T {3 units at 4 uA each, the density of the old 1 uA diode, leaves about 0.15 V on the mirror} -20 490 0 0 0.2 0.2 {}
+T {3 units of 4 uA each, so vbcn keeps its voltage and about 0.15 V stays on the mirror} -20 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 410 0 1 {name=l49 lab=vbcn}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=vbcn}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=avss}

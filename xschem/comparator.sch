@@ -53,12 +53,12 @@ C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=R_LOAD_P W=1 L=114 model=res_hi
 C {lab_pin.sym} 0 190 0 1 {name=l25 lab=avdd}
 C {lab_pin.sym} 0 250 0 1 {name=l26 lab=pre_p}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=avss}
-T {37 k, gain of about 5 at code 12} -20 270 0 0 0.2 0.2 {}
+T {37 k, gain of about 5} -20 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=R_LOAD_N W=1 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 190 0 1 {name=l28 lab=avdd}
 C {lab_pin.sym} 320 250 0 1 {name=l29 lab=pre_n}
 C {lab_pin.sym} 300 220 0 0 {name=l30 lab=avss}
-T {37 k, gain of about 5 at code 12} 300 270 0 0 0.2 0.2 {}
+T {37 k, gain of about 5} 300 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 220 0 0 {name=C_COUPLE_P model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 190 0 1 {name=l31 lab=gate_p}
 C {lab_pin.sym} 640 250 0 1 {name=l32 lab=pre_p}

@@ -201,7 +201,7 @@ T {one M_RE finger, damps the node while clamped so it settles at its own offset
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=C_KICK model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1270 0 1 {name=l340 lab=out_ip}
 C {lab_pin.sym} 1920 1330 0 1 {name=l341 lab=rep_clamp}
-T {the falling clamp pulls out_ip down by about 17 mV, so the ring starts low at its own offset} 1880 1350 0 0 0.2 0.2 {}
+T {the falling clamp pulls out_ip down by about 14 mV, so the ring starts low at its own offset} 1880 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1500 0 0 {name=C_KICK_DUMMY model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1470 0 1 {name=l342 lab=out_in}
 C {lab_pin.sym} 1920 1530 0 1 {name=l343 lab=avss}
