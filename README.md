@@ -89,8 +89,8 @@ signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an LVS match
 replica, common-mode loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi), the replica's ring at most 1.295
 MHz at code 0 and at least 2.278 MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole
 of `.ci/run` took 34.5 minutes on 8 cores, within 45 minutes but over the 30 minutes aimed at. A later run of
-`.ci/run` on a fresh clone of commit 1b315c9, whose circuits and benches are those of 8117df7, took 27.5 minutes on
-an otherwise idle machine and gave the same verdicts. Its figures agree with the table's within 0.1%, except the ring
+`.ci/run` on a fresh clone of commit 1b315c9, whose circuits and benches are those of 8117df7, took 27.5 minutes and
+gave the same verdicts. Its figures agree with the table's within 0.1%, except the ring
 bench's, which moved by up to 4% (first edge) and 3.8% (low phase) between the two runs, for a reason not yet
 found, with every ring row still met.
 
