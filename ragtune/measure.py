@@ -144,29 +144,6 @@ def complex_pole(frequency, response, span=0.5e6):
     return complex(-a / b)
 
 
-def tone_amplitude(time, signal, frequency, periods=None):
-    """Amplitude of a sine of known frequency, fitted over the last whole periods of a record."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
-        raise MeasurementError("a record needs matching time and signal arrays of at least eight points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("a record must be finite with rising time")
-    if frequency <= 0:
-        raise MeasurementError("the tone frequency must be positive")
-    whole = math.floor((time[-1] - time[0]) * frequency)
-    periods = whole if periods is None else periods
-    if periods < 1 or periods > whole:
-        raise MeasurementError(f"the record holds {whole} whole periods, and {periods} were asked for")
-    start = time[-1] - periods / frequency
-    uniform = np.linspace(start, time[-1], 64 * periods, endpoint=False)
-    values = np.interp(uniform, time, signal)
-    phase = 2 * math.pi * frequency * uniform
-    matrix = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
-    (cosine, sine, _), *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    return math.hypot(cosine, sine)
-
-
 def rising_edges(time, signal, threshold):
     """Times where the signal crosses the threshold upwards, interpolated."""
     time = np.asarray(time, dtype=float)

@@ -102,12 +102,6 @@ def test_pole_fit_sees_a_growing_ring():
     assert fitted.real == pytest.approx(0.02e6, rel=1e-6)
 
 
-def test_tone_amplitude():
-    time = np.linspace(0, 5e-6, 5001)
-    signal = 0.3 + 0.02 * np.sin(2 * math.pi * 2e6 * time + 0.4)
-    assert measure.tone_amplitude(time, signal, 2e6, periods=4) == pytest.approx(0.02, rel=1e-3)
-
-
 def test_rising_edges():
     time = np.linspace(0, 2e-6, 20001)
     signal = np.sin(2 * math.pi * 2e6 * time - 0.5 * math.pi)
@@ -142,8 +136,6 @@ def test_sweep_that_misses_an_edge_raises(butterworth):
 
 
 def test_garbled_records_raise():
-    with pytest.raises(measure.MeasurementError):
-        measure.tone_amplitude([0, 1e-9], [0, 1], 2e6)
     with pytest.raises(measure.MeasurementError):
         measure.input_noise(float("nan"), 1, 1)
     with pytest.raises(measure.MeasurementError):
