@@ -8,12 +8,12 @@ vavdd avdd 0 {vdd}
 iref avdd iref 10u
 
 * en midway between clock edges of the calibrate bench's clock, and the controller's outputs on its rising edges:
-* rep_en two clocks after en is taken, bias_short low 16 clocks later and the first release 5 clocks after that
+* rep_en two clocks after en is taken, bias_short low 16 clocks later and the first release after the 16-clock clamp
 * The dc values are the settled state, for the operating point that the bias lines are held to.
 ven en_source 0 dc {vdd} pwl(0 0 515.625n 0 517.625n {vdd})
 vrepen rep_en_drive 0 dc {vdd} pwl(0 0 688.85n 0 688.97n {vdd})
 vshort bias_short_drive 0 dc 0 pwl(0 {vdd} 1688.85n {vdd} 1688.97n 0)
-vclamp rep_clamp_drive 0 dc {vdd} pwl(0 {vdd} 2001.35n {vdd} 2001.47n 0)
+vclamp rep_clamp_drive 0 dc {vdd} pwl(0 {vdd} 2688.85n {vdd} 2688.97n 0)
 ren en_source en 1k
 rrepen rep_en_drive rep_en 1k
 rshort bias_short_drive bias_short 1k
