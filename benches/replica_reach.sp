@@ -21,8 +21,8 @@ rclamp rep_clamp_drive rep_clamp 1k
 
 xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
-xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
-xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator
+xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out 0 comparator
+xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy 0 comparator
 crep_out rep_out 0 20f
 
 .control

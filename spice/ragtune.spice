@@ -10,8 +10,8 @@ xfilter avdd avss vtail vgate bias_short in_ip in_in in_qp in_qn out_ip out_in o
 
 * replica ring squared for the controller
 xreplica avdd avss vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
-xcomparator avdd avss vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
+xcomparator avdd avss vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out bias_short comparator
 
 * the Q nodes carry an equal comparator, so the four replica nodes see one load
-xcomparator_dummy avdd avss vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator
+xcomparator_dummy avdd avss vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy bias_short comparator
 .ends ragtune

@@ -13,6 +13,7 @@ C {ipin.sym} -400 -100 0 0 {name=p6 lab=rep_clamp}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=in_p}
 C {ipin.sym} -400 -20 0 0 {name=p8 lab=in_n}
 C {opin.sym} -400 20 0 0 {name=p9 lab=rep_out}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=bias_short}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rep_en}
@@ -25,12 +26,12 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=rep_en}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=avss}
 T {enable inverter, logic size} 300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=rep_en}
-C {lab_pin.sym} 660 30 0 1 {name=l11 lab=bias_on}
+C {lab_pin.sym} 660 30 0 1 {name=l11 lab=bias_wait}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=avss}
-T {gate tie switch, carries no dc} 620 50 0 0 0.2 0.2 {}
+T {gate tie switch, carries no dc, twice the width since M_BIAS_WAIT is in series} 620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=bias_on}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=rep_en_b}
@@ -243,3 +244,50 @@ C {capa.sym} 1120 1540 0 0 {name=Cwire_pre_gate_n m=1 value=5f footprint=1206 de
 C {lab_pin.sym} 1120 1510 0 1 {name=l430 lab=pre_gate_n}
 C {lab_pin.sym} 1120 1570 0 1 {name=l431 lab=avss}
 T {short route to the preamp} 1100 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M_SHORT_INV_P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1730 0 1 {name=l440 lab=avdd}
+C {lab_pin.sym} -20 1760 0 0 {name=l441 lab=bias_short}
+C {lab_pin.sym} 20 1790 0 1 {name=l442 lab=bias_short_b}
+C {lab_pin.sym} 20 1760 0 1 {name=l443 lab=avdd}
+T {bias_short inverter, logic size} -20 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1760 0 0 {name=M_SHORT_INV_N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 1730 0 1 {name=l444 lab=bias_short_b}
+C {lab_pin.sym} 300 1760 0 0 {name=l445 lab=bias_short}
+C {lab_pin.sym} 340 1790 0 1 {name=l446 lab=avss}
+C {lab_pin.sym} 340 1760 0 1 {name=l447 lab=avss}
+T {bias_short inverter, logic size} 300 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1760 0 0 {name=M_BIAS_WAIT W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 660 1730 0 1 {name=l448 lab=bias_wait}
+C {lab_pin.sym} 620 1760 0 0 {name=l449 lab=bias_short_b}
+C {lab_pin.sym} 660 1790 0 1 {name=l450 lab=bias_on}
+C {lab_pin.sym} 660 1760 0 1 {name=l451 lab=avss}
+T {in series with M3, so the gates join vbn only once bias_short falls and the fast vgate copy is off, the pair at the old switch's resistance} 620 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1760 0 0 {name=M_PRECHARGE_EN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 1730 0 1 {name=l452 lab=avdd}
+C {lab_pin.sym} 940 1760 0 0 {name=l453 lab=rep_en_b}
+C {lab_pin.sym} 980 1790 0 1 {name=l454 lab=precharge_en}
+C {lab_pin.sym} 980 1760 0 1 {name=l455 lab=avdd}
+T {precharge on while rep_en and bias_short are both high} 940 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1760 0 0 {name=M_PRECHARGE_WAIT W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1300 1730 0 1 {name=l456 lab=precharge_en}
+C {lab_pin.sym} 1260 1760 0 0 {name=l457 lab=bias_short_b}
+C {lab_pin.sym} 1300 1790 0 1 {name=l458 lab=precharge_top}
+C {lab_pin.sym} 1300 1760 0 1 {name=l459 lab=avdd}
+T {precharge on while rep_en and bias_short are both high} 1260 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1760 0 0 {name=R_PRECHARGE W=0.35 L=323 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1730 0 1 {name=l460 lab=precharge_top}
+C {lab_pin.sym} 1600 1790 0 1 {name=l461 lab=precharge}
+C {lab_pin.sym} 1580 1760 0 0 {name=l462 lab=avss}
+T {300 k, about 1 uA a diode unit at 1.8 V} 1580 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=M_PRECHARGE W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1950 0 1 {name=l463 lab=precharge}
+C {lab_pin.sym} -20 1980 0 0 {name=l464 lab=precharge}
+C {lab_pin.sym} 20 2010 0 1 {name=l465 lab=avss}
+C {lab_pin.sym} 20 1980 0 1 {name=l466 lab=avss}
+T {four units of the vbn diode at about their current, so bias_on waits within some 15 mV of vbn} -20 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1980 0 0 {name=M_PRECHARGE_TIE W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 1950 0 1 {name=l467 lab=precharge}
+C {lab_pin.sym} 300 1980 0 0 {name=l468 lab=bias_short}
+C {lab_pin.sym} 340 2010 0 1 {name=l469 lab=bias_on}
+C {lab_pin.sym} 340 1980 0 1 {name=l470 lab=avss}
+T {holds bias_on at the diode until bias_short falls, so joining vbn draws little charge from it} 300 2030 0 0 0.2 0.2 {}

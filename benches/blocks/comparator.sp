@@ -55,7 +55,7 @@ cnode_n in_n 0 {node_capacitance}
 vsense_p in_p in_p_pin 0
 vsense_n in_n in_n_pin 0
 
-xcmp avdd_cmp 0 vbn vbcn rep_en rep_clamp in_p_pin in_n_pin rep_out comparator
+xcmp avdd_cmp 0 vbn vbcn rep_en rep_clamp in_p_pin in_n_pin rep_out 0 comparator
 cload rep_out 0 20f
 
 .control

@@ -20,13 +20,13 @@ vrep_clamp rep_clamp 0 {supply}
 vrep_on rep_on 0 {supply}
 vrep_open rep_open 0 0
 xrep avdd 0 vtail vgate rep_en rep_clamp out_ip out_in out_qp out_qn replica
-xcomparator avdd 0 vbn vbcn rep_en rep_open out_ip out_in rep_out comparator
-xcomparator_dummy avdd 0 vbn vbcn rep_en rep_open out_qp out_qn rep_out_dummy comparator
+xcomparator avdd 0 vbn vbcn rep_en rep_open out_ip out_in rep_out 0 comparator
+xcomparator_dummy avdd 0 vbn vbcn rep_en rep_open out_qp out_qn rep_out_dummy 0 comparator
 
 * a third comparator, released, driven differentially at the replica's common mode
 vtest_p test_p 0 dc 0.55 ac 0.5
 vtest_n test_n 0 dc 0.55 ac 0.5 180
-xtest avdd 0 vbn vbcn rep_on rep_open test_p test_n test_out comparator
+xtest avdd 0 vbn vbcn rep_on rep_open test_p test_n test_out 0 comparator
 
 .control
 set num_threads=1

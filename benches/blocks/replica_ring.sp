@@ -25,8 +25,8 @@ vrep_clamp rep_clamp 0 pwl(0 {supply} {release} {supply} {release + 2n} 0)
 xrep avdd avss vtail vgate rep_en rep_clamp out_ip out_in out_qp out_qn replica
 
 * comparator on the I nodes and its dummy on the Q nodes, as at the top level
-xcomparator avdd_dac avss vbn vbcn rep_en rep_clamp out_ip out_in rep_out comparator
-xcomparator_dummy avdd_dac avss vbn vbcn rep_en rep_clamp out_qp out_qn rep_out_dummy comparator
+xcomparator avdd_dac avss vbn vbcn rep_en rep_clamp out_ip out_in rep_out avss comparator
+xcomparator_dummy avdd_dac avss vbn vbcn rep_en rep_clamp out_qp out_qn rep_out_dummy avss comparator
 crep_out rep_out avss 20f
 
 * common-mode injection, idle unless the loop gain is measured

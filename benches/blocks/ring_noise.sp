@@ -52,8 +52,8 @@ Cwire_rep_clamp rep_clamp 0 30f
 xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xdac avdd 0 vbn vbcn code0 code1 code2 code3 code4 vtail idac
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
-xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
-xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator
+xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out 0 comparator
+xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy 0 comparator
 Cwire_rep_out rep_out 0 20f
 
 * the whole noise of replica, comparator and dummy, referred to one current between the I nodes
