@@ -401,7 +401,45 @@ about 2 pF of gates to vbn when rep_en rises, during vbn's own start, so vbn's o
 (0.684 V at 1.0 us against 0.602 V settled, tt), and the fast copy of the vgate generator, which follows vbn through
 its 0.2 us filter, is still high when bias_short falls. In a scratch run with the comparators' vbn held apart,
 vgate read +2 mV at tt. A 250 kOhm resistor between vbn and the comparator's bias_on node left +9.6 mV at tt and was
-not kept. The startup_vgate row stays pending.
+not kept.
+
+A gate-to-drain auto-zero of the preamplifier was tried against the same fault (scratch branch, not kept). With each
+preamplifier device's gate shorted to its drain while clamped, the gates no longer come from vbn, and vgate read
+-6.3 to +6.8 mV at the first release over the five corners, with vbcn within -2.7 mV. The preamplifier's gain rose
+from about 5 to 10 to 15, the hysteresis fell to 1.2 mV at tt (2.0 mV with M_HYS 2.5 times wider), and the 4-sigma
+case at ff_cold read a shortest low phase of 98.7 ns against 125 ns, so the change was reverted.
+
+The comparator now joins vbn only once bias_short has fallen and the fast copy is off. M_BIAS_WAIT, in series with
+M3 and driven from bias_short, keeps the bias node apart from vbn until then. Held open alone, the switch moved the
+fault to the falling edge of bias_short. The bias nodes of both comparators, still at avss, pulled vbn from 0.667 V
+to 0.383 V at ss_cold, the slow vgate generator lost its current for about 0.3 us just as the sections' coupling
+capacitors left the line, and vgate read -2.1 mV (ss_hot_lowcap) to -18.9 mV (ss_cold) at the first release. While
+the switch is open, each comparator therefore holds its bias node at four units of the vbn diode, fed from avdd
+through 300 kOhm while rep_en and bias_short are both high. The node then waits 19 mV below vbn at ss_cold, and
+joining dips vbn by only 3 mV there. M3 and M_BIAS_WAIT are each 2 um wide, so that the pair keeps the on-resistance
+of the single switch before.
+
+With the first release 16 clocks after bias_short falls, as the 1.0 us clamp puts it, startup reads vgate within
+-7.3 mV (ss_cold, code 31) and +2.2 mV (ss_hot_lowcap, code 0) and vbcn within -0.57 and -0.05 mV at the first
+release, at the five corners and codes 0 and 31 (``signoff sim signoff/ragtune.toml startup --corner
+tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0``, extracted sections and replica, comparator, DAC and bias from
+their schematics). What is left at ss_cold is the fast copy's own late start. vgate is still at 0 V 0.38 us after
+en and 10 mV low when bias_short falls, and the line then recovers only with the sections' 20 kHz corner.
+
+Ring bench growth case from a false operating point
+---------------------------------------------------
+
+The ring bench's 4-sigma growth case puts a negative resistor across the replica's I and Q nodes from the start of
+the transient, when the replica is off and only off devices hold its nodes. The operating point at t = 0 then has
+more than one solution, and which one ngspice finds depends on unrelated details of the netlist. With the
+comparator's new devices it found +0.52 V across I and +0.53 V across Q at ss_cold, code 0, the clamp left -125 mV
+and +199 mV at the first release, and the trial read a largest gap of 3.09 us and nine edges of ten in the second
+trial. At ss_hot, code 12, the second trial's first edge came 1.45 periods after its release. The earlier netlist had
+found the zero solution at every corner and code. In scratch copies of the bench whose injected real part ramps in
+with the tails, as the injected offset already does, the operating point starts at zero. The earlier comparator
+then reads a first edge of at most 0.48 periods, a largest gap of at most 1.036 periods and a shortest low phase of
+at least 138.2 ns over the five corners with foursigma=1, and the present one 0.50 periods, 1.041 periods and
+137.3 ns with its bias_short falling 1.0 us before the first release. ``benches/ring.sp`` still injects from t = 0.
 
 Equal times in a calibrate record
 ---------------------------------
@@ -410,9 +448,3 @@ One calibrate run of the first CI run with the drawn replica (ff_cold, sample 2,
 points at 30.69 us that wrdata printed as one time, from a solver step of under a femtosecond, and the tone fit
 refused the whole record as not rising in time. The fit now judges rising time over its own window alone, since
 points outside it never enter the fit, and a record whose time fails to rise inside the window still fails.
-
-A gate-to-drain auto-zero of the preamplifier was tried against the same fault (scratch branch, not kept). With each
-preamplifier device's gate shorted to its drain while clamped, the gates no longer come from vbn, and vgate read
--6.3 to +6.8 mV at the first release over the five corners, with vbcn within -2.7 mV. The preamplifier's gain rose
-from about 5 to 10 to 15, the hysteresis fell to 1.2 mV at tt (2.0 mV with M_HYS 2.5 times wider), and the 4-sigma
-case at ff_cold read a shortest low phase of 98.7 ns against 125 ns, so the change was reverted.
