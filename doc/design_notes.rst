@@ -426,6 +426,10 @@ tt,ss_hot,ss_hot_lowcap,ss_cold,ff_cold --samples 0``, extracted sections and re
 their schematics). What is left at ss_cold is the fast copy's own late start. vgate is still at 0 V 0.38 us after
 en and 10 mV low when bias_short falls, and the line then recovers only with the sections' 20 kHz corner.
 
+On 20 mismatch samples at ff_cold, with the comparators' bias_short falling 1.0 us before the first release, the
+ring bench reads a shortest low phase of 132.0 ns against 134.1 ns with the earlier comparator (scratch copy of the
+bench). The samples are not the same dies, because the added devices move the dummy comparator's mismatch draws.
+
 Ring bench growth case from a false operating point
 ---------------------------------------------------
 
