@@ -2,11 +2,14 @@
 
 .param code=12
 .param period=1u
-.param release1=1.4u
-.param release2={release1 + 11.3 * period + 0.3u}
+.param release1=2.1u
+.param release2={release1 + 11.3 * period + 1u}
 
-* foursigma=1 runs the replica with 4-sigma mismatch injected at its nodes in place of the plain ring
+* foursigma=1 runs the nominal replica, then the replica with 4-sigma mismatch injected at its nodes, decaying and growing
 .param foursigma=0
+
+* envelope=1 instead fits the real part of the first trial's ring at code 12, for mismatch samples
+.param envelope=0
 .param offset_i=0
 .param offset_q=0
 .param real_resistance=1e12
@@ -18,11 +21,10 @@
 .param load_w=62.14 load_l=3
 .param im_w=68
 .param node_load_w=192
-.param slope_factor=1.3
-.csparam four_sigma={foursigma}
+.csparam four_sigma={foursigma} envelope_fit={envelope}
 .csparam pelgrom_nfet_c={pelgrom_nfet} pelgrom_pfet_c={pelgrom_pfet}
 .csparam pair_area={pair_w * pair_l} load_area={load_w * load_l}
-.csparam load_ratio={load_w / im_w} node_ratio={node_load_w / im_w} slope={slope_factor}
+.csparam load_ratio={load_w / im_w} node_ratio={node_load_w / im_w}
 
 vavdd avdd 0 {vdd}
 iref avdd iref 10u
@@ -39,10 +41,13 @@ rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 rcode4 code4_drive code4 1k
 
-* the controller's sequence: enable, the 1 us settle with the first 0.3 us clamp, a trial, a 0.3 us clamp, a trial
+* the controller's sequence: enable, the 1 us settle, the first 1 us clamp, a trial, a 1 us clamp, a trial
 vrepen rep_en_sequence 0 pwl(0 0 100n 0 102n {vdd})
-vclamp rep_clamp_sequence 0 pwl(0 {vdd} {release1} {vdd} {release1 + 2n} 0 {release2 - 0.3u} 0 {release2 - 0.3u + 2n} {vdd}
+vclamp rep_clamp_sequence 0 pwl(0 {vdd} {release1} {vdd} {release1 + 2n} 0 {release2 - 1u} 0 {release2 - 1u + 2n} {vdd}
 + {release2} {vdd} {release2 + 2n} 0)
+vshort bias_short_sequence 0 pwl(0 {vdd} {release1 - 1u} {vdd} {release1 - 1u + 2n} 0)
+rshort bias_short_sequence bias_short 1k
+Cwire_bias_short bias_short 0 40f
 vrepen_hold rep_en_drive rep_en_sequence 0
 vclamp_hold rep_clamp_drive rep_clamp_sequence 0
 rrepen rep_en_drive rep_en 1k
@@ -53,16 +58,26 @@ Cwire_rep_clamp rep_clamp 0 30f
 xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xdac avdd 0 vbn vbcn code0 code1 code2 code3 code4 vtail idac
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
-xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
-xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator
+xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out bias_short comparator
+xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy bias_short comparator
 Cwire_rep_out rep_out 0 20f
+
+* one load finger and one pair finger held at the replica's voltages, for their own gm/Id
+eload_copy load_node 0 rep_ip 0 1
+xload_copy load_node load_node 0 0 sky130_fd_pr__nfet_01v8 W=31.07 L=3 ad=9.0103 as=9.0103 pd=62.72 ps=62.72
+epair_source pair_source 0 xreplica.tail_i 0 1
+epair_drain pair_drain 0 rep_in 0 1
+xpair_copy pair_drain vgate pair_source pair_source sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * injected mismatch: an input pair offset as a current, and a real part as a resistor (negative for growth)
 * the offset currents rise with the replica's tails in a transient, because a pair offset needs its tail current
+* The real part ramps in with the tails too. A negative resistor across the nodes of the replica while it is off
+* gives the starting point several solutions, and ngspice picked one far off zero in some netlists.
 ioffset_i rep_ip rep_in dc {offset_i} pwl(0 0 100n 0 300n {offset_i})
 ioffset_q rep_qp rep_qn dc {offset_q} ac 0 pwl(0 0 100n 0 300n {offset_q})
-rreal_i rep_ip rep_in {real_resistance}
-rreal_q rep_qp rep_qn {real_resistance}
+vinjection injection_ramp 0 dc 1 pwl(0 0 100n 0 300n 1)
+breal_i rep_ip rep_in i = v(rep_ip, rep_in) * v(injection_ramp) / real_resistance
+breal_q rep_qp rep_qn i = v(rep_qp, rep_qn) * v(injection_ramp) / real_resistance
 btemperature temperature 0 v=temper
 
 .control
@@ -79,6 +94,7 @@ let low_least = 1e3
 let worst_first_us = 0
 let worst_gap_us = 0
 let worst_pull = 0
+let worst_shift = 0
 let ring_hz = 0
 let ring_period = 0
 let step_max = 0
@@ -94,28 +110,32 @@ let clamped_i_i = 0
 let clamped_q_i = 0
 let clamped_i_q = 0
 let clamped_q_q = 0
-let celsius = 27
 let resistance = 1e12
 let least_i = 0
 let least_q = 0
 let largest_i = 0
 let largest_q = 0
-let end_1 = 0
-let end_2 = 0
-let pull_1 = 0
-let pull_2 = 0
+let load_gm_id = 0
+let pair_gm_id = 0
 let test = 1e-6
 let cases = 1
 let case = 1
-let release_first = 1.4e-6
+let release_first = 2.1e-6
 let release_second = 0
 let release = 0
 let stop = 0
 let negative = 0
 let unclamp = 0
-let ring_level = 0
+let trial_hz = vector(2)
+let nominal_hz = vector(2)
+let fit_start = 0
+let fit_end = 0
 
-foreach code 0 12 31
+set codes = ( 0 12 31 )
+if envelope_fit > 0
+  set codes = ( 12 )
+end
+foreach code $codes
   alterparam code = $code
   alterparam offset_i = 0
   alterparam offset_q = 0
@@ -129,7 +149,8 @@ foreach code 0 12 31
   op
   let released_i = v(rep_ip) - v(rep_in)
   let released_q = v(rep_qp) - v(rep_qn)
-  let celsius = v(temperature)
+  let load_gm_id = @m.xload_copy.msky130_fd_pr__nfet_01v8[gm] / @m.xload_copy.msky130_fd_pr__nfet_01v8[id]
+  let pair_gm_id = @m.xpair_copy.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xpair_copy.msky130_fd_pr__pfet_01v8[id])
   alter ioffset_q acmag = 1u
   ac dec 200 0.5meg 5meg
   let response = mag(v(rep_ip) - v(rep_in))
@@ -148,6 +169,32 @@ foreach code 0 12 31
   * 3 percent of margin, so the second release follows the first trial's tenth edge
   let ring_period = 1.03 / ring_hz
   let step_max = ring_period / 40
+
+  * envelope of the released I and Q rings about their released levels, fitted over the eight counted periods
+  if envelope_fit > 0
+    alterparam period = $&ring_period
+    reset
+    alter vrepen_hold dc = 0
+    alter vclamp_hold dc = 0
+    let fit_start = release_first + 2 * ring_period
+    let fit_end = fit_start + 8 * ring_period
+    let stop = fit_end + 0.1e-6
+    tran $&step_max $&stop 0 $&step_max
+    let ring_i = v(rep_ip) - v(rep_in) - released_i
+    let ring_q = v(rep_qp) - v(rep_qn) - released_q
+    let window = (time >= fit_start) * (time <= fit_end)
+
+    * the linearized plot cannot see the const plot, so the figure is printed from there
+    linearize ring_i ring_q window
+    let log_envelope = ln(sqrt(ring_i ^ 2 + ring_q ^ 2) + 1e-9)
+    let time_mean = mean(window * time) / mean(window)
+    let log_mean = mean(window * log_envelope) / mean(window)
+    let growth_rate = mean(window * (time - time_mean) * (log_envelope - log_mean)) / mean(window * (time - time_mean) ^ 2)
+    let fitted_khz = -growth_rate / (2 * 3.14159265) / 1e3
+    echo "real_khz = $&fitted_khz"
+    setplot const
+    let cases = 0
+  end
 
   if four_sigma > 0
     * offset transfers for 1 uA into each path, released and clamped
@@ -179,15 +226,15 @@ foreach code 0 12 31
     * a current through the Q pair's nodes moves the released I path by 2/gm_IM, and the loads share its gm per um
     let gm_im = 2 / sqrt(released_i_q ^ 2 + released_q_q ^ 2)
     let gm_load = gm_im * load_ratio
-    let thermal_voltage = 8.617e-5 * (celsius + 273.15)
 
-    * 4 sigma of one input pair's offset, as the half of gm_in * dVt that it moves into one node and out of the other
+    * 4 sigma of one input pair's offset, as the half of gm_in * dVt that it moves into one node and out of the
+    * other. The pair carries the node's current, so its gm is the node's load gm scaled by the two gm/Id.
     let pair_sigma = sqrt(2) * pelgrom_pfet_c / sqrt(pair_area)
-    let offset_current = 4 * pair_sigma * gm_im * node_ratio / 2
+    let offset_current = 4 * pair_sigma * gm_im * node_ratio * pair_gm_id / load_gm_id / 2
 
-    * 4 sigma of gm_RE - gm_NEG, two devices a node averaged over four nodes, at weak-inversion gm/Id
+    * 4 sigma of gm_RE - gm_NEG, two devices a node averaged over four nodes, at the loads' own gm/Id
     let load_sigma = pelgrom_nfet_c / sqrt(load_area)
-    let real_sigma = gm_load * load_sigma / (slope * thermal_voltage) / sqrt(2)
+    let real_sigma = gm_load * load_sigma * load_gm_id / sqrt(2)
     let resistance = 2 / (4 * real_sigma)
 
     * the release kick moves the I path down, so the clamp's error along +I shrinks the ring and along -I grows it
@@ -199,7 +246,6 @@ foreach code 0 12 31
       let current_i = offset_current * cos(radians)
       let current_q = offset_current * sin(radians)
       let shift_i = clamped_i - released_i + (clamped_i_i - released_i_i) * current_i + (clamped_i_q - released_i_q) * current_q
-      let shift_q = clamped_q - released_q + (clamped_q_i - released_q_i) * current_i + (clamped_q_q - released_q_q) * current_q
       if shift_i > least
         let least = shift_i
         let least_i = current_i
@@ -213,41 +259,37 @@ foreach code 0 12 31
       let angle = angle + 10
     end
     let offset_mv = 2 * offset_current / gm_im * 1e3
+    let real_khz = 4 * real_sigma / gm_im * ring_hz / 1e3
     let least_mv = least * 1e3
     let largest_mv = largest * 1e3
     let resistance_k = resistance / 1e3
-    echo code $code: 4 sigma offset $&offset_mv mV at the released nodes, real part $&resistance_k kOhm, clamp error along I $&least_mv and $&largest_mv mV
-    let cases = 2
+    echo code $code: loads at gm/Id $&load_gm_id /V, pairs at $&pair_gm_id /V, 4 sigma offset $&offset_mv mV at the released nodes, real part $&real_khz kHz ($&resistance_k kOhm), clamp error along I $&least_mv and $&largest_mv mV
+    let cases = 3
   end
 
+  * case 1 is the nominal replica, 2 the 4-sigma decay and 3 the 4-sigma growth
   let case = 1
   while case le cases
-    if four_sigma > 0
-      if case = 1
-        alterparam offset_i = $&least_i
-        alterparam offset_q = $&least_q
-        alterparam real_resistance = $&resistance
-      else
-        alterparam offset_i = $&largest_i
-        alterparam offset_q = $&largest_q
-        let negative = -resistance
-        alterparam real_resistance = $&negative
-      end
+    alterparam offset_i = 0
+    alterparam offset_q = 0
+    alterparam real_resistance = 1e12
+    if case = 2
+      alterparam offset_i = $&least_i
+      alterparam offset_q = $&least_q
+      alterparam real_resistance = $&resistance
+    end
+    if case = 3
+      alterparam offset_i = $&largest_i
+      alterparam offset_q = $&largest_q
+      let negative = -resistance
+      alterparam real_resistance = $&negative
     end
     alterparam period = $&ring_period
     reset
 
-    * the released level with the injection, where the grown ring's analog crossings are timed
-    if four_sigma > 0
-      alter vrepen_hold dc = $&supply
-      alter vclamp_hold dc = $&unclamp
-      op
-      let ring_level = v(rep_ip) - v(rep_in)
-    end
     alter vrepen_hold dc = 0
     alter vclamp_hold dc = 0
-    let release_first = 1.4e-6
-    let release_second = release_first + 11.3 * ring_period + 0.3e-6
+    let release_second = release_first + 11.3 * ring_period + 1e-6
     let stop = release_second + 10.7 * ring_period
     tran $&step_max $&stop 0 $&step_max
 
@@ -266,6 +308,7 @@ foreach code 0 12 31
       let gap_periods = 99
       let duty = 0
       let low_ns = 0
+      let counted_hz = 0
       let rises = vector(11)
       let falls = vector(11)
       let found = 0
@@ -288,7 +331,6 @@ foreach code 0 12 31
       end
 
       * the shortest single low phase between two counted rises
-      let ring_end = 0
       if found = 10
         let largest_gap = 0
         let shortest_low = 1
@@ -309,38 +351,24 @@ foreach code 0 12 31
           let k = k + 1
         end
         let trial_period = (rises[10] - rises[2]) / 8
+        let counted_hz = 1 / trial_period
         let first_us = (rises[1] - release) * 1e6
         let gap_us = largest_gap * 1e6
         let first_periods = (rises[1] - release) / trial_period
         let gap_periods = largest_gap / trial_period
         let edge_second = rises[2]
         let edge_last = rises[10]
+        let high_mean = 0
         meas tran high_mean avg v(rep_out) from=$&edge_second to=$&edge_last
         let duty = high_mean / mean(v(avdd)) * 100
         let low_ns = shortest_low * 1e9
         let trial_mhz = 1e-6 / trial_period
-        if four_sigma > 0
-          let crossings = vector(11)
-          let ring_i = v(rep_ip) - v(rep_in)
-          let k = 3
-          while k le 10
-            let crossing = -1
-            let after = rises[$&k] - 0.5 * trial_period
-            meas tran crossing when ring_i=$&ring_level rise=1 from=$&after
-            let crossings[$&k] = crossing
-            let k = k + 1
-          end
-          let ring_end = (crossings[5] - crossings[3]) / (crossings[10] - crossings[8])
-        end
         echo code $code case $&case trial $trial: ring $&trial_mhz MHz, first edge $&first_us us, largest gap $&gap_us us, duty $&duty %, shortest low $&low_ns ns
       else
         echo code $code case $&case trial $trial: $&found rising edges of ten
       end
-      if $trial = 1
-        let end_1 = ring_end
-      else
-        let end_2 = ring_end
-      end
+      let index = $trial - 1
+      let trial_hz[$&index] = counted_hz
 
       if first_periods > worst_first
         let worst_first = first_periods
@@ -365,39 +393,53 @@ foreach code 0 12 31
       end
     end
 
-    * pull: the ring's own last two periods in each trial against the two after the skipped ones, worst of the grown ring
-    if four_sigma > 0
-      let pull_1 = 99
-      let pull_2 = 99
-      if end_1 > 0
-        let pull_1 = 100 * (end_1 - 1)
-      end
-      if end_2 > 0
-        let pull_2 = 100 * (end_2 - 1)
-      end
-      echo code $code case $&case: pull at the end of each trial $&pull_1 % and $&pull_2 %
-      if case = 2
-        if abs(pull_1) > abs(worst_pull)
-          let worst_pull = pull_1
+    * the nominal replica's second trial against its first, and each injected case against the nominal, on the
+    * counted rises of rep_out as the controller counts them
+    if case = 1
+      let shift = 99
+      if trial_hz[0] > 0
+        if trial_hz[1] > 0
+          let shift = 100 * (trial_hz[1] / trial_hz[0] - 1)
         end
-        if abs(pull_2) > abs(worst_pull)
-          let worst_pull = pull_2
+      end
+      echo code $code: second trial against the first $&shift %
+      if abs(shift) > abs(worst_shift)
+        let worst_shift = shift
+      end
+      let nominal_hz[0] = trial_hz[0]
+      let nominal_hz[1] = trial_hz[1]
+    else
+      let index = 0
+      while index < 2
+        let pull = 99
+        if trial_hz[$&index] > 0
+          if nominal_hz[$&index] > 0
+            let pull = 100 * (trial_hz[$&index] / nominal_hz[$&index] - 1)
+          end
         end
+        echo code $code case $&case: counted ring against the nominal replica's $&pull %
+        if abs(pull) > abs(worst_pull)
+          let worst_pull = pull
+        end
+        let index = index + 1
       end
     end
     let case = case + 1
   end
 end
 
-echo "first_edge_periods = $&worst_first"
-echo "largest_gap_periods = $&worst_gap"
-echo "first_edge_us = $&worst_first_us"
-echo "largest_gap_us = $&worst_gap_us"
-echo "duty_min_pct = $&duty_low"
-echo "duty_max_pct = $&duty_high"
-echo "low_min_ns = $&low_least"
-if four_sigma > 0
-  echo "pull_pct = $&worst_pull"
+if envelope_fit = 0
+  echo "first_edge_periods = $&worst_first"
+  echo "largest_gap_periods = $&worst_gap"
+  echo "first_edge_us = $&worst_first_us"
+  echo "largest_gap_us = $&worst_gap_us"
+  echo "duty_min_pct = $&duty_low"
+  echo "duty_max_pct = $&duty_high"
+  echo "low_min_ns = $&low_least"
+  echo "trial_shift_pct = $&worst_shift"
+  if four_sigma > 0
+    echo "pull_pct = $&worst_pull"
+  end
 end
 .endc
 .end
