@@ -20,11 +20,11 @@ bcode4 code4_drive 0 v=v(bit4)*v(avdd)
 vavdd avdd 0 {vdd}
 iref avdd iref 10u
 
-* the other controller outputs and en, with the settled ring's release at 300 ns
+* the other controller outputs and en, with the settled ring's release at 1 us
 ven en_drive 0 pwl(0 {vdd} 1 {vdd})
 vrepen rep_en_drive 0 pwl(0 {vdd} 1 {vdd})
 vshort bias_short_drive 0 pwl(0 0 1 0)
-vclamp rep_clamp_drive 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+vclamp rep_clamp_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 
 * drive of about a buf_2
 ren en_drive en 1k

@@ -18,7 +18,7 @@ from .ngspice import SimulationError, open_session
 ROOT = Path(__file__).resolve().parent.parent
 CENTRE_HZ = 2e6
 SWEEP = "dec 200 0.5meg 5meg"
-TRIAL_STOPS_S = (6.5e-6, 12.0e-6)
+TRIAL_STOPS_S = (7.2e-6, 12.7e-6)
 TRIAL_STEP_S = 2e-9
 REPLICA_UNITS, LOW_UNITS, HIGH_UNITS = 17, 14, 20
 
@@ -149,7 +149,7 @@ class Sequence:
     OUTPUT_DELAY_S = 0.35e-9
     OUTPUT_RISE_S = 0.12e-9
     SETTLE_CLOCKS = 16
-    CLAMP_CLOCKS = 5
+    CLAMP_CLOCKS = 16
     LAST_S = 45e-6
     CHECKS = 4000
 
@@ -231,7 +231,7 @@ class Sequence:
         return found[found > release]
 
     def count(self, code):
-        """One trial at code: the code on the controller's edge, the clamp for five clocks, release and count."""
+        """One trial at code: the code on the controller's edge, the clamp for CLAMP_CLOCKS, release and count."""
         for bit in range(trim.BITS):
             self.drive(f"vstep{bit}", self.action, float(code >> bit & 1))
         self.drive("vshort" if self.first else "vclamp", self.action, 0.0 if self.first else self.supply)

@@ -14,7 +14,7 @@ module ragtune_ctrl (
 
     localparam logic [4:0] CODE_NOMINAL  = 5'd12;
     localparam logic [5:0] SETTLE_CLOCKS = 6'd16;
-    localparam logic [5:0] CLAMP_CLOCKS  = 6'd5;
+    localparam logic [5:0] CLAMP_CLOCKS  = 6'd16;
     localparam logic [8:0] TARGET        = 9'd128;
     localparam logic [8:0] COUNT_SLOW    = 9'd511;
     localparam logic [3:0] LAST_EDGE     = 4'd10;

@@ -3,7 +3,7 @@
 module ragtune_ctrl_tb;
 
     localparam real CLOCK_HALF = 31.25;
-    localparam real LIMIT_NS   = 40000.0;
+    localparam real LIMIT_NS   = 38000.0;
     localparam real WAIT_NS    = 60000.0;
     localparam real GLITCH_NS  = 20.0;
     localparam int  CODES      = 32;
