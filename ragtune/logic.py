@@ -123,7 +123,7 @@ def cases(periods_ns):
         scaled.append(("running", f"sweep_{answer}", answer_scale(counts, answer)))
     for answer in GLITCH_ANSWERS:
         scaled.append(("glitchy", f"glitchy_{answer}", answer_scale(counts, answer)))
-    for kind in ("en_dropped", "reset_mid_count"):
+    for kind in ("late", "en_dropped", "reset_mid_count"):
         scaled.append((kind, kind, 1.0))
 
     rows = [(kind, name, scale, [period * scale for period in periods_ns]) for kind, name, scale in scaled]

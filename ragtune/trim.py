@@ -12,6 +12,7 @@ SATURATED = 511
 GAP_S = 40 / CLOCK_HZ
 BITS = 5
 NOMINAL = 12
+RESTARTS = 3
 
 
 def count(edges, release_s):
@@ -31,8 +32,32 @@ def count(edges, release_s):
     return min(SATURATED, tick(edges[SKIPPED + COUNTED - 1]) - tick(edges[SKIPPED - 1]))
 
 
-def search(measure):
-    """Successive approximation on the DAC code. measure(code) returns a count; returns (code, counts)."""
+class Restart(Exception):
+    pass
+
+
+def search(measure, dead=lambda: False):
+    """Successive approximation on the DAC code. measure(code) returns a count; returns (code, counts).
+
+    dead() tells whether the trial just measured ended without an edge within GAP_S. Such a trial starts the
+    search again from its first trial, at most RESTARTS times, and counts are those of the last search.
+    """
+    restarts = RESTARTS
+
+    def trial(code):
+        value = measure(code)
+        if restarts and dead():
+            raise Restart
+        return value
+
+    while True:
+        try:
+            return _search(trial)
+        except Restart:
+            restarts -= 1
+
+
+def _search(measure):
     counts = {}
     code = 0
     for bit in reversed(range(BITS)):
@@ -74,6 +99,24 @@ def _walk(edges, release_s):
             second = tick
         reset = tick
     return None, min(reset + round(GAP_S / TICK_S), math.inf if second is None else second + SATURATED + 1)
+
+
+def no_edge(edges, release_s):
+    """Whether the trial ends on GAP_S without an edge, rather than on its last edge or on a full count."""
+    edges = sorted(edge for edge in edges if edge > release_s)
+    reset, second = 0, None
+    for number, edge in enumerate(edges[:SKIPPED + COUNTED], 1):
+        gap = reset + round(GAP_S / TICK_S)
+        full = math.inf if second is None else second + SATURATED + 1
+        tick = seen(edge, release_s)
+        if tick > min(gap, full):
+            return gap <= full
+        if number == SKIPPED + COUNTED:
+            return False
+        if number == SKIPPED:
+            second = tick
+        reset = tick
+    return reset + round(GAP_S / TICK_S) <= (math.inf if second is None else second + SATURATED + 1)
 
 
 def deadline(edges, release_s):

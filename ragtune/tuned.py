@@ -162,6 +162,7 @@ class Sequence:
         self.started = False
         self.now = 0.0
         self.trials = []
+        self.dead = False
 
     def posedge(self, time):
         """The first rising clock edge at or after time."""
@@ -259,6 +260,7 @@ class Sequence:
         if self.action <= self.now:
             raise SimulationError(f"the trial at code {code} ended at {self.action:g} s, before the check at {self.now:g} s")
         value = trim.count(edges, release)
+        self.dead = trim.no_edge(edges, release)
         self.trials.append((code, value, release))
         print(f"trial {len(self.trials)} at code {code}: release {release * 1e6:.4f} us, count {value}", file=sys.stderr)
         return value
@@ -279,7 +281,7 @@ def search(session, supply):
     """The controller's trim search from en; returns (code, counts)."""
     sequence = Sequence(session, supply)
     sequence.start()
-    found = trim.search(sequence.count)
+    found = trim.search(sequence.count, lambda: sequence.dead)
     sequence.finish()
     return found
 

@@ -23,6 +23,11 @@ module ragtune_ctrl (
     // That is 2.2 periods at 0.9 MHz, and keeps a dead replica at about 16 us in all.
     localparam logic [5:0] GAP_CLOCKS = 6'd40;
 
+    // A trial with no edge within GAP_CLOCKS restarts the search from its first trial, at most RESTARTS
+    // times, so trials released while the supply and bias still ramp are not read as slow. bias_short stays
+    // low, because a pulse would leave vgate recovering for about 8 us under the next trials.
+    localparam logic [1:0] RESTARTS = 2'd3;
+
     // A rising edge only counts after three low samples (94 ns), which rejects
     // comparator chatter and still passes the 150 ns low phase at 3.3 MHz.
     localparam logic [1:0] LOW_SAMPLES = 2'd3;
@@ -117,12 +122,14 @@ module ragtune_ctrl (
     logic [8:0] kept_count;
     logic [8:0] cleared_count;
     logic       cleared_valid;
+    logic [1:0] restarts_left;
 
     // end of a trial
     logic [8:0] count_step;
     logic [9:0] count_final;
     logic [8:0] count_capped;
     logic       trial_end;
+    logic       no_edge;
     logic [8:0] measured;
     logic       slow;
     logic [4:0] result_next;
@@ -135,12 +142,14 @@ module ragtune_ctrl (
         count_step = (count >= COUNT_SLOW - 9'd1) ? COUNT_SLOW : count + 9'd2;
 
         trial_end = 1'b0;
+        no_edge   = 1'b0;
         measured  = COUNT_SLOW;
         if (rise && edges == LAST_EDGE - 4'd1) begin
             trial_end = 1'b1;
             measured  = count_capped;
         end else if (!rise && timer == GAP_CLOCKS - 6'd1) begin
             trial_end = 1'b1;
+            no_edge   = 1'b1;
         end else if (edges >= 4'd2 && count == COUNT_SLOW) begin
             trial_end = 1'b1;
         end
@@ -162,6 +171,7 @@ module ragtune_ctrl (
         kept_count    <= 9'd0;
         cleared_count <= 9'd0;
         cleared_valid <= 1'b0;
+        restarts_left <= RESTARTS;
         code          <= CODE_NOMINAL;
         rep_en        <= 1'b0;
         rep_clamp     <= 1'b1;
@@ -220,7 +230,17 @@ module ragtune_ctrl (
                     if (trial_end) begin
                         rep_clamp <= 1'b1;
                         timer     <= 6'd0;
-                        if (extra_trial) begin
+                        if (no_edge && restarts_left != 2'd0) begin
+                            restarts_left <= restarts_left - 2'd1;
+                            result        <= 5'd0;
+                            extra_trial   <= 1'b0;
+                            kept_count    <= 9'd0;
+                            cleared_count <= 9'd0;
+                            cleared_valid <= 1'b0;
+                            trial         <= 5'b10000;
+                            code          <= 5'b10000;
+                            state         <= CLAMP;
+                        end else if (extra_trial) begin
                             kept_count <= measured;
                             state      <= FINISH;
                         end else begin

@@ -99,3 +99,44 @@ def test_trial_of_a_slow_ring_ends_on_a_full_count():
     edges = [release + 0.1e-6 + period * 2.2e-6 for period in range(12)]
     assert trim.trial_end(edges, release, edges[-1]) == trim.seen(edges[1], release) + trim.SATURATED + 1
     assert trim.count(edges, release) == trim.SATURATED
+
+
+def test_a_trial_without_edges_restarts_the_search_a_bounded_number_of_times():
+    tried = []
+    dead_trials = [True, True, False]
+
+    def measure(code):
+        tried.append(code)
+        return trim.SATURATED if dead_trials[0] else replica_counts(7)(code)
+
+    def dead():
+        return dead_trials.pop(0) if len(dead_trials) > 1 else False
+
+    code, counts = trim.search(measure, dead)
+    assert code == 7
+    assert tried[:3] == [16, 16, 16]
+    assert counts[16] < trim.TARGET
+
+
+def test_a_dead_replica_ends_on_code_31_after_its_restarts():
+    tried = []
+
+    def measure(code):
+        tried.append(code)
+        return trim.SATURATED
+
+    code, _ = trim.search(measure, lambda: True)
+    assert code == 31
+    assert tried == [16] * (trim.RESTARTS + 1) + [24, 28, 30, 31]
+
+
+def test_no_edge_tells_the_gap_from_a_full_count_and_the_last_edge():
+    release = 0.3e-6
+    assert trim.no_edge([], release)
+    assert trim.no_edge([release + 0.1e-6], release)
+    ringing = [release + 0.1e-6 + period * 0.5e-6 for period in range(12)]
+    assert not trim.no_edge(ringing, release)
+    slow = [release + 0.1e-6 + period * 2.2e-6 for period in range(12)]
+    assert not trim.no_edge(slow, release)
+    stopped = ringing[:5] + [release + 20e-6]
+    assert trim.no_edge(stopped, release)

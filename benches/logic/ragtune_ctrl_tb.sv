@@ -6,6 +6,8 @@ module ragtune_ctrl_tb;
     localparam real LIMIT_NS   = 38000.0;
     localparam real WAIT_NS    = 60000.0;
     localparam real GLITCH_NS  = 20.0;
+    localparam real RESTART_NS = 3500.0;
+    localparam int  LATE_RELEASES = 3;
     localparam int  CODES      = 32;
 
     localparam int RUNNING    = 0;
@@ -29,6 +31,8 @@ module ragtune_ctrl_tb;
     int      count_greatest [0:CODES-1];
     real     scale = 1.0;
     int      mode = RUNNING;
+    int      dead_releases = 0;
+    int      releases = 0;
     real     start_phase = 0.25;
     int      failures = 0;
     int      cases = 0;
@@ -70,9 +74,14 @@ module ragtune_ctrl_tb;
         forever begin
             rep_model = 1'b0;
             wait (rep_en === 1'b1 && rep_clamp === 1'b0);
+            releases++;
             begin : ring
                 real half;
                 half = half_period(code);
+
+                // no ring at all while the supply would still ramp
+                if (releases <= dead_releases)
+                    wait (rep_clamp !== 1'b0 || rep_en !== 1'b1);
                 #(start_phase * 2.0 * half);
 
                 // the first period after release runs long while the ring builds up
@@ -140,7 +149,11 @@ module ragtune_ctrl_tb;
 
     // trial record
     always @(posedge clk) begin
-        if (rst_n === 1'b1 && dut.state == 3'd3 && dut.trial_end) begin
+        if (rst_n === 1'b1 && dut.state == 3'd3 && dut.trial_end && releases <= dead_releases) begin
+            if (checking && !dut.no_edge)
+                fail($sformatf("trial %0d at code %0d without a ring ended with count %0d", releases, code,
+                               dut.measured));
+        end else if (rst_n === 1'b1 && dut.state == 3'd3 && dut.trial_end) begin
             seen_count[code] = dut.measured;
             if (checking && (dut.measured < count_least[code] || dut.measured > count_greatest[code]))
                 fail($sformatf("trial at code %0d counted %0d, the rule allows %0d to %0d", code, dut.measured,
@@ -176,6 +189,7 @@ module ragtune_ctrl_tb;
     task automatic start_enable();
         foreach (seen_count[setting])
             seen_count[setting] = -1;
+        releases = 0;
         repeat (4) @(posedge clk);
         #(11.0) en = 1'b1;
         en_rise = $realtime;
@@ -190,7 +204,8 @@ module ragtune_ctrl_tb;
         if (done !== 1'b1) begin
             fail($sformatf("%s: no done after %0.1f us", name, WAIT_NS / 1000.0));
         end else begin
-            if (took > LIMIT_NS)
+            // each restart may add one clamp and one gap without an edge
+            if (took > LIMIT_NS + dead_releases * RESTART_NS)
                 fail($sformatf("%s: done after %0.2f us", name, took / 1000.0));
             check_measured(name);
             if (code < least || code > greatest)
@@ -269,6 +284,7 @@ module ragtune_ctrl_tb;
                 if ($fscanf(file, "%d %d", count_least[setting], count_greatest[setting]) != 2)
                     $fatal(1, "%s: no count range for code %0d in case %0s", path, setting, name);
             mode = RUNNING;
+            dead_releases = 0;
             start_phase = 0.05 + 0.9 * ((cases * 7) % 16) / 16.0;
             case (kind)
                 "running": begin
@@ -277,6 +293,11 @@ module ragtune_ctrl_tb;
                 end
                 "glitchy": begin
                     mode = GLITCHY;
+                    start_enable();
+                    finish_case(name, least, greatest);
+                end
+                "late": begin
+                    dead_releases = LATE_RELEASES;
                     start_enable();
                     finish_case(name, least, greatest);
                 end
