@@ -24,6 +24,8 @@ IMAGE_WINDOW_S = (56e-6, 58e-6)
 QUADRATURE_DEG = 2.0
 BALANCE = 0.02
 SPAN_HZ = (0.5e6, 5e6)
+# the supply-ramp copy drops en here for its second calibration
+RAMP_SECOND_EN_S = 58.0e-6
 
 
 def read_wrdata(path):
@@ -171,6 +173,26 @@ def trials(time, clamp, replica, bits):
     return found
 
 
+def last_search(found):
+    """The trials of the last search. Every search starts at code 16, and no later trial of a search uses it."""
+    starts = [index for index, (code, _) in enumerate(found) if code == 1 << (trim.BITS - 1)]
+    if not starts:
+        raise measure.MeasurementError("no trial at code 16 starts a search")
+    return found[starts[-1]:]
+
+
+def code_at(time, bits, when):
+    """The DAC code that the controller drives at a time, from the levels of its code bits."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise measure.MeasurementError(f"{when:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    at = min(int(np.searchsorted(time, when)), time.size - 1)
+    supply = max(float(np.max(level)) for level in bits)
+    if supply <= 0:
+        raise measure.MeasurementError("no code bit is ever high")
+    return sum(1 << bit for bit, level in enumerate(bits) if level[at] > supply / 2)
+
+
 def rule_code(found):
     """The code that the calibration rule gives for these counts.
 
@@ -191,8 +213,43 @@ def rule_code(found):
     return trim.search(estimate)[0]
 
 
-def main():
+def supply_ramp(folder):
+    """Figures of the supply-ramp copy: probes after the calibration from the ramp, then the code of the second
+    calibration from en at a stable supply."""
+    time, (output, source, output_q, source_q) = read_wrdata(folder / "tone.data")
+    centre, rejection = response(time, output, source, output_q, source_q)
+    print(f"centre_mhz = {centre / 1e6:.5f}")
+    print(f"image_rejection_db = {rejection:.4f}")
+    time, (clamp, replica, _, *bits) = read_wrdata(folder / "trials.data")
+    first = time < RAMP_SECOND_EN_S
+    found = trials(time[first], clamp[first], replica[first], [level[first] for level in bits])
+    for code, value in found:
+        print(f"trial at code {code}: count {value}")
+    restarts = len(found) - len(last_search(found))
+    code = code_at(time, bits, RAMP_SECOND_EN_S - 0.1e-6)
+    stable = code_at(time, bits, time[-1])
+    expected = rule_code(last_search(found))
+    print(f"restarts = {restarts}")
+    print(f"code = {code}")
+    print(f"stable_code = {stable}")
+    print(f"code_shift = {abs(code - stable)}")
+    print(f"rule_code = {expected}")
+    print(f"code_error = {abs(code - expected)}")
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if arguments == ["--supply-ramp"]:
+        try:
+            supply_ramp(folder)
+        except (measure.MeasurementError, ValueError, np.linalg.LinAlgError) as error:
+            print(f"error: {error}")
+            sys.exit(1)
+        return
+    if arguments:
+        print(f"error: unknown arguments {arguments}")
+        sys.exit(1)
     try:
         time, (output, source, output_q, source_q) = read_wrdata(folder / "tone.data")
         print(f"tone_gain_db = {tone_gain_db(time, output, source):.4f}")
@@ -204,7 +261,7 @@ def main():
         for code, value in found:
             print(f"trial at code {code}: count {value}")
         final = sum(1 << bit for bit, level in enumerate(bits) if level[-1] > float(np.max(clamp)) / 2)
-        expected = rule_code(found)
+        expected = rule_code(last_search(found))
         print(f"rule_code = {expected}")
         print(f"code_error = {abs(final - expected)}")
     except (measure.MeasurementError, ValueError, np.linalg.LinAlgError) as error:

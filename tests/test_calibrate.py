@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ragtune import calibrate, ideal, measure
+from ragtune import calibrate, ideal, measure, trim
 
 
 def write(path, time, *columns):
@@ -191,3 +191,25 @@ def test_equal_times_inside_the_window_fail():
     tone = np.sin(2 * math.pi * 2e6 * time)
     with pytest.raises(measure.MeasurementError):
         calibrate.tone_gain_db(time, tone, tone)
+
+
+def test_rule_code_reads_the_last_search_after_a_restart():
+    def counts(code):
+        return round(128 * ((18 + 12) / (18 + code)) ** 0.9)
+
+    found = [(16, trim.SATURATED), (16, trim.SATURATED)] + [(code, counts(code)) for code in (16, 8, 12, 14, 13)]
+    assert calibrate.last_search(found) == found[2:]
+    assert calibrate.rule_code(calibrate.last_search(found)) == 12
+    with pytest.raises(measure.MeasurementError):
+        calibrate.last_search([(8, 130), (12, 120)])
+
+
+def test_code_at_reads_the_bits_at_a_time():
+    time = np.linspace(0, 10e-6, 101)
+    bits = [np.where(time < 5e-6, 1.8 * bit, 1.8 * other) for bit, other in zip((1, 0, 1, 0, 0), (0, 1, 0, 0, 1))]
+    assert calibrate.code_at(time, bits, 2e-6) == 5
+    assert calibrate.code_at(time, bits, 9e-6) == 18
+    with pytest.raises(measure.MeasurementError):
+        calibrate.code_at(time, bits, 11e-6)
+    with pytest.raises(measure.MeasurementError):
+        calibrate.code_at(time, [np.zeros_like(time)] * 5, 2e-6)
