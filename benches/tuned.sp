@@ -78,3 +78,9 @@ rtrim2 rep_trim2_drive rep_trim2 1k
 Cwire_rep_trim0 rep_trim0 0 30f
 Cwire_rep_trim1 rep_trim1 0 30f
 Cwire_rep_trim2 rep_trim2 0 30f
+
+* The settled ring: a current into the replica's Q nodes for its AC pole, and resistors across both node pairs
+* that take its real part out. They reach into xdut by the flattened names of its nodes.
+isettle xdut.rep_qp xdut.rep_qn dc 0 ac 0
+rsettle_i xdut.rep_ip xdut.rep_in 1e12
+rsettle_q xdut.rep_qp xdut.rep_qn 1e12

@@ -144,6 +144,38 @@ def complex_pole(frequency, response, span=0.5e6):
     return complex(-a / b)
 
 
+def ring_pole(frequency, response):
+    """The upper pole in Hz of (b1 s + b0)/(s^2 + a1 s + a0), s = j f, fitted to a real ring's response.
+
+    The real part is positive for a ring that grows. A narrow sweep around the peak keeps other poles out.
+    """
+    frequency = _frequencies(frequency)
+    (response,) = _transfers(frequency, response)
+    if np.any(response == 0):
+        raise MeasurementError("a response is exactly zero")
+    s = 1j * frequency
+    # H s^2 = b1 s + b0 - a1 s H - a0 H is linear in the four unknowns
+    matrix = np.column_stack([s, np.ones_like(s), -s * response, -response])
+    stacked = np.vstack([matrix.real, matrix.imag])
+    target = np.concatenate([(response * s ** 2).real, (response * s ** 2).imag])
+    (b1, b0, a1, a0), *_ = np.linalg.lstsq(stacked, target, rcond=None)
+    poles = np.roots([1, a1, a0])
+    upper = poles[np.argmax(poles.imag)]
+    if not upper.imag > 0 or not np.all(np.isfinite(poles)):
+        raise MeasurementError(f"the fit found no ringing pole ({poles} Hz)")
+    if not frequency[0] <= upper.imag <= frequency[-1]:
+        raise MeasurementError(f"the fitted ring at {upper.imag:g} Hz lies outside the sweep")
+    return complex(upper)
+
+
+def pull_pct(measured_hz, settled_hz):
+    """How far a measured ring frequency lies from the settled ring's, in percent."""
+    values = np.array([measured_hz, settled_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError(f"ring frequencies {measured_hz!r} and {settled_hz!r} are not both positive")
+    return (measured_hz / settled_hz - 1) * 100
+
+
 def rising_edges(time, signal, threshold):
     """Times where the signal crosses the threshold upwards, interpolated."""
     time = np.asarray(time, dtype=float)

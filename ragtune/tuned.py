@@ -21,6 +21,11 @@ SWEEP = "dec 200 0.5meg 5meg"
 TRIAL_STOPS_S = (7.2e-6, 12.7e-6)
 TRIAL_STEP_S = 2e-9
 REPLICA_UNITS, LOW_UNITS, HIGH_UNITS = 17, 14, 20
+# AC sweep around the counted ring for the replica's pole, and the resistor that measures its real part's slope
+POLE_SPAN = 0.06
+POLE_POINTS = 301
+SLOPE_OHMS = 2e6
+OPEN_OHMS = 1e12
 
 OUTPUT = "v(out_ip)-v(out_in)"
 OUTPUT_Q = "v(out_qp)-v(out_qn)"
@@ -70,7 +75,59 @@ class Bench:
         for bit in range(trim.BITS):
             self.session.command(f"alter vbit{bit} dc = {code >> bit & 1}")
 
-    def ring(self, code):
+    def replica_pole(self, code, centre_hz):
+        """The released replica's upper pole in Hz at this code, from an AC run around centre_hz."""
+        self.set_code(code)
+        start, stop = centre_hz * (1 - POLE_SPAN), centre_hz * (1 + POLE_SPAN)
+        before = self.session.plot()
+        self.session.command(f"ac lin {POLE_POINTS} {start:g} {stop:g}")
+        if self.session.plot() == before:
+            raise SimulationError(f"the replica's AC run at code {code} made no new plot")
+        frequency = self.session.vector("frequency").real
+        self.session.command("let replica_i = v(xdut.rep_ip) - v(xdut.rep_in)")
+        response = self.session.vector("replica_i")
+        self.session.command("destroy")
+        try:
+            return measure.ring_pole(frequency, response)
+        except measure.MeasurementError as error:
+            raise SimulationError(f"no replica pole at code {code}: {error}") from error
+
+    def settled_ring(self, code, centre_hz, supply):
+        """Frequency of rep_out over a trial's counted periods at this code, with the replica's real part taken
+        out by resistors across its nodes, so that the ring keeps the amplitude of the release kick.
+
+        Returns (frequency, AC pole before, AC pole with the resistors)."""
+        for source in ("vip", "vin", "vqp", "vqn"):
+            self.session.command(f"alter {source} acmag = 0")
+        self.session.command("alter isettle acmag = 1u")
+        # released for the AC runs
+        self.session.command(f"alter @vclamp[pwl] = [ 0 0 1 0 ]")
+        pole = self.replica_pole(code, centre_hz)
+        self.set_resistance(SLOPE_OHMS)
+        loaded = self.replica_pole(code, centre_hz)
+        slope = (loaded.real - pole.real) * SLOPE_OHMS
+        if not slope < 0:
+            raise SimulationError(f"a resistor across the replica moved its real part by {loaded.real - pole.real:g} Hz")
+        resistance = slope / -pole.real if pole.real else OPEN_OHMS
+        self.set_resistance(resistance)
+        settled = self.replica_pole(code, centre_hz)
+        self.session.command("alter isettle acmag = 0")
+        self.session.command(f"alter @vclamp[pwl] = [ 0 {supply:g} {trim.CLAMP_S:g} {supply:g} {trim.CLAMP_S + 2e-9:g} 0 ]")
+        edges = self.ring(code, store=False)
+        self.set_resistance(OPEN_OHMS)
+        try:
+            frequency = measure.ring_frequency(edges, trim.CLAMP_S, trim.SKIPPED, trim.COUNTED)
+        except measure.MeasurementError as error:
+            raise SimulationError(f"the settled ring gave no full count at code {code}: {error}") from error
+        print(f"settled ring at code {code}: real part {pole.real / 1e3:+.2f} kHz, {resistance / 1e6:+.3f} MOhm across "
+              f"each node pair leaves {settled.real / 1e3:+.2f} kHz, ring {frequency / 1e6:.5f} MHz", file=sys.stderr)
+        return frequency, pole, settled
+
+    def set_resistance(self, ohms):
+        for name in ("rsettle_i", "rsettle_q"):
+            self.session.command(f"alter {name} = {ohms:.9g}")
+
+    def ring(self, code, store=True):
         """Rising edges of rep_out after the clamp release at this code."""
         self.set_code(code)
         for stop in TRIAL_STOPS_S:
@@ -85,7 +142,8 @@ class Bench:
             last = max([trim.CLAMP_S, *edges])
             if len(edges[edges > trim.CLAMP_S]) >= trim.SKIPPED + trim.COUNTED or stop - last > trim.GAP_S:
                 break
-        self.rings[code] = edges
+        if store:
+            self.rings[code] = edges
         return edges
 
     def count(self, code):
@@ -283,7 +341,7 @@ class Sequence:
         self.trim(code, edges, release)
         for bit in range(trim.TRIM_BITS):
             self.drive(f"vtrim{bit}", self.action, self.supply * (self.word >> bit & 1))
-        self.trials.append((code, value, release))
+        self.trials.append((code, value, release, edges))
         print(f"trial {len(self.trials)} at code {code}: release {release * 1e6:.4f} us, count {value}, trim word {self.word:03b}",
               file=sys.stderr)
         return value
@@ -304,13 +362,20 @@ class Sequence:
 
 
 def search(session, supply):
-    """The controller's trim search from en; returns (code, counts)."""
+    """The controller's trim search from en; returns (code, counts, rep_out frequency of the last trial at the code)."""
     sequence = Sequence(session, supply)
     sequence.start()
-    found = trim.search(sequence.count, lambda: sequence.dead)
+    code, counts = trim.search(sequence.count, lambda: sequence.dead)
     sequence.finish()
     print(f"rep_trim_word = {sequence.word}")
-    return found
+    at_code = [(release, edges) for trial, _, release, edges in sequence.trials if trial == code]
+    if not at_code:
+        raise SimulationError(f"the search never tried its own code {code}")
+    try:
+        counted = measure.ring_frequency(at_code[-1][1], at_code[-1][0], trim.SKIPPED, trim.COUNTED)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"the last trial at code {code} gave no full count: {error}") from error
+    return code, counts, counted
 
 
 def ring_at(bench, code):
@@ -353,7 +418,8 @@ def figures(folder, header, netlist):
 
     if "SIGNOFF_VDD" not in os.environ:
         raise SimulationError("SIGNOFF_VDD is not set, so the controller's levels are unknown")
-    code, counts = search(session, float(os.environ["SIGNOFF_VDD"]))
+    supply = float(os.environ["SIGNOFF_VDD"])
+    code, counts, counted = search(session, supply)
     found["code"] = code
     # how many counts each decision lies from going the other way
     for trial, value in counts.items():
@@ -364,6 +430,13 @@ def figures(folder, header, netlist):
         balance = (counts[slow] - trim.TARGET) - (trim.TARGET - counts[slow + 1])
         print(f"codes {slow} and {slow + 1}: balance {balance}, {balance + 1 if balance >= 0 else -balance} from the other code", file=sys.stderr)
     rings = {other: ring_at(bench, other) for other in (code, 0, trim.NOMINAL, 31)}
+
+    # the count's own ring against one that keeps its start amplitude, both on rep_out's interpolated edges
+    settled, pole, _ = bench.settled_ring(code, counted, supply)
+    found["trial_ring_mhz"] = counted / 1e6
+    found["settled_ring_mhz"] = settled / 1e6
+    found["replica_real_khz"] = pole.real / 1e3
+    found["count_pull_pct"] = measure.pull_pct(counted, settled)
 
     session.command("save all")
     frequency, out_i, out_q, mid_i, mid_q, q_from_i, q_from_q = bench.response(code)

@@ -182,3 +182,62 @@ def test_worst_signed_keeps_the_sign_in_either_order():
 def test_worst_signed_of_garbled_values_raises(values):
     with pytest.raises((measure.MeasurementError, ValueError)):
         measure.worst_signed(values)
+
+
+def ring_response(frequency, pole, extra_hz=None):
+    """Response of a real second-order ring with poles at pole and its conjugate, optionally with a far real pole."""
+    s = 1j * np.asarray(frequency)
+    response = 3e4 * (s + 0.2e6) / ((s - pole) * (s - np.conj(pole)))
+    if extra_hz:
+        response = response / (1 + s / extra_hz)
+    return response
+
+
+@pytest.mark.parametrize("pole", [-5e3 + 2.0e6j, 9e3 + 1.9e6j, -30e3 + 1.0e6j])
+def test_ring_pole_reads_a_known_ring(pole):
+    frequency = np.linspace(0.94, 1.06, 301) * pole.imag
+    fitted = measure.ring_pole(frequency, ring_response(frequency, pole))
+    assert fitted.imag == pytest.approx(pole.imag, rel=1e-6)
+    assert fitted.real == pytest.approx(pole.real, abs=10)
+
+
+def test_ring_pole_keeps_the_sign_of_growth_and_decay():
+    frequency = np.linspace(1.88e6, 2.12e6, 301)
+    assert measure.ring_pole(frequency, ring_response(frequency, 10e3 + 2e6j)).real > 0
+    assert measure.ring_pole(frequency, ring_response(frequency, -10e3 + 2e6j)).real < 0
+
+
+def test_ring_pole_beside_a_far_pole():
+    frequency = np.linspace(1.88e6, 2.12e6, 301)
+    fitted = measure.ring_pole(frequency, ring_response(frequency, -4e3 + 2e6j, extra_hz=60e6))
+    assert fitted.imag == pytest.approx(2e6, rel=2e-4)
+    assert fitted.real == pytest.approx(-4e3, abs=1e3)
+
+
+@pytest.mark.parametrize("broken", ["zero", "nan", "short"])
+def test_ring_pole_of_a_garbled_sweep_raises(broken):
+    frequency = np.linspace(1.88e6, 2.12e6, 301)
+    response = ring_response(frequency, -4e3 + 2e6j)
+    if broken == "zero":
+        response[10] = 0
+    elif broken == "nan":
+        response[10] = np.nan
+    else:
+        frequency, response = frequency[:2], response[:2]
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_pole(frequency, response)
+
+
+def test_ring_pole_outside_the_sweep_raises():
+    frequency = np.linspace(1.88e6, 2.12e6, 301)
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_pole(frequency, ring_response(frequency, -4e3 + 3e6j))
+
+
+def test_pull_reads_a_slow_ring_as_negative_in_either_order():
+    assert measure.pull_pct(1.99e6, 2.0e6) == pytest.approx(-0.5)
+    assert measure.pull_pct(2.0e6, 1.99e6) == pytest.approx(0.5025, abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        measure.pull_pct(2e6, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.pull_pct(float("nan"), 2e6)
