@@ -164,7 +164,7 @@ approximation trials from the MSB.
      - 1 us (16 clocks)
    * - each trial: replica held damped at its own offset (rep_clamp asserted), then kicked by a fixed charge as
        rep_clamp falls
-     - 0.31 us (5 clocks)
+     - 1.0 us (16 clocks), so the previous trial's ring has settled
    * - each trial: release, skip two rising edges of rep_out, count eight periods
      - about 5 us at 2 MHz
    * - done asserted, rep_en deasserted
@@ -187,7 +187,9 @@ keeps its bit while the replica is still slower than that target.
    * - code 31 still slow
      - the code saturates at 31
    * - no rising edge for 2.5 us
-     - the trial ends as slow, so a dead replica still finishes
+     - the search starts again from code 16 with bias_short left low, at most three times, so trials released
+       while the supply ramps are not read as slow; after that the trial ends as slow, so a dead replica still
+       finishes on code 31
    * - rising edge after fewer than three low samples
      - ignored, which rejects comparator chatter
    * - en falls, or rst_n is asserted

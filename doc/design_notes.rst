@@ -416,3 +416,32 @@ preamplifier device's gate shorted to its drain while clamped, the gates no long
 -6.3 to +6.8 mV at the first release over the five corners, with vbcn within -2.7 mV. The preamplifier's gain rose
 from about 5 to 10 to 15, the hysteresis fell to 1.2 mV at tt (2.0 mV with M_HYS 2.5 times wider), and the 4-sigma
 case at ff_cold read a shortest low phase of 98.7 ns against 125 ns, so the change was reverted.
+
+Clamp too short to settle the ring
+----------------------------------
+
+With a clamp of five clocks (0.3 us) between trials, the previous trial's ring was still up to 6 mV when the next
+was released, so every trial after the first started near 21 mV instead of 14 mV and ran 0.3 to 1.0% slow at the
+same code. The count at the calibrated code then read one or two counts above a settled ring's. The clamp is now
+16 clocks (1.0 us) in ragtune_ctrl and in the trim search of tuned. At tt the last trial at the calibrated code
+(17) rings at 2.0046 MHz, against 2.0048 MHz for a ring released from a settled operating point at that code
+(``signoff sim signoff/ragtune.toml tuned --corner tt --samples 0``, commit 3040ea1). Calibration takes 29.0 to
+31.3 us at the five corners (``signoff sim signoff/ragtune.toml calibrate --samples 0``, same commit), and 37.9 us
+in the slowest case of the logic testbench. ss_cold now calibrates to code 14 (1.974 MHz) instead of 15.
+
+Trials released while the supply ramped
+---------------------------------------
+
+With en high while avdd ramped from 0 over 10 us at ss_cold, the trials at codes 16, 24 and 28 were released at
+0.27, 0.73 and 1.19 V, saw no edge and read slow, and the search ended on code 29 at 2.789 MHz. A trial that sees no
+edge within the 2.5 us gap now starts the search again from code 16, at most three times. bias_short stays low
+through a restart, because a pulse would leave vgate recovering for about 8 us under the next trials. Once the
+restarts are spent, a trial without an edge reads slow as before, so a dead replica still ends on code 31 (after
+30.8 to 33.4 us in the logic testbench).
+
+In the supply-ramp copy of calibrate (``signoff sim signoff/ragtune.toml calibrate_ramp --samples 0``, commit
+3040ea1), the first two trials at code 16 see no edge and the third rings, at every corner. Each search then
+ends on the code that a second calibration from en at the settled supply finds in the same run (17, 25, 19, 14 and
+10 at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold), done rises 27.1 to 28.6 us after avdd reaches 1.62 V, and
+the centre lies at 1.974 to 2.003 MHz. The bias tree has no ready output, so the restart alone keeps the first
+trials from counting.
