@@ -196,7 +196,7 @@ so the word ends at 000.
      - the code saturates at 31
    * - no rising edge for 2.5 us
      - the search starts again from code 16 with bias_short left low, at most three times, so trials released
-       while the supply ramps are not read as slow; after that the trial ends as slow, so a dead replica still
+       while the supply ramps are not read as slow. After that the trial ends as slow, and a dead replica still
        finishes on code 31
    * - rising edge after fewer than three low samples
      - ignored, which rejects comparator chatter
