@@ -445,3 +445,28 @@ ends on the code that a second calibration from en at the settled supply finds i
 10 at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold), done rises 27.1 to 28.6 us after avdd reaches 1.62 V, and
 the centre lies at 1.974 to 2.003 MHz. The bias tree has no ready output, so the restart alone keeps the first
 trials from counting.
+
+Counted ring slower than the settled ring at ff_cold
+----------------------------------------------------
+
+tuned now times rep_out over the counted periods of the last trial at the calibrated code, on interpolated edges,
+against a ring at the same code whose real part is taken out. The replica's AC pole is fitted from a current into
+its Q nodes, and resistors across both node pairs cancel the fitted real part, so the reference ring keeps the
+amplitude of the release kick over its count. The AC pole alone was not used, because the kick's own compression
+is common to every die and is already trimmed out by the replica's MIM against the sections. The pull follows the
+replica's real part at about -0.025% per kHz of growth. With CI's five samples it lies within -0.18 to +0.06% at
+tt, ss_hot, ss_hot_lowcap and ss_cold, and reaches -0.55% at ff_cold, where the nominal die already grows at
++16 kHz (-0.36%) and three of the five samples pass -0.4% (``signoff sim signoff/ragtune.toml tuned --corner
+CORNER --samples 5``, commit cb1270b). The trim of the replica's real part is what this needs, and the controller's
+side of it is built, but the replica does not take the word yet.
+
+Growth at 4 sigma still moves the calibrated centre
+---------------------------------------------------
+
+With the ring bench's 4-sigma pair offset and real part injected at the replica's nodes of the whole circuit
+(sized as the ring bench sizes them, at code 12), calibrate ends on code 18, 25, 19, 16 and 12 with growth at tt,
+ss_hot, ss_hot_lowcap, ss_cold and ff_cold, against 17, 25, 19, 14 and 10 without it, and its own centre reads
+2.048, 2.002, 2.000, 2.088 and 2.126 MHz, so ff_cold lies outside 1.90 to 2.10 MHz. With decay every corner keeps
+its code and centre (1.974 to 2.002 MHz). The runs were ``signoff sim signoff/ragtune.toml calibrate_growth
+--samples 0`` and the same for calibrate_decay, at commit 970fd99, with rep_amp held low, so the trim word ended at
+000 and the replica did not take it. The growth row will stand until the replica's trim lands.
