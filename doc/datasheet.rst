@@ -173,14 +173,6 @@ approximation trials from the MSB.
 rep_out is sampled on both clock edges, so a count of eight periods of 2 MHz is 128 half clock periods. A trial
 keeps its bit while the replica is still slower than that target.
 
-The first three trials of each search also set the replica trim word rep_trim[2:0], in which a higher word damps
-the replica more. rep_amp is sampled and qualified as rep_out is, and a trial grew when rep_amp rises after its
-second counted edge of rep_out. Trial 1 runs with 100 and decides bit 2, trial 2 decides bit 1 and trial 3 bit 0.
-A trial that grew keeps its bit set, and otherwise the bit is cleared, and the next lower bit is set for the next
-trial. Later trials run with the final word, which is held after done. Reset, en low and a restart of the search
-return the word to 100. The replica does not take the word yet, and every bench holds rep_amp low through 1 kOhm,
-so the word ends at 000.
-
 .. list-table::
    :header-rows: 1
    :widths: 30 70
