@@ -16,12 +16,12 @@ set_load 0.02 [all_outputs]
 set_max_transition 1.5 [current_design]
 
 # asynchronous inputs
-# rep_out and rep_amp are sampled on both clock edges, so they get a budget against each edge.
-set inputs [get_ports {en rst_n rep_out rep_amp}]
+# rep_out is sampled on both clock edges, so it gets a budget against each edge.
+set inputs [get_ports {en rst_n rep_out}]
 set_input_delay -max 12.0 -clock clk $inputs
 set_input_delay -min 1.0 -clock clk $inputs
-set_input_delay -max 12.0 -clock clk -clock_fall -add_delay [get_ports {rep_out rep_amp}]
-set_input_delay -min 1.0 -clock clk -clock_fall -add_delay [get_ports {rep_out rep_amp}]
+set_input_delay -max 12.0 -clock clk -clock_fall -add_delay [get_ports rep_out]
+set_input_delay -min 1.0 -clock clk -clock_fall -add_delay [get_ports rep_out]
 
 set_output_delay -max 12.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
