@@ -50,18 +50,11 @@ xdut avdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn iref en bias_sho
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=80p fall_delay=80p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=120p t_fall=100p
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ragtune_ctrl_cosim.vvp"] delay=0.35n
-adigital [clk rst_n en rep_out rep_amp] [clk_d rst_n_d en_d rep_out_d rep_amp_d] to_digital
-acontrol [clk_d rst_n_d en_d rep_out_d rep_amp_d]
-+ [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d rep_trim2_d rep_trim1_d rep_trim0_d]
-+ control
-aanalog [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d rep_trim2_d rep_trim1_d rep_trim0_d]
-+ [code4_drive code3_drive code2_drive code1_drive code0_drive rep_en_drive rep_clamp_drive bias_short_drive done_drive
-+ rep_trim2_drive rep_trim1_drive rep_trim0_drive] to_analog
-
-* The replica has no trim or amplitude output yet, so rep_amp is held low and rep_trim drives only its wires.
-vrepamp rep_amp_source 0 0
-rrepamp rep_amp_source rep_amp 1k
-Cwire_rep_amp rep_amp 0 20f
+adigital [clk rst_n en rep_out] [clk_d rst_n_d en_d rep_out_d] to_digital
+acontrol [clk_d rst_n_d en_d rep_out_d]
++ [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d] control
+aanalog [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d]
++ [code4_drive code3_drive code2_drive code1_drive code0_drive rep_en_drive rep_clamp_drive bias_short_drive done_drive] to_analog
 
 * output drivers of about a buf_2
 rcode4 code4_drive code4 1k
@@ -73,9 +66,6 @@ rrepen rep_en_drive rep_en 1k
 rclamp rep_clamp_drive rep_clamp 1k
 rshort bias_short_drive bias_short 1k
 rdone done_drive done 1k
-rtrim2 rep_trim2_drive rep_trim2 1k
-rtrim1 rep_trim1_drive rep_trim1 1k
-rtrim0 rep_trim0_drive rep_trim0 1k
 Cwire_code4 code4 0 15f
 Cwire_code3 code3 0 15f
 Cwire_code2 code2 0 15f
@@ -85,9 +75,6 @@ Cwire_rep_en rep_en 0 30f
 Cwire_rep_clamp rep_clamp 0 30f
 Cwire_bias_short bias_short 0 40f
 Cwire_done done 0 20f
-Cwire_rep_trim2 rep_trim2 0 30f
-Cwire_rep_trim1 rep_trim1 0 30f
-Cwire_rep_trim0 rep_trim0 0 30f
 Cwire_rep_out rep_out 0 20f
 
 

@@ -64,21 +64,6 @@ xdut avdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn iref en bias_sho
 + code0 code1 code2 code3 code4 rep_en rep_clamp rep_out ragtune
 crepout rep_out 0 20f
 
-* The replica has no amplitude output or trim input yet, so rep_amp is held low, and the trim search drives the
-* word that the controller would into rep_trim's wires alone.
-vrepamp rep_amp_source 0 0
-rrepamp rep_amp_source rep_amp 1k
-Cwire_rep_amp rep_amp 0 20f
-vtrim0 rep_trim0_drive 0 pwl(0 0 1 0)
-vtrim1 rep_trim1_drive 0 pwl(0 0 1 0)
-vtrim2 rep_trim2_drive 0 pwl(0 {vdd} 1 {vdd})
-rtrim0 rep_trim0_drive rep_trim0 1k
-rtrim1 rep_trim1_drive rep_trim1 1k
-rtrim2 rep_trim2_drive rep_trim2 1k
-Cwire_rep_trim0 rep_trim0 0 30f
-Cwire_rep_trim1 rep_trim1 0 30f
-Cwire_rep_trim2 rep_trim2 0 30f
-
 * The settled ring: a current into the replica's Q nodes for its AC pole, and resistors across both node pairs
 * that take its real part out. They reach into xdut by the flattened names of its nodes.
 isettle xdut.rep_qp xdut.rep_qn dc 0 ac 0

@@ -18,10 +18,6 @@ TICK_NS = trim.TICK_S * 1e9
 PERIOD_MARGIN = 1e-5
 
 SWEEP_ANSWERS = (3, 7, 11, 15, 19, 23, 27)
-# the model replica's real part moves by this for each step of the trim word, and sits half a step on the growing
-# side of zero at the right word, so that every trial's growth is clear of the 1.2 threshold
-TRIM_STEP_HZ = 35e3
-TRIM_RIGHT_WORDS = (0, 4, 7)
 GLITCH_ANSWERS = (9, 20)
 BEYOND = 0.9
 
@@ -114,19 +110,8 @@ def answer_scale(counts, answer):
     return 4 * trim.TARGET / (below + 2 * counts[answer] + above)
 
 
-def trim_real_hz(right_word):
-    """Real part at the start word, positive for growth, of a model replica whose right trim word is right_word."""
-    return TRIM_STEP_HZ * (right_word - trim.TRIM_START + 0.5)
-
-
-def expected_word(real_hz, ringing=True):
-    """The word that the rule leaves on a model replica whose real part falls by TRIM_STEP_HZ for each step."""
-    return trim.trim_word(lambda word: ringing and real_hz - TRIM_STEP_HZ * (word - trim.TRIM_START) > 0)
-
-
 def cases(periods_ns):
-    """Testbench cases of one corner as (kind, name, scale, least code, greatest code, count range at each code,
-    real part at the start word, expected trim word)."""
+    """Testbench cases of one corner as (kind, name, scale, least code, greatest code, count range at each code)."""
     counts = [ideal_count(period) for period in periods_ns]
     scaled = [("running", "model", 1.0)]
     for answer in (0, 1, 30, 31):
@@ -140,31 +125,26 @@ def cases(periods_ns):
         scaled.append(("glitchy", f"glitchy_{answer}", answer_scale(counts, answer)))
     for kind in ("late", "en_dropped", "reset_mid_count"):
         scaled.append((kind, kind, 1.0))
-    for word in TRIM_RIGHT_WORDS:
-        scaled.append(("running", f"trim_word_{word}", 1.0))
 
     rows = [(kind, name, scale, [period * scale for period in periods_ns]) for kind, name, scale in scaled]
     rows += [(kind, kind, 1.0, [None] * CODES) for kind in ("dead", "stuck_low", "stuck_high")]
 
     checked = []
-    for index, (kind, name, scale, periods) in enumerate(rows):
-        right = int(name.rsplit("_", 1)[1]) if name.startswith("trim_word_") else index % (1 << trim.TRIM_BITS)
-        real = trim_real_hz(right)
-        word = expected_word(real, ringing=periods[0] is not None)
+    for kind, name, scale, periods in rows:
         chatter = CHATTER_TICKS if kind == "glitchy" else 0
         codes = allowed_codes(periods, chatter)
         # two codes are allowed only as neighbours, where one trial's count can fall either way
         if len(codes) > 2 or codes[-1] - codes[0] > 1:
             raise LogicError(f"case {name}: the rule allows codes {codes}, more than a quantisation tie")
         ranges = [count_range(period, chatter) for period in periods]
-        checked.append((kind, name, scale, codes[0], codes[-1], ranges, real, word))
+        checked.append((kind, name, scale, codes[0], codes[-1], ranges))
     return checked
 
 
 def write_cases(periods_ns, rows, path):
     lines = [f"{period:.6f}" for period in periods_ns]
-    for kind, name, scale, least, greatest, counts, real, word in rows:
-        lines.append(f"{kind} {name} {scale:.9f} {least} {greatest} {real:.1f} {TRIM_STEP_HZ:.1f} {word}")
+    for kind, name, scale, least, greatest, counts in rows:
+        lines.append(f"{kind} {name} {scale:.9f} {least} {greatest}")
         lines += [f"{low} {high}" for low, high in counts]
     Path(path).write_text("\n".join(lines) + "\n")
 

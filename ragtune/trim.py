@@ -13,8 +13,6 @@ GAP_S = 40 / CLOCK_HZ
 BITS = 5
 NOMINAL = 12
 RESTARTS = 3
-TRIM_BITS = 3
-TRIM_START = 0b100
 
 
 def count(edges, release_s):
@@ -136,13 +134,3 @@ def trial_end(edges, release_s, now_s):
     soonest = math.floor(max(now_s - release_s, 0) / TICK_S) + 4
     soonest += soonest % 2
     return latest if latest < soonest else None
-
-
-def trim_word(grew):
-    """The replica trim word that trials 1 to 3 of a search leave. grew(word) tells whether the trial run with that
-    word saw rep_amp rise in its counted window; a ring that grew keeps its bit set, since a higher word damps more."""
-    word = 0
-    for bit in reversed(range(TRIM_BITS)):
-        if grew(word | 1 << bit):
-            word |= 1 << bit
-    return word

@@ -221,8 +221,6 @@ class Sequence:
         self.now = 0.0
         self.trials = []
         self.dead = False
-        self.word = trim.TRIM_START
-        self.search_trial = 0
 
     def posedge(self, time):
         """The first rising clock edge at or after time."""
@@ -272,7 +270,6 @@ class Sequence:
         vdd = self.supply
         levels = {"ven": 0.0, "vrepen": 0.0, "vshort": vdd, "vclamp": vdd}
         levels |= {f"vstep{bit}": float(trim.NOMINAL >> bit & 1) for bit in range(trim.BITS)}
-        levels |= {f"vtrim{bit}": vdd * (trim.TRIM_START >> bit & 1) for bit in range(trim.TRIM_BITS)}
         for bit in range(trim.BITS):
             self.session.command(f"alter vbit{bit} dc = 0")
         for source, level in levels.items():
@@ -287,26 +284,10 @@ class Sequence:
         self.action = enabled + self.SETTLE_CLOCKS * self.CLOCK_S
         self.first = True
 
-    def edges(self, release, vector="rep_out"):
+    def edges(self, release):
         time = self.session.vector("time")
-        found = measure.rising_edges(time, self.session.vector(vector), self.supply / 2)
+        found = measure.rising_edges(time, self.session.vector("rep_out"), self.supply / 2)
         return found[found > release]
-
-    def trim(self, code, edges, release):
-        """The controller's trim word after a trial: trials 1 to 3 of a search each decide one bit, from a rise of
-        rep_amp after the second counted edge of rep_out. Only trial 1 of a search runs at code 16."""
-        self.search_trial = 1 if code == 1 << (trim.BITS - 1) else self.search_trial + 1
-        if self.search_trial == 1:
-            self.word = trim.TRIM_START
-        if self.search_trial > trim.TRIM_BITS:
-            return
-        bit = trim.TRIM_BITS - self.search_trial
-        counted = edges[edges > release]
-        rises = self.edges(release, "rep_amp")
-        grew = len(counted) >= trim.SKIPPED and bool(np.any((rises > counted[trim.SKIPPED - 1]) & (rises <= self.now)))
-        self.word = self.word & ~(1 << bit) | grew << bit
-        if bit:
-            self.word |= 1 << (bit - 1)
 
     def count(self, code):
         """One trial at code: the code on the controller's edge, the clamp for CLAMP_CLOCKS, release and count."""
@@ -338,12 +319,8 @@ class Sequence:
             raise SimulationError(f"the trial at code {code} ended at {self.action:g} s, before the check at {self.now:g} s")
         value = trim.count(edges, release)
         self.dead = trim.no_edge(edges, release)
-        self.trim(code, edges, release)
-        for bit in range(trim.TRIM_BITS):
-            self.drive(f"vtrim{bit}", self.action, self.supply * (self.word >> bit & 1))
         self.trials.append((code, value, release, edges))
-        print(f"trial {len(self.trials)} at code {code}: release {release * 1e6:.4f} us, count {value}, trim word {self.word:03b}",
-              file=sys.stderr)
+        print(f"trial {len(self.trials)} at code {code}: release {release * 1e6:.4f} us, count {value}", file=sys.stderr)
         return value
 
     def finish(self):
@@ -356,9 +333,6 @@ class Sequence:
         self.session.command(f"alter @vclamp[pwl] = [ 0 {self.supply:g} {trim.CLAMP_S:g} {self.supply:g} {trim.CLAMP_S + 2e-9:g} 0 ]")
         for bit in range(trim.BITS):
             self.session.command(f"alter @vstep{bit}[pwl] = [ 0 0 1 0 ]")
-        for bit in range(trim.TRIM_BITS):
-            level = self.supply * (self.word >> bit & 1)
-            self.session.command(f"alter @vtrim{bit}[pwl] = [ 0 {level:g} 1 {level:g} ]")
 
 
 def search(session, supply):
@@ -367,7 +341,6 @@ def search(session, supply):
     sequence.start()
     code, counts = trim.search(sequence.count, lambda: sequence.dead)
     sequence.finish()
-    print(f"rep_trim_word = {sequence.word}")
     at_code = [(release, edges) for trial, _, release, edges in sequence.trials if trial == code]
     if not at_code:
         raise SimulationError(f"the search never tried its own code {code}")
@@ -412,7 +385,7 @@ def write_response(path, frequency, curves):
 def figures(folder, header, netlist):
     session = open_session(folder)
     session.command(f"source {deck(folder, header, netlist)}")
-    session.command("save v(rep_out) v(avdd) v(rep_amp)")
+    session.command("save v(rep_out) v(avdd)")
     bench = Bench(session)
     found = {}
 

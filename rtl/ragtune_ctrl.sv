@@ -5,13 +5,11 @@ module ragtune_ctrl (
     input  logic       rst_n,
     input  logic       en,
     input  logic       rep_out,
-    input  logic       rep_amp,
     output logic [4:0] code,
     output logic       rep_en,
     output logic       rep_clamp,
     output logic       bias_short,
-    output logic       done,
-    output logic [2:0] rep_trim
+    output logic       done
 );
 
     localparam logic [4:0] CODE_NOMINAL  = 5'd12;
@@ -20,7 +18,6 @@ module ragtune_ctrl (
     localparam logic [8:0] TARGET        = 9'd128;
     localparam logic [8:0] COUNT_SLOW    = 9'd511;
     localparam logic [3:0] LAST_EDGE     = 4'd10;
-    localparam logic [2:0] TRIM_START    = 3'b100;
 
     // A trial is abandoned when rep_out shows no rising edge for 40 clocks (2.5 us).
     // That is 2.2 periods at 0.9 MHz, and keeps a dead replica at about 16 us in all.
@@ -114,55 +111,6 @@ module ragtune_ctrl (
         else
             low_run <= low_next;
 
-    // rep_amp samplers and edge qualification, as for rep_out
-    logic [1:0] amp_posedge_samples;
-    logic [1:0] amp_negedge_samples;
-    logic       amp_early;
-    logic       amp_late;
-    logic [1:0] amp_low_run;
-    logic [1:0] amp_low_middle;
-    logic [1:0] amp_low_next;
-    logic       amp_rise;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            amp_posedge_samples <= 2'b00;
-        else
-            amp_posedge_samples <= {amp_posedge_samples[0], rep_amp};
-
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n)
-            amp_negedge_samples <= 2'b00;
-        else
-            amp_negedge_samples <= {amp_negedge_samples[0], rep_amp};
-
-    assign amp_early = amp_posedge_samples[1];
-    assign amp_late  = amp_negedge_samples[1];
-
-    always_comb begin
-        amp_rise = amp_early && (amp_low_run == LOW_SAMPLES);
-        if (amp_early)
-            amp_low_middle = 2'd0;
-        else if (amp_low_run == LOW_SAMPLES)
-            amp_low_middle = LOW_SAMPLES;
-        else
-            amp_low_middle = amp_low_run + 2'd1;
-
-        amp_rise = amp_rise || (amp_late && (amp_low_middle == LOW_SAMPLES));
-        if (amp_late)
-            amp_low_next = 2'd0;
-        else if (amp_low_middle == LOW_SAMPLES)
-            amp_low_next = LOW_SAMPLES;
-        else
-            amp_low_next = amp_low_middle + 2'd1;
-    end
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            amp_low_run <= 2'd0;
-        else
-            amp_low_run <= amp_low_next;
-
     // controller state
     logic [2:0] state;
     logic [5:0] timer;
@@ -175,7 +123,6 @@ module ragtune_ctrl (
     logic [8:0] cleared_count;
     logic       cleared_valid;
     logic [1:0] restarts_left;
-    logic       grew;
 
     // end of a trial
     logic [8:0] count_step;
@@ -187,8 +134,6 @@ module ragtune_ctrl (
     logic       slow;
     logic [4:0] result_next;
     logic [9:0] count_sum;
-    logic       grew_now;
-    logic [2:0] trim_next;
 
     assign count_final  = {1'b0, count} + {9'd0, rise_late};
     assign count_capped = (count_final > {1'b0, COUNT_SLOW}) ? COUNT_SLOW : count_final[8:0];
@@ -209,17 +154,6 @@ module ragtune_ctrl (
             trial_end = 1'b1;
         end
 
-        // a rise of rep_amp once the count has started marks a ring that grew in this trial
-        grew_now = grew || (amp_rise && edges >= 4'd2);
-
-        // trials 1, 2 and 3 decide trim bits 2, 1 and 0, and set the next lower bit for the next trial
-        case (trial)
-            5'b10000: trim_next = {grew_now, 2'b10};
-            5'b01000: trim_next = (rep_trim & 3'b100) | {1'b0, grew_now, 1'b1};
-            5'b00100: trim_next = (rep_trim & 3'b110) | {2'b00, grew_now};
-            default:  trim_next = rep_trim;
-        endcase
-
         slow        = measured > TARGET;
         result_next = slow ? (result | trial) : result;
         count_sum   = {1'b0, kept_count} + {1'b0, cleared_count};
@@ -238,8 +172,6 @@ module ragtune_ctrl (
         cleared_count <= 9'd0;
         cleared_valid <= 1'b0;
         restarts_left <= RESTARTS;
-        grew          <= 1'b0;
-        rep_trim      <= TRIM_START;
         code          <= CODE_NOMINAL;
         rep_en        <= 1'b0;
         rep_clamp     <= 1'b1;
@@ -278,7 +210,6 @@ module ragtune_ctrl (
                         timer     <= 6'd0;
                         edges     <= 4'd0;
                         count     <= 9'd0;
-                        grew      <= 1'b0;
                         rep_clamp <= 1'b0;
                     end
                 end
@@ -290,9 +221,6 @@ module ragtune_ctrl (
                     end else begin
                         timer <= timer + 6'd1;
                     end
-
-                    if (amp_rise && edges >= 4'd2)
-                        grew <= 1'b1;
 
                     if (rise && edges == 4'd1)
                         count <= rise_late ? 9'd1 : 9'd2;
@@ -309,7 +237,6 @@ module ragtune_ctrl (
                             kept_count    <= 9'd0;
                             cleared_count <= 9'd0;
                             cleared_valid <= 1'b0;
-                            rep_trim      <= TRIM_START;
                             trial         <= 5'b10000;
                             code          <= 5'b10000;
                             state         <= CLAMP;
@@ -317,8 +244,7 @@ module ragtune_ctrl (
                             kept_count <= measured;
                             state      <= FINISH;
                         end else begin
-                            result   <= result_next;
-                            rep_trim <= trim_next;
+                            result <= result_next;
                             if (slow) begin
                                 kept_count <= measured;
                             end else begin

@@ -61,7 +61,7 @@ def test_too_fast_and_too_slow_rings_end_at_the_ends():
 
 
 def test_cases_cover_the_ends_and_the_faulty_replicas():
-    rows = {name: (kind, least, greatest) for kind, name, _, least, greatest, *_ in logic.cases(law_periods(1.726))}
+    rows = {name: (kind, least, greatest) for kind, name, _, least, greatest, _ in logic.cases(law_periods(1.726))}
     for answer in (0, 1, 30, 31):
         assert rows[f"code_{answer}"][1:] == (answer, answer)
     assert rows["beyond_code_0"][1:] == (0, 0)
@@ -114,25 +114,3 @@ def test_figure_needs_exactly_one_line():
         logic.figure("cases = 3\n", "failures", "log")
     with pytest.raises(logic.LogicError):
         logic.figure("failures = 1\nfailures = 0\n", "failures", "log")
-
-
-@pytest.mark.parametrize("right", [0, 1, 4, 6, 7])
-def test_the_rule_leaves_the_right_word_of_the_model_replica(right):
-    assert logic.expected_word(logic.trim_real_hz(right)) == right
-
-
-def test_trim_word_keeps_the_bits_of_rings_that_grew():
-    assert trim.trim_word(lambda word: True) == 7
-    assert trim.trim_word(lambda word: False) == 0
-    tried = []
-    trim.trim_word(lambda word: tried.append(word) or word <= 2)
-    assert tried == [4, 2, 3]
-
-
-def test_cases_carry_the_trim_words():
-    rows = {name: (real, word) for _, name, *_, real, word in logic.cases(law_periods(1.726))}
-    for right in logic.TRIM_RIGHT_WORDS:
-        assert rows[f"trim_word_{right}"][1] == right
-    for kind in ("dead", "stuck_low", "stuck_high"):
-        assert rows[kind][1] == 0
-    assert len({word for _, word in rows.values()}) == 8

@@ -20,30 +20,26 @@ ven en_src 0 pwl(0 0 1.015625u 0 1.017625u {supply})
 ren en_src en 1k
 vrep rep_src 0 pulse(0 {supply} 100n 5n 5n {0.5u/rep_mhz - 5n} {1u/rep_mhz})
 rrep rep_src rep_out 1k
-vamp amp_src 0 0
-ramp amp_src rep_amp 1k
 
 Cwire_clk clk 0 20f
 Cwire_rst_n rst_n 0 10f
 Cwire_en en 0 10f
 Cwire_rep_out rep_out 0 10f
-Cwire_rep_amp rep_amp 0 10f
 
 * input buffers
 * a single threshold keeps slow edges from passing through x, which Verilog
 * takes as a second posedge
 .model to_digital adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=80p fall_delay=80p
-adc_in [clk rst_n en rep_out rep_amp] [clk_d rst_n_d en_d rep_out_d rep_amp_d] to_digital
+adc_in [clk rst_n en rep_out] [clk_d rst_n_d en_d rep_out_d] to_digital
 
 * controller, first node of each vector is the msb
-actrl [clk_d rst_n_d en_d rep_out_d rep_amp_d]
-+ [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d rep_trim2_d rep_trim1_d rep_trim0_d] ctrl
+actrl [clk_d rst_n_d en_d rep_out_d]
++ [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d] ctrl
 
 * output drivers, about a sky130 hd buf_2
 .model to_analog dac_bridge out_low=0 out_high={supply} out_undef={supply/2} t_rise=120p t_fall=100p
-adac_out [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d rep_trim2_d rep_trim1_d rep_trim0_d]
-+ [code4_drv code3_drv code2_drv code1_drv code0_drv rep_en_drv rep_clamp_drv bias_short_drv done_drv rep_trim2_drv
-+ rep_trim1_drv rep_trim0_drv] to_analog
+adac_out [code4_d code3_d code2_d code1_d code0_d rep_en_d rep_clamp_d bias_short_d done_d]
++ [code4_drv code3_drv code2_drv code1_drv code0_drv rep_en_drv rep_clamp_drv bias_short_drv done_drv] to_analog
 
 .subckt driver in out
 rout in out 1k
@@ -63,9 +59,6 @@ xden rep_en_drv rep_en driver
 xdcl rep_clamp_drv rep_clamp driver
 xdbs bias_short_drv bias_short driver
 xddn done_drv done driver
-xdt2 rep_trim2_drv rep_trim2 driver
-xdt1 rep_trim1_drv rep_trim1 driver
-xdt0 rep_trim0_drv rep_trim0 driver
 
 * next stage loads
 * code bits each switch one idac branch, rep_en and rep_clamp fan out over the
@@ -88,9 +81,6 @@ Cwire_rep_en rep_en 0 30f
 Cwire_rep_clamp rep_clamp 0 30f
 Cwire_bias_short bias_short 0 40f
 Cwire_done done 0 20f
-Cwire_rep_trim2 rep_trim2 0 30f
-Cwire_rep_trim1 rep_trim1 0 30f
-Cwire_rep_trim0 rep_trim0 0 30f
 
 .tran 1n 45u
 

@@ -8,8 +8,6 @@ module ragtune_ctrl_tb;
     localparam real GLITCH_NS  = 20.0;
     localparam real RESTART_NS = 3500.0;
     localparam int  LATE_RELEASES = 3;
-    localparam real AMP_LIMIT  = 1.2;
-    localparam int  TRIM_START = 4;
     localparam int  CODES      = 32;
 
     localparam int RUNNING    = 0;
@@ -22,13 +20,11 @@ module ragtune_ctrl_tb;
     logic       rst_n = 1'b0;
     logic       en = 1'b0;
     logic       rep_out;
-    logic       rep_amp;
     logic [4:0] code;
     logic       rep_en;
     logic       rep_clamp;
     logic       bias_short;
     logic       done;
-    logic [2:0] rep_trim;
 
     real     period [0:CODES-1];
     int      count_least [0:CODES-1];
@@ -44,12 +40,6 @@ module ragtune_ctrl_tb;
     realtime en_rise = 0.0;
     realtime rep_en_rise = 0.0;
     logic    rep_model = 1'b0;
-    logic    amp_model = 1'b0;
-    real     trim_real = 0.0;
-    real     trim_step = 0.0;
-    int      trim_expected = 0;
-    realtime released = 0.0;
-    int      word = TRIM_START;
     int      seen_count [0:CODES-1];
     string   corner = "";
 
@@ -58,13 +48,11 @@ module ragtune_ctrl_tb;
         .rst_n      (rst_n),
         .en         (en),
         .rep_out    (rep_out),
-        .rep_amp    (rep_amp),
         .code       (code),
         .rep_en     (rep_en),
         .rep_clamp  (rep_clamp),
         .bias_short (bias_short),
-        .done       (done),
-        .rep_trim   (rep_trim)
+        .done       (done)
     );
 
     always #(CLOCK_HALF) clk = ~clk;
@@ -78,28 +66,15 @@ module ragtune_ctrl_tb;
         return 0.5 * scale * period[setting];
     endfunction
 
-    // envelope of the model ring since release, from its real part at the trim word of the trial
-    function automatic bit above_limit(input realtime now);
-        real real_part;
-        real_part = trim_real - trim_step * (word - TRIM_START);
-        return $exp(2.0 * 3.14159265358979 * real_part * (now - released) * 1e-9) > AMP_LIMIT;
-    endfunction
-
     // replica ring from the model's periods
     assign rep_out = (mode == STUCK_LOW)  ? 1'b0 :
                      (mode == STUCK_HIGH) ? 1'b1 : rep_model;
 
-    // rep_amp is high over the high phase of each period in which the ring exceeds AMP_LIMIT of its start
-    assign rep_amp = (mode == RUNNING || mode == GLITCHY) ? amp_model : 1'b0;
-
     initial begin
         forever begin
             rep_model = 1'b0;
-            amp_model = 1'b0;
             wait (rep_en === 1'b1 && rep_clamp === 1'b0);
             releases++;
-            released = $realtime;
-            word = rep_trim;
             begin : ring
                 real half;
                 half = half_period(code);
@@ -110,11 +85,8 @@ module ragtune_ctrl_tb;
                 #(start_phase * 2.0 * half);
 
                 // the first period after release runs long while the ring builds up
-                // rep_amp also pulses in this period, before the counted window, which the controller must ignore
                 rep_model = 1'b1;
-                amp_model = (mode == RUNNING);
                 #(1.25 * half) rep_model = 1'b0;
-                amp_model = 1'b0;
                 #(1.25 * half);
 
                 // a dead replica gives the release kick and then decays
@@ -122,7 +94,6 @@ module ragtune_ctrl_tb;
                     wait (rep_clamp !== 1'b0 || rep_en !== 1'b1);
 
                 forever begin
-                    amp_model = above_limit($realtime);
                     if (mode == GLITCHY) begin
                         rep_model = 1'b1;
                         #(GLITCH_NS) rep_model = 1'b0;
@@ -130,12 +101,10 @@ module ragtune_ctrl_tb;
                         #(half - 2.0 * GLITCH_NS) rep_model = 1'b0;
                         #(GLITCH_NS) rep_model = 1'b1;
                         #(GLITCH_NS) rep_model = 1'b0;
-                        amp_model = 1'b0;
                         #(half - 2.0 * GLITCH_NS);
                     end else begin
                         rep_model = 1'b1;
                         #(half) rep_model = 1'b0;
-                        amp_model = 1'b0;
                         #(half);
                     end
                 end
@@ -148,9 +117,9 @@ module ragtune_ctrl_tb;
 
     // output monitors
     always @(clk) begin
-        if (checking && ^{code, rep_en, rep_clamp, bias_short, done, rep_trim} === 1'bx)
-            fail($sformatf("unknown output code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b rep_trim=%b",
-                           code, rep_en, rep_clamp, bias_short, done, rep_trim));
+        if (checking && ^{code, rep_en, rep_clamp, bias_short, done} === 1'bx)
+            fail($sformatf("unknown output code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b",
+                           code, rep_en, rep_clamp, bias_short, done));
     end
 
     always @(posedge rep_en)
@@ -198,10 +167,9 @@ module ragtune_ctrl_tb;
     end
 
     task automatic check_idle(input string name);
-        if (code !== 5'd12 || rep_en !== 1'b0 || rep_clamp !== 1'b1 || bias_short !== 1'b1 || done !== 1'b0
-                || rep_trim !== 3'b100)
-            fail($sformatf("%s: not idle (code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b rep_trim=%b)",
-                           name, code, rep_en, rep_clamp, bias_short, done, rep_trim));
+        if (code !== 5'd12 || rep_en !== 1'b0 || rep_clamp !== 1'b1 || bias_short !== 1'b1 || done !== 1'b0)
+            fail($sformatf("%s: not idle (code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b)",
+                           name, code, rep_en, rep_clamp, bias_short, done));
     endtask
 
     // the nearer of two neighbours by the counts the controller measured itself
@@ -242,14 +210,9 @@ module ragtune_ctrl_tb;
             check_measured(name);
             if (code < least || code > greatest)
                 fail($sformatf("%s: code %0d, the rule allows %0d to %0d", name, code, least, greatest));
-            if (rep_trim !== trim_expected)
-                fail($sformatf("%s: trim word %b, the rule gives %b", name, rep_trim, trim_expected[2:0]));
-            repeat (20) @(posedge clk);
-            if (rep_trim !== trim_expected)
-                fail($sformatf("%s: trim word %b not held after done", name, rep_trim));
         end
-        $display("case %-16s scale %8.5f  code %2d  allowed %2d to %2d  trim %b of %b  done %6.2f us", name, scale,
-                 code, least, greatest, rep_trim, trim_expected[2:0], took / 1000.0);
+        $display("case %-16s scale %8.5f  code %2d  allowed %2d to %2d  done %6.2f us", name, scale, code,
+                 least, greatest, took / 1000.0);
         #(11.0) en = 1'b0;
         repeat (4) @(posedge clk);
         #(1.0) check_idle(name);
@@ -316,8 +279,7 @@ module ragtune_ctrl_tb;
         repeat (2) @(posedge clk);
         check_idle("reset");
 
-        while ($fscanf(file, "%s %s %f %d %d %f %f %d", kind, name, scale, least, greatest, trim_real, trim_step,
-                       trim_expected) == 8) begin
+        while ($fscanf(file, "%s %s %f %d %d", kind, name, scale, least, greatest) == 5) begin
             for (int setting = 0; setting < CODES; setting++)
                 if ($fscanf(file, "%d %d", count_least[setting], count_greatest[setting]) != 2)
                     $fatal(1, "%s: no count range for code %0d in case %0s", path, setting, name);

@@ -8,13 +8,11 @@ module reset_tb;
     logic       rst_n = 1'bx;
     logic       en = 1'bx;
     logic       rep_out = 1'bx;
-    logic       rep_amp = 1'bx;
     logic [4:0] code;
     logic       rep_en;
     logic       rep_clamp;
     logic       bias_short;
     logic       done;
-    logic [2:0] rep_trim;
 
     bit clock_running = 1'b0;
     bit scramble = 1'b0;
@@ -29,13 +27,11 @@ module reset_tb;
         .rst_n      (rst_n),
         .en         (en),
         .rep_out    (rep_out),
-        .rep_amp    (rep_amp),
         .code       (code),
         .rep_en     (rep_en),
         .rep_clamp  (rep_clamp),
         .bias_short (bias_short),
-        .done       (done),
-        .rep_trim   (rep_trim)
+        .done       (done)
     );
 
     always #(CLOCK_HALF) begin
@@ -54,28 +50,25 @@ module reset_tb;
     endfunction
 
     always #(260.0) begin
-        if (ringing) begin
+        if (ringing)
             rep_out = (rep_out === 1'b1) ? 1'b0 : 1'b1;
-            rep_amp = rep_out;
-        end
     end
 
     always #(7.0) begin
         if (scramble) begin
             en = any_level();
             rep_out = any_level();
-            rep_amp = any_level();
         end
     end
 
     task automatic check_outputs(input string name);
         checks++;
-        if (^{code, rep_en, rep_clamp, bias_short, done, rep_trim} === 1'bx) begin
+        if (^{code, rep_en, rep_clamp, bias_short, done} === 1'bx) begin
             unknowns++;
-            $display("unknown in %s at %0.3f us: code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b rep_trim=%b",
-                     name, $realtime / 1000.0, code, rep_en, rep_clamp, bias_short, done, rep_trim);
+            $display("unknown in %s at %0.3f us: code=%b rep_en=%b rep_clamp=%b bias_short=%b done=%b",
+                     name, $realtime / 1000.0, code, rep_en, rep_clamp, bias_short, done);
         end else if (code !== 5'd12 || rep_en !== 1'b0 || rep_clamp !== 1'b1 || bias_short !== 1'b1
-                     || done !== 1'b0 || rep_trim !== 3'b100) begin
+                     || done !== 1'b0) begin
             wrong++;
             $display("not in reset in %s at %0.3f us", name, $realtime / 1000.0);
         end
@@ -93,7 +86,6 @@ module reset_tb;
         scramble = 1'b0;
         en = 1'b0;
         rep_out = 1'b0;
-        rep_amp = 1'b0;
         #(13.0) rst_n = 1'b1;
         #(500.0) en = 1'b1;
     endtask
@@ -132,7 +124,6 @@ module reset_tb;
             $display("note: no done before reset (done=%b)", done);
         en = 1'bx;
         rep_out = 1'bx;
-        rep_amp = 1'bx;
         #(23.0) rst_n = 1'b0;
         hold_reset("reset after done", 20);
 
