@@ -20,11 +20,11 @@ bcode4 code4_drive 0 v=v(bit4)*v(avdd)
 vavdd avdd 0 {vdd}
 iref avdd iref 10u
 
-* the other controller outputs and en, with the settled ring's release at 300 ns
+* the other controller outputs and en, with the settled ring's release at 1 us
 ven en_drive 0 pwl(0 {vdd} 1 {vdd})
 vrepen rep_en_drive 0 pwl(0 {vdd} 1 {vdd})
 vshort bias_short_drive 0 pwl(0 0 1 0)
-vclamp rep_clamp_drive 0 pwl(0 {vdd} 300n {vdd} 302n 0)
+vclamp rep_clamp_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 
 * drive of about a buf_2
 ren en_drive en 1k
@@ -63,3 +63,9 @@ cqn out_qn 0 0.5p
 xdut avdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn iref en bias_short
 + code0 code1 code2 code3 code4 rep_en rep_clamp rep_out ragtune
 crepout rep_out 0 20f
+
+* The settled ring: a current into the replica's Q nodes for its AC pole, and resistors across both node pairs
+* that take its real part out. They reach into xdut by the flattened names of its nodes.
+isettle xdut.rep_qp xdut.rep_qn dc 0 ac 0
+rsettle_i xdut.rep_ip xdut.rep_in 1e12
+rsettle_q xdut.rep_qp xdut.rep_qn 1e12

@@ -452,3 +452,58 @@ One calibrate run of the first CI run with the drawn replica (ff_cold, sample 2,
 points at 30.69 us that wrdata printed as one time, from a solver step of under a femtosecond, and the tone fit
 refused the whole record as not rising in time. The fit now judges rising time over its own window alone, since
 points outside it never enter the fit, and a record whose time fails to rise inside the window still fails.
+
+Clamp too short to settle the ring
+----------------------------------
+
+With a clamp of five clocks (0.3 us) between trials, the previous trial's ring was still up to 6 mV when the next
+was released, so every trial after the first started near 21 mV instead of 14 mV and ran 0.3 to 1.0% slow at the
+same code. The count at the calibrated code then read one or two counts above a settled ring's. The clamp is now
+16 clocks (1.0 us) in ragtune_ctrl and in the trim search of tuned. At tt the last trial at the calibrated code
+(17) rings at 2.0046 MHz, against 2.0048 MHz for a ring released from a settled operating point at that code
+(``signoff sim signoff/ragtune.toml tuned --corner tt --samples 0``, commit 3040ea1). Calibration takes 29.0 to
+31.3 us at the five corners (``signoff sim signoff/ragtune.toml calibrate --samples 0``, same commit), and 37.9 us
+in the slowest case of the logic testbench. ss_cold now calibrates to code 14 (1.974 MHz) instead of 15.
+
+Trials released while the supply ramped
+---------------------------------------
+
+With en high while avdd ramped from 0 over 10 us at ss_cold, the trials at codes 16, 24 and 28 were released at
+0.27, 0.73 and 1.19 V, saw no edge and read slow, and the search ended on code 29 at 2.789 MHz. A trial that sees no
+edge within the 2.5 us gap now starts the search again from code 16, at most three times. bias_short stays low
+through a restart, because a pulse would leave vgate recovering for about 8 us under the next trials. Once the
+restarts are spent, a trial without an edge reads slow as before, so a dead replica still ends on code 31 (after
+30.8 to 33.4 us in the logic testbench).
+
+In the supply-ramp copy of calibrate (``signoff sim signoff/ragtune.toml calibrate_ramp --samples 0``, commit
+3040ea1), the first two trials at code 16 see no edge and the third rings, at every corner. Each search then
+ends on the code that a second calibration from en at the settled supply finds in the same run (17, 25, 19, 14 and
+10 at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold), done rises 27.1 to 28.6 us after avdd reaches 1.62 V, and
+the centre lies at 1.974 to 2.003 MHz. The bias tree has no ready output, so the restart alone keeps the first
+trials from counting.
+
+Counted ring slower than the settled ring at ff_cold
+----------------------------------------------------
+
+tuned now times rep_out over the counted periods of the last trial at the calibrated code, on interpolated edges,
+against a ring at the same code whose real part is taken out. The replica's AC pole is fitted from a current into
+its Q nodes, and resistors across both node pairs cancel the fitted real part, so the reference ring keeps the
+amplitude of the release kick over its count. The AC pole alone was not used, because the kick's own compression
+is common to every die and is already trimmed out by the replica's MIM against the sections. The pull follows the
+replica's real part at about -0.025% per kHz of growth. With CI's five samples it lies within -0.18 to +0.06% at
+tt, ss_hot, ss_hot_lowcap and ss_cold, and reaches -0.55% at ff_cold, where the nominal die already grows at
++16 kHz (-0.36%) and three of the five samples pass -0.4% (``signoff sim signoff/ragtune.toml tuned --corner
+CORNER --samples 5``, commit cb1270b). A trim of the replica's real part is what this needs (see Replica trim
+of the real part).
+
+Growth at 4 sigma still moves the calibrated centre
+---------------------------------------------------
+
+With the ring bench's 4-sigma pair offset and real part injected at the replica's nodes of the whole circuit
+(sized as the ring bench sizes them, at code 12), calibrate ends on code 18, 25, 19, 16 and 12 with growth at tt,
+ss_hot, ss_hot_lowcap, ss_cold and ff_cold, against 17, 25, 19, 14 and 10 without it, and its own centre reads
+2.048, 2.002, 2.000, 2.088 and 2.126 MHz, so ff_cold lies outside 1.90 to 2.10 MHz. With decay every corner keeps
+its code and centre (1.974 to 2.002 MHz). The runs were ``signoff sim signoff/ragtune.toml calibrate_growth
+--samples 0`` and the same for calibrate_decay, at commit 970fd99. That commit carried the controller's side of a
+replica trim with its amplitude input held low, and the replica had no trim input, so the circuit was the one
+without a trim. The growth row stands until a trim of the replica's real part lands.
