@@ -26,11 +26,17 @@ rclamp rep_clamp_drive rep_clamp 1k
 xbias avdd 0 iref en vbn vbcn vgate 0 bias
 xdac avdd 0 vbn vbcn code0 code1 code2 code3 code4 vtail idac
 xreplica avdd 0 vtail vgate rep_en rep_clamp rep_ip rep_in rep_qp rep_qn replica
-xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out comparator
-xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy comparator
+xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out 0 comparator
+xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy 0 comparator
 Cwire_rep_out rep_out 0 20f
+
+* one load finger and one pair finger held at the replica's voltages, for their own gm/Id
+eload_copy load_node 0 rep_ip 0 1
+xload_copy load_node load_node 0 0 sky130_fd_pr__nfet_01v8 W=31.07 L=3 ad=9.0103 as=9.0103 pd=62.72 ps=62.72
+epair_source pair_source 0 xreplica.tail_i 0 1
+epair_drain pair_drain 0 rep_in 0 1
+xpair_copy pair_drain vgate pair_source pair_source sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * test currents into each node pair
 ioffset_i rep_ip rep_in 0
 ioffset_q rep_qp rep_qn 0
-btemperature temperature 0 v=temper

@@ -29,24 +29,24 @@ PAIR_AREA = 200 * 0.5
 LOAD_AREA = 62.14 * 3
 LOAD_RATIO = 62.14 / 68
 NODE_RATIO = 192 / 68
-SLOPE_FACTOR = 1.3
-BOLTZMANN_OVER_Q = 8.617e-5
 
 
-def sizing(transfers, celsius):
+def sizing(transfers, load_gm_id, pair_gm_id):
     """The ring bench's 4-sigma injection from the replica's levels and offset transfers.
 
     transfers holds the released and clamped levels of the I and Q node pairs (released_i, released_q, clamped_i,
-    clamped_q) and their responses to a current into each pair (released_i_i for I into I, and so on). Returns
-    {case: (offset_i, offset_q, resistance)}: decay along the clamp error that shrinks the ring, and growth along
-    the one that grows it.
+    clamped_q) and their responses to a current into each pair (released_i_i for I into I, and so on).
+    load_gm_id and pair_gm_id are the gm/Id of one load finger and one pair finger at the replica's voltages.
+    Returns {case: (offset_i, offset_q, resistance)}: decay along the clamp error that shrinks the ring, and
+    growth along the one that grows it.
     """
+    if load_gm_id <= 0 or pair_gm_id <= 0:
+        raise ValueError(f"gm/Id must be positive, got {load_gm_id:g} and {pair_gm_id:g} /V")
     gm_im = 2 / math.hypot(transfers["released_i_q"], transfers["released_q_q"])
     gm_load = gm_im * LOAD_RATIO
-    thermal_voltage = BOLTZMANN_OVER_Q * (celsius + 273.15)
     pair_sigma = math.sqrt(2) * PELGROM_PFET / math.sqrt(PAIR_AREA)
-    offset = 4 * pair_sigma * gm_im * NODE_RATIO / 2
-    real_sigma = gm_load * PELGROM_NFET / math.sqrt(LOAD_AREA) / (SLOPE_FACTOR * thermal_voltage) / math.sqrt(2)
+    offset = 4 * pair_sigma * gm_im * NODE_RATIO * pair_gm_id / load_gm_id / 2
+    real_sigma = gm_load * PELGROM_NFET / math.sqrt(LOAD_AREA) * load_gm_id / math.sqrt(2)
     resistance = 2 / (4 * real_sigma)
 
     # the release kick moves the I path down, so the clamp's error along +I shrinks the ring and along -I grows it
@@ -77,7 +77,10 @@ def measure_transfers(session, supply):
         base_i, base_q = pair_levels(session)
         levels[f"{state}_i"], levels[f"{state}_q"] = base_i, base_q
         if state == "released":
-            levels["celsius"] = float(session.vector("temperature")[0])
+            for device, model in (("load", "nfet"), ("pair", "pfet")):
+                session.command(f"let {device}_gm_id = @m.x{device}_copy.msky130_fd_pr__{model}_01v8[gm]"
+                                f" / abs(@m.x{device}_copy.msky130_fd_pr__{model}_01v8[id])")
+                levels[f"{device}_gm_id"] = float(session.vector(f"{device}_gm_id")[0])
         for path in ("i", "q"):
             session.command(f"alter ioffset_{path} dc = {TEST_A:g}")
             session.command("op")
@@ -116,7 +119,7 @@ def figures(folder, header, netlist, case):
     session = open_session(folder)
     session.command(f"source {deck(folder, header, netlist, 'foursigma_size')}")
     transfers = measure_transfers(session, supply)
-    offset_i, offset_q, resistance = sizing(transfers, transfers["celsius"])[case]
+    offset_i, offset_q, resistance = sizing(transfers, transfers["load_gm_id"], transfers["pair_gm_id"])[case]
     print(f"injection: {offset_i * 1e9:+.2f} nA into I, {offset_q * 1e9:+.2f} nA into Q, {resistance / 1e3:+.1f} kOhm "
           "across each node pair", file=sys.stderr)
 
