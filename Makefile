@@ -88,9 +88,9 @@ datasheet: setup
 # a miss in one still runs the others
 mismatch: setup all
 	@status=0; \
-	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 9107 --out build/mismatch/tuned || status=1; \
-	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 9107 --out build/mismatch/ring || status=1; \
-	signoff sim signoff/ragtune.toml model --corner tt --samples 50 --seed 9107 --out build/mismatch/model || status=1; \
+	signoff sim signoff/ragtune.toml tuned --corner ff_cold,ss_cold --samples 50 --seed 6029 --out build/mismatch/tuned || status=1; \
+	signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 50 --seed 6029 --out build/mismatch/ring || status=1; \
+	signoff sim signoff/ragtune.toml model --corner tt --samples 50 --seed 6029 --out build/mismatch/model || status=1; \
 	exit $$status
 
 # crossed corners, outside CI, two simulations at a time

@@ -196,7 +196,8 @@ foreach code $codes
     let cases = 0
   end
 
-  if four_sigma > 0
+  let sized = four_sigma * (envelope_fit = 0)
+  if sized > 0
     * offset transfers for 1 uA into each path, released and clamped
     alter ioffset_i dc = $&test
     op

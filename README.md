@@ -267,7 +267,7 @@ Other targets build parts on their own, or make records that CI does not run:
 |---|---|
 | `make layout`, `make extract` | draws cpole_lo, cpole_hi and the replica in Magic into `build/layout/` and extracts them into `build/pex/` |
 | `make layout-pictures` | the layout pictures in `doc/` |
-| `make mismatch` | tuned at ff_cold and ss_cold, ring at ff_cold and model at tt, 50 mismatch samples each on seed 9107, which CI does not use |
+| `make mismatch` | tuned at ff_cold and ss_cold, ring at ff_cold and model at tt, 50 mismatch samples each on seed 6029, which CI does not use |
 | `make channel`, `make sweep` | gain and image rejection over the channel at the five corners, and calibration over a supply and temperature grid, through the model (`benches/records/records.toml`, tables in `doc/`) |
 | `make crossed`, `make crossed-calibrate` | cmloop, startup, tuned and the bias and DAC bench at eleven crossed corners, and calibrate at three of them (`benches/crossed/crossed.toml`) |
 | `make plots` | the datasheet's response plots |
