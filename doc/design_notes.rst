@@ -443,7 +443,8 @@ found the zero solution at every corner and code. In scratch copies of the bench
 with the tails, as the injected offset already does, the operating point starts at zero. The earlier comparator
 then reads a first edge of at most 0.48 periods, a largest gap of at most 1.036 periods and a shortest low phase of
 at least 138.2 ns over the five corners with foursigma=1, and the present one 0.50 periods, 1.041 periods and
-137.3 ns with its bias_short falling 1.0 us before the first release. ``benches/ring.sp`` still injects from t = 0.
+137.3 ns with its bias_short falling 1.0 us before the first release. The bench's injected real part now ramps in
+with the tails.
 
 Equal times in a calibrate record
 ---------------------------------
@@ -507,3 +508,28 @@ its code and centre (1.974 to 2.002 MHz). The runs were ``signoff sim signoff/ra
 --samples 0`` and the same for calibrate_decay, at commit 970fd99. That commit carried the controller's side of a
 replica trim with its amplitude input held low, and the replica had no trim input, so the circuit was the one
 without a trim. The growth row stands until a trim of the replica's real part lands.
+
+Replica trim of the real part
+-----------------------------
+
+A trim of the replica's real part was built on a scratch branch and not kept. Three binary groups of trim units
+(W = 0.42 um, L = 4.8 um, 1, 2 and 4 units a node) were switched at the gate between the M_RE role and the M_NEG
+role, so the node's load width stayed fixed, and one step moved the real part by about 0.6% of the ring frequency.
+The dummy comparator on the Q nodes read the amplitude through a small MIM that stepped its preamplifier gate at
+the release, so that its output rose only where the Q ring passed about 1.2 times the release kick, and the
+controller set the word from that reading in the first three trials. The trim drew, matched LVS and worked, but it
+did not meet the pull row and it broke the tracking row.
+
+* The 4-sigma pull on rep_out fell from -0.97 to -4.86% to -0.55% (ss_hot_lowcap) to -0.81% (ss_hot), against
+  0.5% (ring bench, five corners, foursigma=1). The rule keeps the highest word whose ring still grows past the
+  threshold, so every trimmed ring grows 1.2 to 1.75 times over a trial, and the pair offset moves the start of
+  the ring between 8 and 22 mV. One more step of damping after the search left -0.58% at tt and -0.72% at ff_cold.
+* Tracking read -0.20, +0.67, -0.11, +0.17 and -1.25% at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold (tuned,
+  no mismatch, MIM retrimmed from L = 18.24 to 17.07 um for the trim's 70 fF of wiring and 14 um2 of gate a node),
+  against -0.47 to +0.47% without the trim. The move follows the process corner (about +0.5% at ss and -0.8% at
+  ff). A likely cause, not shown in a run, is the units' binning: a unit of W = 0.42 um is binned apart from the
+  31 um load fingers, so its share of the node current, and with it gm_IM, can move with the corner.
+
+A trim that holds tracking needs units that the sections carry too, or units of the loads' own bin, and a reading
+that does not depend on the start amplitude (a clamp that holds the replica at its released level). The tracking
+row is one that CI holds, so the trim stays out until both are shown.
