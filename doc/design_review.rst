@@ -275,3 +275,61 @@ side by side. Each finding is covered by a run of the CI configuration unless th
      - tests/test_calibrate.py (the seven-period case), and rows startup_vgate and startup_vbcn at every corner
        at codes 0 and 31. startup_vbcn is met. startup_vgate was met before the comparator's auto-zero was
        merged and now misses (+7.6 to +41.6 mV in the CI run at commit 8117df7), and stays in signoff/pending.
+
+Sixth review: the count against the ring's amplitude
+----------------------------------------------------
+
+The landed circuit was run on cases that its benches did not cover (calibrate with 4-sigma replica mismatch
+injected, en high through a supply ramp, en moved within the clock period), and the replica's real part was
+measured on mismatch samples against the ring bench's injection. Status is as of the CI run at commit CIRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R6.1
+     - A ring that grows reads slow, so 23 of 25 tuned samples centre above 2.000 MHz, and 4-sigma growth
+       injected into calibrate ends on code 12 against 10 at ff_cold (2.127 MHz).
+     - serious
+     - A trim of the replica's real part or an amplitude regulation. A trim was built and not kept, because it
+       broke the tracking row (design notes, Replica trim of the real part). No fix is built.
+     - Rows count_pull (tuned, 5 samples), centre_growth_4sigma and centre_decay_4sigma (calibrate copies), and
+       the centre's mean over 50 fresh samples in make mismatch. STATUS61
+   * - R6.2
+     - With a 0.3 us clamp the second trial at a code rings 0.3 to 1.0% slower than the first.
+     - serious
+     - The clamp is 16 clocks (1.0 us) in ragtune_ctrl, in tuned's trim search and in the ring bench.
+     - Row ring_trial_shift (second trial against the first within 0.25%) at every corner with 20 samples, and
+       calibration_time at every corner. STATUS62
+   * - R6.3
+     - With en high while avdd ramps over 10 us, trials released at 0.27 to 1.19 V see no edge, read slow, and
+       the search ends on code 29 (2.789 MHz).
+     - serious
+     - A trial without an edge restarts the search from code 16, at most three times, without a bias_short
+       pulse. A dead replica still ends on code 31.
+     - Rows ramp_code, ramp_done and ramp_centre on the bench calibrate_ramp at every corner, and the logic
+       testbench's late and dead cases. STATUS63
+   * - R6.4
+     - Area and a smaller ring alone leave 0.8% of pull.
+     - serious
+     - As R6.1.
+     - Row ring_pull_4sigma. STATUS64
+   * - R6.5
+     - The pull row timed the replica's own crossings, while the controller counts rep_out, whose delay grows
+       as a decaying ring shrinks.
+     - serious
+     - ring_pull_4sigma is timed on the counted rising edges of rep_out, with 4-sigma decay and with 4-sigma
+       growth, against the nominal replica's same trial.
+     - Row ring_pull_4sigma. STATUS65
+   * - R6.6
+     - The ring bench's injection assumed a weak-inversion gm/Id of 38.3 /V where the loads sit at 27.4 /V, so
+       it was 1.2 to 1.8 times 4 sigma of the samples at ff_cold.
+     - serious
+     - The injection takes the gm/Id of a load finger and a pair finger held at the replica's voltages.
+     - README, Fresh mismatch samples: the injection against 4 sigma of envelope fits on 40 samples at ff_cold
+       and 20 at ss_hot. STATUS66
