@@ -185,13 +185,18 @@ simulate that netlist, and `signoff run signoff/ragtune_layout.toml` matches it 
 
 ## Controller logic
 
+ragtune_ctrl holds the replica clamped for 16 clocks (1.0 us) before every trial, so every ring starts from a
+settled replica. A trial that sees no rising edge of rep_out for 40 clocks starts the search again from code 16, at
+most three times and without a bias_short pulse, so trials released while the supply or the bias still ramp are not
+read as slow. Once the restarts are spent, a trial without an edge reads slow, and a dead replica ends on code 31.
+
 The logic bench drives ragtune_ctrl in Icarus with a ring of the replica's period at each DAC code, one run for
 each locked corner. `ragtune/logic.py` reads each corner's `periods.csv` (header `code,period_ns`, 32 rows) and
 applies the controller's rule to it. `trim.count` gives the least and greatest count of every period over the
 ring's phase to the clock, and `trim.search`, run over every way in which each trial's count can fall, gives the
 codes that the controller may end on. Two codes are allowed only where they are neighbours split by one count's
-quantisation. The testbench holds every trial's count and the final code to those ranges, and done to 40 us after
-en. It also fails on an unknown output, a clamp released with the replica off or within 1 us of rep_en, bias_short
+quantisation. The testbench holds every trial's count and the final code to those ranges, and done to 38 us after
+en, with 3.5 us more for each restart. It also fails on an unknown output, a clamp released with the replica off or within 1 us of rep_en, bias_short
 falling within 1 us of en, the replica left running after done, and outputs that are not at their reset values
 while en is low.
 
@@ -205,7 +210,8 @@ while en is low.
 | glitchy_9, glitchy_20 | a 20 ns pulse after each edge of rep_out | the rule's, with one more count either way |
 | en_dropped | en low in the middle of the second trial, then high again | the rule's |
 | reset_mid_count | rst_n asserted in the middle of the first count with en held high | the rule's |
-| dead | one pulse after release and no ring after it | 31 |
+| dead | one pulse after release and no ring after it | 31, after three restarts |
+| late | no ring in the first three trials, then the ring as read | the rule's, after three restarts |
 | stuck_low, stuck_high | rep_out held low or high | 31 |
 
 The reset test (`benches/logic/reset_tb.sv`) starts with every input unknown, scrambles en and rep_out during
@@ -308,10 +314,12 @@ each on its extracted netlist.
 | bench | kind | figures |
 |---|---|---|
 | calibrate | deck | the whole circuit with ragtune_ctrl in d_cosim, from enable through calibration to a complex +2 MHz tone, then probes of 0.05 mV: done_us, code, tone_gain_db (exactly eight periods from 44 us), power_mw (avdd after done), code_error, the controller's code against the rule applied to trial counts timed at the replica's analog output, and its own die's centre_mhz (two poles fitted to probes at +1.5, +2.0 and +2.5 MHz over 51 to 53 us) and image_rejection_db (probes at +2 and -2 MHz, 56 to 58 us, worse output) |
-| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one transient from en, timed as the controller times its trials (the run halts at each of the controller's edges and at checks of rep_out, and the rule sets the next code), then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking at the calibrated code and at codes 0, 12 and 31 (tracking_calibrated_pct, tracking_code0_pct, tracking_code12_pct, tracking_code31_pct) and the worst of the four by magnitude (tracking_pct), tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, and the fitted section poles |
+| tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one transient from en, timed as the controller times its trials (the run halts at each of the controller's edges and at checks of rep_out, and the rule sets the next code), then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking at the calibrated code and at codes 0, 12 and 31 (tracking_calibrated_pct, tracking_code0_pct, tracking_code12_pct, tracking_code31_pct) and the worst of the four by magnitude (tracking_pct), tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, the fitted section poles, and count_pull_pct, rep_out's frequency over the counted periods of the last trial at the calibrated code (interpolated edges) against a ring at that code whose real part is taken out by resistors across the replica's nodes |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | the analog top from en low, with the controller's edges: replica_us, from rep_en to the fourth transition of rep_out at codes 0 and 31, vbcn_error_mv and vgate_error_mv at the first release against an operating point with en high, and supply_peak_ma |
-| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct; with foursigma=1 the replica instead carries a 4-sigma pair offset with a 4-sigma decay, and with 4-sigma growth, and pull_pct adds the grown ring's last two periods against the two after the skipped ones |
+| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31 with the controller's 1.0 us clamps: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct, and trial_shift_pct (the second trial's counted rep_out frequency against the first's); with foursigma=1 the nominal replica, then the replica with a 4-sigma pair offset and a 4-sigma decay, and with 4-sigma growth, sized at the loads' and pairs' own gm/Id, and pull_pct, the counted rep_out frequency of each injected case against the nominal replica's same trial; with envelope=1 the real part fitted to the envelope of the first trial's ring at code 12 (real_khz) |
+| calibrate_ramp | deck | calibrate with en high while avdd ramps from 0 over 10 us, its probes, then en low at 58 us and a second calibration at the settled supply: code, stable_code, code_shift, restarts, done_us (from avdd reaching 1.62 V), centre_mhz |
+| calibrate_growth, calibrate_decay | command | the ring bench's 4-sigma injection sized at code 12 from operating points of the replica alone, then calibrate with it at the replica's nodes, probes only: code, done_us, centre_mhz, image_rejection_db |
 | sections | deck | in `ragtune_layout.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
 | replica_reach | deck | in `ragtune_layout.toml`: the replica alone on a DAC diode fed by a bench current, loaded by the comparator and its dummy, ring frequency at codes 0 and 31 (ring_code0_mhz, ring_code31_mhz) |
 | logic | command | ragtune_ctrl's self-checking testbench in Icarus on the replica periods of each locked corner, with every code and trial count held to the model's rule (failures, which include wrong values in the reset test), and the reset test (reset_unknowns) |
