@@ -375,9 +375,24 @@ Pull read on rep_out edges
 --------------------------
 
 The first frequency pull figure was timed on rep_out's edges and read about 1% even on decaying rings, because the
-comparator's delay changes with the ring's amplitude. It is now timed on the replica's own crossings. An offset
-current that the bench injected while the replica was off also drove its nodes to -0.24 V, so it now ramps with
-the tails.
+comparator's delay changes with the ring's amplitude. It was then timed on the replica's own crossings, which the
+controller does not see. It is timed on rep_out again, as the controller counts it: the counted frequency of a
+trial with 4-sigma decay or growth against the nominal replica's same trial at the same code, so that a delay that
+drifts with the amplitude is part of the figure. An offset current that the bench injected while the replica was
+off also drove its nodes to -0.24 V, so it now ramps with the tails.
+
+Injection larger than the samples at ff_cold
+--------------------------------------------
+
+The ring bench sized the 4-sigma real part with a weak-inversion gm/Id of 1/(1.3 Vt), 38.3 /V at -40 C, while the
+loads sit at 27.4 /V at ff_cold and code 12 and the pairs at 21.5 /V. It now takes both from an operating point of
+one load finger and one pair finger held at the replica's voltages. The 4-sigma real part at code 12 is then
+37.97 kHz at ff_cold and 17.65 kHz at ss_hot, while envelope fits of the first trial's ring give 4 sigma of 25.33 kHz
+on 40 samples at ff_cold and 18.94 kHz on 20 samples at ss_hot (``signoff sim signoff/ragtune.toml ring --corner
+ff_cold --samples 40 --seed 4711 --at envelope=1``, and ss_hot with 20, commit 244e77c, extracted replica). ss_hot
+agrees within 7%, ff_cold reads 1.50 times the samples. Using the slope of the loads' gm in place of gm/Id, which
+is what a threshold offset moves once the loads leave weak inversion, changed the ff_cold figure by only 8%
+(scratch run), so the cause at ff_cold is not found, and the injection there stays above 4 sigma of the samples.
 
 Tracking with the release kick
 ------------------------------
