@@ -79,15 +79,16 @@ Cwire_rep_out rep_out 0 20f
 
 
 * Injected mismatch, sized as benches/ring.sp sizes it at code 12: an input pair offset as a current across each
-* node pair, and a real part as a resistor (negative for growth). The offset follows rep_en through 0.2 us, since
-* a pair offset needs its tail current and would drive an idle replica's nodes below ground. The elements reach
-* into xdut by the flattened names of its nodes.
+* node pair, and a real part as a resistor (negative for growth). Both follow rep_en through 0.2 us, since a pair
+* offset needs its tail current and would drive an idle replica's nodes below ground, and a negative resistor across
+* the nodes of an idle replica gives its operating point more than one solution. The elements reach into xdut by
+* the flattened names of its nodes.
 boffset_i xdut.rep_ip xdut.rep_in i={offset_i} * v(tails) / {vdd}
 boffset_q xdut.rep_qp xdut.rep_qn i={offset_q} * v(tails) / {vdd}
 rtails rep_en tails 1meg
 ctails tails 0 0.2p
-rreal_i xdut.rep_ip xdut.rep_in {real_resistance}
-rreal_q xdut.rep_qp xdut.rep_qn {real_resistance}
+breal_i xdut.rep_ip xdut.rep_in i=v(xdut.rep_ip, xdut.rep_in) * v(tails) / ({vdd} * {real_resistance})
+breal_q xdut.rep_qp xdut.rep_qn i=v(xdut.rep_qp, xdut.rep_qn) * v(tails) / ({vdd} * {real_resistance})
 
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(sip) v(sin) v(sqp) v(sqn) v(en) v(done) v(rep_out) v(rep_clamp)

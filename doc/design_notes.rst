@@ -548,3 +548,19 @@ did not meet the pull row and it broke the tracking row.
 A trim that holds tracking needs units that the sections carry too, or units of the loads' own bin, and a reading
 that does not depend on the start amplitude (a clamp that holds the replica at its released level). The tracking
 row is one that CI holds, so the trim stays out until both are shown.
+
+Extraction order moved the figures between builds
+--------------------------------------------------
+
+Magic writes the devices and the wiring capacitors of a cell in an order that changes from one extraction to the
+next, picks each merged device's drain from whichever finger came first, and moves the last digit of some
+capacitances. The CI run at commit 190db0c and a run on the same commit in another folder therefore simulated
+netlists that differed in order and in the junction areas given to drain and source, and calibrate_growth ended on
+code 11 (2.060 MHz) in one and code 12 (2.126 MHz) in the other at ff_cold. The kit also draws mismatch in netlist
+order, so a sample of one build was another die in the next. `make extract` now sorts and renames the merged devices,
+the MIM instances and the wiring capacitors, takes the lower-named node of each device as its drain, and keeps five
+digits of each capacitance, so two extractions give the same netlist byte for byte. This is a likely cause of the
+ring bench's run-to-run spread that earlier CI runs showed, but it was not shown in a run.
+
+The copy of calibrate with 4-sigma growth also put its negative resistor across the nodes of the idle replica from
+the start, as the ring bench had, and it now ramps in with the replica's tails.

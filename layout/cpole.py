@@ -553,7 +553,7 @@ def merge_fingers(text):
         drain, gate, source, body, model = words[1:6]
         sizes = dict(word.split("=", 1) for word in words[6:])
         key = (frozenset((drain, source)), gate, body, model, sizes["w"], sizes["l"])
-        group = groups.setdefault(key, {"name": words[0], "drain": drain, "source": source, "count": 0,
+        group = groups.setdefault(key, {"drain": min(drain, source), "source": max(drain, source), "count": 0,
                                          "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
         swapped = drain != group["drain"]
         group["count"] += 1
@@ -561,14 +561,34 @@ def merge_fingers(text):
             first, second = (other, own) if swapped else (own, other)
             group[own] += spice_number(sizes[first])
             group[other] += spice_number(sizes[second])
+    # Magic writes devices and capacitors in an order that changes from one extraction to the next, and the kit
+    # draws mismatch in netlist order, so both are sorted and renamed to keep every build's netlist the same.
     devices = []
-    for (_, gate, body, model, width, length), group in groups.items():
+    order = sorted(groups.items(), key=lambda item: (item[0][3], item[0][1], item[1]["drain"], item[1]["source"],
+                                                    item[0][2], spice_number(item[0][4]), spice_number(item[0][5])))
+    for index, ((_, gate, body, model, width, length), group) in enumerate(order):
         count = group["count"]
         shares = " ".join(f"{name}={group[name] / count:.6g}" for name in ("ad", "pd", "as", "ps"))
-        devices.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} {shares} "
+        devices.append(f"X{index} {group['drain']} {gate} {group['source']} {body} {model} {shares} "
                        f"w={width} l={length} mult={count} m={count}")
-    end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
-    return "\n".join(kept[:end] + devices + kept[end:])
+    capacitors = []
+    parts = []
+    others = []
+    for line in kept:
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "cC" and len(words) == 4:
+            first, second = sorted(words[1:3])
+            capacitors.append((first, second, spice_number(words[3]), words[3]))
+        elif words and words[0][0] in "xX":
+            parts.append(words[1:])
+        else:
+            others.append(line)
+    # the last digit of a wiring capacitance also moves between extractions, so values keep five digits
+    capacitors = [f"C{index} {first} {second} {farads * 1e15:.5g}f"
+                  for index, (first, second, farads, _) in enumerate(sorted(capacitors))]
+    parts = [f"XP{index} " + " ".join(words) for index, words in enumerate(sorted(parts))]
+    end = next(index for index, line in enumerate(others) if line.lower().startswith(".ends"))
+    return "\n".join(others[:end] + parts + capacitors + devices + others[end:])
 
 
 def spice_number(word):

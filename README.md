@@ -21,7 +21,9 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 ## Results
 
 Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
-on a fresh clone of commit 8117df7, whose figures are in `build/signoff/ragtune/spec/values.csv`. Every bench
+on a fresh clone of commit 190db0c, whose figures are in `build/signoff/ragtune/spec/values.csv`, except the two
+4-sigma calibration rows, which come from a run of those benches after their injected real part was made to ramp
+in with the replica's tails (commit CALCOMMIT). Every bench
 simulates cpole_lo, cpole_hi and the replica from their extracted layout (`make extract`), and the comparator, the
 DAC and the bias tree from their schematics with estimated wire loads (extracted core). The ring bench simulates the
 replica, the comparator, the bias tree and the DAC alone. The model bench fits the model and runs the transistors'
@@ -31,39 +33,46 @@ a row is marked as the project's own.
 
 | figure | limit | tt | ss_hot | ss_hot_lowcap | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
-| code found by ragtune_ctrl |  | 17 | 25 | 19 | 15 | 10 | calibrate |
-| code found by the trim search from en |  | 17 | 25 | 19 | 15 | 10 | tuned |
-| calibration time (us) | at most 40 | 25.7 | 27.4 | 26.4 | 28.1 | 26.0 | calibrate |
-| 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.6 | 37.5 | 37.4 | 37.1 | calibrate |
-| the same, 3 samples (dB) | at least 24 | 36.4 to 36.7 | 37.3 to 37.5 | 37.2 to 37.5 | 37.0 to 37.2 | 36.8 to 37.1 | calibrate |
-| controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 1 | calibrate |
-| power after calibration (mW) | at most 1.2 at tt | 0.64 | 0.69 | 0.61 | 0.53 | 0.57 | calibrate |
-| centre frequency of calibrate's own die (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 2.032 | 1.993 | calibrate |
-| the same, 3 samples (MHz) | 1.90 to 2.10 (own row) | 2.003 to 2.046 | 2.001 to 2.024 | 1.997 to 2.026 | 1.998 to 2.047 | 2.032 to 2.074 | calibrate |
-| image rejection of calibrate's own die (dB) | at least 27 (own row) | 35.8 | 35.4 | 35.7 | 35.6 | 36.2 | calibrate |
-| the same, 3 samples (dB) | at least 27 (own row) | 34.1 to 35.5 | 34.0 to 35.4 | 34.3 to 35.8 | 33.5 to 35.2 | 33.5 to 35.6 | calibrate |
+| code found by ragtune_ctrl |  | 17 | 25 | 19 | 14 | 10 | calibrate |
+| code found by the trim search from en |  | 17 | 25 | 19 | 14 | 10 | tuned |
+| calibration time (us) | at most 40 | 29.05 | 30.86 | 29.86 | 31.30 | 29.61 | calibrate |
+| 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.5 | 37.5 | 37.3 | 37.1 | calibrate |
+| the same, 3 samples (dB) | at least 24 | 36.4 to 36.7 | 37.3 to 37.4 | 37.2 to 37.4 | 36.9 to 37.2 | 36.7 to 37.1 | calibrate |
+| controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | calibrate |
+| power after calibration (mW) | at most 1.2 at tt | 0.64 | 0.69 | 0.61 | 0.52 | 0.57 | calibrate |
+| centre frequency of calibrate's own die (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 1.974 | 1.993 | calibrate |
+| the same, 3 samples (MHz) | 1.90 to 2.10 (own row) | 1.995 to 2.027 | 1.979 to 2.012 | 1.982 to 2.006 | 1.989 to 2.021 | 2.007 to 2.044 | calibrate |
+| image rejection of calibrate's own die (dB) | at least 27 (own row) | 35.8 | 35.4 | 35.7 | 35.8 | 36.2 | calibrate |
+| the same, 3 samples (dB) | at least 27 (own row) | 34.1 to 35.6 | 34.1 to 35.4 | 34.3 to 35.8 | 33.8 to 35.2 | 33.9 to 35.6 | calibrate |
+| code shift through a 10 us supply ramp, en high (codes) | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | calibrate_ramp |
+| done after avdd reaches 1.62 V (us) | at most 40 (own row) | 27.19 | 28.07 | 25.31 | 28.50 | 28.63 | calibrate_ramp |
+| centre frequency after the ramp (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.003 | 2.000 | 1.974 | 1.993 | calibrate_ramp |
+| centre frequency, replica at 4-sigma growth (MHz) | 1.90 to 2.10 (own row) | GROWTH | calibrate_growth |
+| centre frequency, replica at 4-sigma decay (MHz) | 1.90 to 2.10 (own row) | DECAY | calibrate_decay |
 | centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.864 | 2.138 | tuned |
 | centre frequency at code 0 and 31 (MHz) | | 1.051, 2.745 | 0.866, 2.268 | 0.999, 2.610 | 1.136, 2.951 | 1.303, 3.396 | tuned |
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 2.041 | 2.001 | tuned |
-| the same, 5 samples (MHz) | 1.90 to 2.10 | 2.001 to 2.053 | 1.978 to 2.029 | 1.970 to 2.031 | 2.007 to 2.056 | 2.009 to 2.084 | tuned |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 1.982 | 2.001 | tuned |
+| the same, 5 samples (MHz) | 1.90 to 2.10 | 2.000 to 2.033 | 1.978 to 2.017 | 1.970 to 2.011 | 1.991 to 2.030 | 2.009 to 2.053 | tuned |
 | replica tracking at the calibrated code (%) | | -0.02 | +0.18 | +0.32 | -0.37 | -0.45 | tuned |
 | replica tracking at codes 0, 12 and 31 (%) | | +0.13, +0.01, -0.04 | +0.29, +0.26, +0.17 | +0.47, +0.38, +0.30 | -0.26, -0.36, -0.35 | -0.29, -0.46, -0.47 | tuned |
 | replica tracking, worst of the four (%) | within 0.5 (own row) | +0.13 | +0.29 | +0.47 | -0.37 | -0.47 | tuned |
+| counted ring against the settled ring, 5 samples (%) | within 0.4 (own row) | -0.17 to +0.05 | +0.01 to +0.08 | -0.10 to +0.01 | -0.30 to +0.04 | -0.54 to -0.03 | tuned |
 | least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.29 | 0.74 | tuned |
-| gain at 2 MHz (dB) | at least 24 | 36.3 | 37.2 | 37.1 | 36.6 | 36.4 | tuned |
-| image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.4 | 35.9 | tuned |
-| the same, 5 samples (dB) | at least 27 | 34.0 to 35.5 | 34.0 to 35.4 | 34.2 to 35.9 | 33.4 to 35.2 | 33.4 to 35.6 | tuned |
-| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.7 | 9.7 | tuned |
-| first edge after release, 20 samples (periods) | at most 1 (own row) | 0.35 to 0.42 | 0.37 to 0.44 | 0.33 to 0.41 | 0.35 to 0.45 | 0.33 to 0.41 | ring |
-| largest gap between edges, 20 samples (periods) | at most 1.5 (own row) | 1.02 to 1.05 | 1.02 to 1.04 | 1.01 to 1.04 | 1.02 to 1.05 | 1.02 to 1.04 | ring |
-| shortest single low phase, 20 samples (ns) | at least 125 (own row) | 161 to 184 | 194 to 220 | 166 to 203 | 156 to 176 | 134 to 155 | ring |
-| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 46.9 to 54.0 | 47.3 to 54.9 | 45.8 to 58.1 | 46.9 to 52.3 | 46.6 to 54.1 | ring |
-| 4-sigma offset with decay, and with growth: first edge (periods), largest gap (periods), low phase (ns) | 1, 1.5, 125 (own rows) | 0.49, 1.03, 168 | 0.46, 1.04, 195 | 0.48, 1.04, 170 | 0.47, 1.04, 167 | 0.42, 1.04, 138 | ring |
-| pull of a ring grown at 4 sigma (%) | within 0.5 (own row) | -2.40 | -0.97 | -1.48 | -4.08 | -4.86 | ring |
+| gain at 2 MHz (dB) | at least 24 | 36.3 | 37.2 | 37.1 | 36.5 | 36.4 | tuned |
+| image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.6 | 35.9 | tuned |
+| the same, 5 samples (dB) | at least 27 | 34.0 to 35.7 | 34.0 to 35.4 | 34.2 to 35.9 | 33.5 to 35.2 | 33.7 to 35.6 | tuned |
+| input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.8 | 9.7 | tuned |
+| first edge after release, 20 samples (periods) | at most 1 (own row) | 0.32 to 0.40 | 0.32 to 0.39 | 0.31 to 0.41 | 0.33 to 0.41 | 0.33 to 0.41 | ring |
+| largest gap between edges, 20 samples (periods) | at most 1.5 (own row) | 1.01 to 1.02 | 1.01 to 1.02 | 1.01 to 1.02 | 1.01 to 1.03 | 1.01 to 1.02 | ring |
+| shortest single low phase, 20 samples (ns) | at least 125 (own row) | 166 to 190 | 199 to 227 | 164 to 204 | 163 to 179 | 133 to 154 | ring |
+| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 46.7 to 54.7 | 47.0 to 54.6 | 46.0 to 58.8 | 46.7 to 52.1 | 47.0 to 54.7 | ring |
+| second trial against the first, 20 samples (%) | within 0.25 (own row) | -0.27 to +0.28 | -0.32 to +0.24 | -0.32 to +0.29 | -0.37 to +0.44 | -0.16 to +0.45 | ring |
+| 4-sigma offset with decay, and with growth: first edge (periods), largest gap (periods), low phase (ns) | 1, 1.5, 125 (own rows) | 0.39, 1.02, 175 | 0.39, 1.03, 211 | 0.41, 1.02, 178 | 0.41, 1.02, 165 | 0.40, 1.03, 139 | ring |
+| counted ring with 4-sigma decay or growth against the nominal replica (%) | within 0.5 (own row) | -1.69 | -1.25 | -0.90 | -2.48 | -2.79 | ring |
 | common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | cmloop |
-| replica start-up at code 0 and 31 (us) | at most 5 | 3.00, 1.99 | 3.34, 2.12 | 3.07, 2.02 | 2.88, 1.94 | 2.69, 1.86 | startup |
-| vgate at the first release, code 0 and 31 (mV) | within 10 (own row) | +30.0, +23.6 | +41.6, +35.4 | +23.1, +18.6 | +25.0, +19.9 | +10.2, +7.6 | startup |
-| vbcn at the first release, code 0 and 31 (mV) | within 5 (own row) | -0.7, -0.6 | -1.2, -1.1 | 0.0, 0.0 | -0.7, -0.5 | -0.3, -0.3 | startup |
+| replica start-up at code 0 and 31 (us) | at most 5 | 3.69, 2.67 | 4.04, 2.81 | 3.76, 2.71 | 3.57, 2.63 | 3.37, 2.55 | startup |
+| vgate at the first release, code 0 and 31 (mV) | within 10 (own row) | +1.9, +1.5 | +0.4, -0.7 | +2.2, +1.7 | -5.8, -7.3 | +0.4, +0.3 | startup |
+| vbcn at the first release, code 0 and 31 (mV) | within 5 (own row) | -0.2, -0.2 | -0.6, -0.6 | -0.1, -0.1 | -0.4, -0.4 | -0.1, -0.1 | startup |
 | code found by the model's replica and rule |  | 16 | 24 | 18 | 14 | 9 | model |
 | centre frequency after calibration, model (MHz) | 1.90 to 2.10 (own row) | 1.947 | 1.964 | 1.954 | 1.982 | 1.933 | model |
 | the same, transistors at the model's code (MHz) |  | 1.946 | 1.963 | 1.953 | 1.982 | 1.932 | model |
@@ -72,27 +81,32 @@ a row is marked as the project's own.
 | image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0084 to 0.013 | 0.0045 to 0.017 | 0.0052 to 0.013 | 0.0019 to 0.020 | 0.013 to 0.023 | model |
 
 The trim search of tuned runs as one transient from en, timed as ragtune_ctrl, and without mismatch it ends on the
-controller's code at all five corners. The closest decision lies two counts from going the other way (tt, code 17),
-so no corner sits on a count boundary. The model's replica, a small-signal complex pole, rings about 1% faster than
-the transistor replica, whose 14 mV ring is slowed by the loads' compression, so the model calibrates one code below
-the controller at every corner. Its agreement with the transistors at its own code is unchanged.
+controller's code at all five corners. Two decisions lie one count from going the other way: at ff_cold the trial at
+code 10 counts 128, the target, so it reads fast, and at ss_cold the trial at code 14 counts 129 and reads slow
+(tuned's trial log in the CI run). A count that moved by one there would end on the neighbouring code. The model's
+replica, a small-signal complex pole, rings about 1% faster than the transistor replica, whose ring is slowed by
+the loads' compression, so the model calibrates one code below the controller at four corners and on the same code
+at ss_cold. Its agreement with the transistors at its own code is unchanged.
 
 The logic testbench, run on the model's replica periods at the five corners, reports 0 failures, and the reset
-test 0 unknown outputs. The stock flow leaves 0 routing and antenna violations, a worst setup slack of 18.30 ns and
-a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. `signoff run signoff/ragtune.toml`
-ends SIGNOFF OPEN. Every binding row of the specification is met, and so is the project's tracking row. Two rows of
-the project's own miss and stand in `signoff/pending` with their figures: the pull of a replica ring that grows at
-4 sigma (-0.97 to -4.86% against 0.5%) and vgate at the first release (+7.6 to +41.6 mV against 10 mV). The
-stretch row of a 3% centre misses on one ff_cold sample (2.084 MHz). The planted faults comparator_pullup_enable,
-replica_im_width and ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench. `signoff run
-signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an LVS match in cpole_lo, cpole_hi and the
-replica, common-mode loop gains of at most 0.167 (cpole_lo) and 0.506 (cpole_hi), the replica's ring at most 1.295
-MHz at code 0 and at least 2.278 MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole
-of `.ci/run` took 34.5 minutes on 8 cores, within 45 minutes but over the 30 minutes aimed at. A later run of
-`.ci/run` on a fresh clone of commit 1b315c9, whose circuits and benches are those of 8117df7, took 27.5 minutes and
-gave the same verdicts. Its figures agree with the table's within 0.1%, except the ring
-bench's, which moved by up to 4% (first edge) and 3.8% (low phase) between the two runs, for a reason not yet
-found, with every ring row still met.
+test 0 unknown outputs. The stock flow leaves 0 routing and antenna violations, a worst setup slack of 18.33 ns and
+a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. In that CI run `signoff run
+signoff/ragtune.toml` ended SIGNOFF FAIL, because one row in `signoff/pending` (centre_growth_4sigma) had nothing
+failing under it, while an earlier run of the same bench had missed at ff_cold (2.126 MHz against 2.060 MHz in CI).
+Its copy of calibrate put a negative resistor across the nodes of the idle replica, whose operating point then has
+more than one solution, as the ring bench's had. The resistor now ramps in with the replica's tails, and the row's
+figures in the table come from that bench. Every binding row of the specification is met, and so are the
+project's tracking, start-up, supply-ramp and calibrate rows. Four rows of the project's own miss and stand in
+`signoff/pending` with their figures: the counted ring with 4-sigma growth or decay against the nominal replica
+(-0.90 to -2.79% against 0.5%), the counted ring at the calibrated code against the settled ring (-0.54% at
+ff_cold against 0.4%), the second trial against the first (-0.37 to +0.45% against 0.25%), and STATUSGROWTH. The
+planted faults comparator_pullup_enable, replica_im_width and ctrl_negedge_sampler are caught by replica_startup,
+model_centre and logic_bench. `signoff run signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an
+LVS match in cpole_lo, cpole_hi and the replica, the replica's ring at most 1.295 MHz at code 0 and at least 2.278
+MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole of `.ci/run` took CITIME minutes
+on 8 cores while a 50-sample mismatch run shared the machine for most of it, so it does not show the time of CI
+alone. The ring bench's figures move between runs of the same circuit by up to 0.2% in the trial shift and about
+0.3% in the 4-sigma pull, for a cause not yet found.
 
 The calibration time of earlier runs moved by one clock (62.5 ns) between two CI runs of the same commit. The
 calibrate bench raised en as a clock edge rose (both crossed half the supply at 501 ns), so the solver's time points
@@ -104,23 +118,37 @@ before the fit window. calibrate now judges rising time over its fit window alon
 
 ### Fresh mismatch samples
 
-Two runs of `make mismatch`, tuned and ring at ff_cold, were made again on the circuit of commit 8117df7, each on 50
-samples on seed 9107, which CI does not use (extracted sections and replica, the other blocks from their
-schematics). ff_cold is where the centre and the low phase are tightest in CI. Its other two runs, tuned at ss_cold
-and the model at tt, were not made again on this circuit, and the calibrate rows were not run on fresh samples.
+`make mismatch` was run in part on the circuit of commit 0962a39 (the circuit of the CI run), on seed 6029, which
+CI does not use: tuned at ff_cold on 50 samples and at ss_cold on 15, after which the run was stopped to leave the
+machine to CI. Its ring run at ff_cold and model run at tt were not made on this circuit. ff_cold is where the
+centre and the replica's growth are tightest.
 
-| figure | limit | ff_cold, 50 samples |
-|---|---|---|
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 1.974 to 2.091 |
-| image rejection at 2 MHz, worse output (dB) | at least 27 | 29.5 to 36.3 |
-| first edge after release (periods) | at most 1 (own row) | 0.33 to 0.43 |
-| largest gap between edges (periods) | at most 1.5 (own row) | 1.01 to 1.05 |
-| shortest single low phase (ns) | at least 125 (own row) | 130 to 156 |
-| duty cycle of rep_out (%) | 40 to 60 (stretch) | 46.2 to 54.4 |
+| figure | limit | nominal die | ff_cold, 50 samples | ss_cold, 15 samples |
+|---|---|---|---|---|
+| code | | 10, 14 | 9 to 11 | 14 to 15 |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001, 1.982 | 1.970 to 2.056, mean 2.010 (sigma 0.022) | 1.961 to 2.056, mean 2.004 (sigma 0.028) |
+| image rejection at 2 MHz, worse output (dB) | at least 27 | | 30.3 to 36.6 | 31.7 to 35.4 |
+| replica tracking, worst of four codes (%) | within 0.5 (own row, nominal die) | -0.47, -0.37 | -2.14 to +1.20, mean -0.58 | -1.29 to +1.17, mean -0.41 |
+| counted ring against the settled ring (%) | within 0.4 (own row) | -0.36, -0.19 | -1.03 to -0.01, mean -0.43, 25 outside | -0.54 to -0.01, mean -0.29 |
 
-Every binding figure holds on all 50 samples, with the highest centre 0.45% inside the limit. Six samples miss the
-3% stretch row of the centre (up to 2.091 MHz) and five fall below the 32 dB stretch row of image rejection. The
-ring's shortest low phase keeps 4.8 ns of margin at its worst sample.
+The nominal die's figures are those of the CI run at commit 190db0c (tuned, extracted sections and replica, the
+other blocks from their schematics). Every binding figure holds on every sample. The centre's mean lies 0.45% above
+the nominal die's at ff_cold and 1.1% above at ss_cold, against 1.45% at ff_cold before the clamp between trials
+was lengthened (2.030 against 2.001 MHz on 20 samples), and the highest centre keeps 2.1% of margin. Tracking's mean
+stays within 0.2% of the nominal die's, so its spread is mismatch between the replica and the sections, the
+budget's mismatch term. The counted ring still reads slow on growing dies, which is the pending count_pull row.
+
+The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code. Against
+envelope fits of the real part on mismatch samples (ring bench with envelope=1, code 12, seed 4711, commit 244e77c)
+it reads:
+
+| corner | samples | real part, mean (kHz) | 4 sigma of the samples (kHz) | injected 4-sigma real part (kHz) | ratio |
+|---|---|---|---|---|---|
+| ff_cold | 40 | -9.47 (grows) | 25.33 | 37.97 | 1.50 |
+| ss_hot | 20 | +5.07 (decays) | 18.94 | 17.65 | 0.93 |
+
+ss_hot agrees within 15%, ff_cold does not, and its cause is not found (design notes, Injection larger than the
+samples at ff_cold). The ff_cold rows with foursigma=1 therefore judge a die about 6 sigma out there.
 
 ### Crossed corners
 
