@@ -281,7 +281,7 @@ Sixth review: the count against the ring's amplitude
 
 The landed circuit was run on cases that its benches did not cover (calibrate with 4-sigma replica mismatch
 injected, en high through a supply ramp, en moved within the clock period), and the replica's real part was
-measured on mismatch samples against the ring bench's injection. Status is as of the CI run at commit CIRUN.
+measured on mismatch samples against the ring bench's injection. Status is as of the CI run at commit 190db0c, and the runs after it that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -299,13 +299,13 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - A trim of the replica's real part or an amplitude regulation. A trim was built and not kept, because it
        broke the tracking row (design notes, Replica trim of the real part). No fix is built.
      - Rows count_pull (tuned, 5 samples), centre_growth_4sigma and centre_decay_4sigma (calibrate copies), and
-       the centre's mean over 50 fresh samples in make mismatch. STATUS61
+       the centre's mean over 50 fresh samples in make mismatch. count_pull misses at ff_cold (-0.54%) and stays in signoff/pending, and so does centre_growth_4sigma (2.126 MHz at ff_cold). The centre's mean over 50 fresh samples at ff_cold lies 0.45% above the nominal die's (seed 6029), against 1.45% before the longer clamp.
    * - R6.2
      - With a 0.3 us clamp the second trial at a code rings 0.3 to 1.0% slower than the first.
      - serious
      - The clamp is 16 clocks (1.0 us) in ragtune_ctrl, in tuned's trim search and in the ring bench.
      - Row ring_trial_shift (second trial against the first within 0.25%) at every corner with 20 samples, and
-       calibration_time at every corner. STATUS62
+       calibration_time at every corner. The row misses (-0.37 to +0.45% over 100 samples, 29 outside) and stays in signoff/pending. Calibration takes 29.1 to 31.3 us.
    * - R6.3
      - With en high while avdd ramps over 10 us, trials released at 0.27 to 1.19 V see no edge, read slow, and
        the search ends on code 29 (2.789 MHz).
@@ -313,23 +313,23 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - A trial without an edge restarts the search from code 16, at most three times, without a bias_short
        pulse. A dead replica still ends on code 31.
      - Rows ramp_code, ramp_done and ramp_centre on the bench calibrate_ramp at every corner, and the logic
-       testbench's late and dead cases. STATUS63
+       testbench's late and dead cases. Met at every corner: code shift 0, done 25.3 to 28.6 us after avdd reaches 1.62 V, centre 1.974 to 2.003 MHz. The logic testbench passes.
    * - R6.4
      - Area and a smaller ring alone leave 0.8% of pull.
      - serious
      - As R6.1.
-     - Row ring_pull_4sigma. STATUS64
+     - Row ring_pull_4sigma. Misses (-0.90 to -2.79%) and stays in signoff/pending.
    * - R6.5
      - The pull row timed the replica's own crossings, while the controller counts rep_out, whose delay grows
        as a decaying ring shrinks.
      - serious
      - ring_pull_4sigma is timed on the counted rising edges of rep_out, with 4-sigma decay and with 4-sigma
        growth, against the nominal replica's same trial.
-     - Row ring_pull_4sigma. STATUS65
+     - Row ring_pull_4sigma. Misses as R6.4.
    * - R6.6
      - The ring bench's injection assumed a weak-inversion gm/Id of 38.3 /V where the loads sit at 27.4 /V, so
        it was 1.2 to 1.8 times 4 sigma of the samples at ff_cold.
      - serious
      - The injection takes the gm/Id of a load finger and a pair finger held at the replica's voltages.
      - README, Fresh mismatch samples: the injection against 4 sigma of envelope fits on 40 samples at ff_cold
-       and 20 at ss_hot. STATUS66
+       and 20 at ss_hot. ss_hot agrees (0.93 times), ff_cold does not (1.50 times), and the own key ring/injection stays in signoff/pending.

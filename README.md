@@ -22,8 +22,11 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 
 Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
 on a fresh clone of commit 190db0c, whose figures are in `build/signoff/ragtune/spec/values.csv`, except the two
-4-sigma calibration rows, which come from a run of those benches after their injected real part was made to ramp
-in with the replica's tails (commit CALCOMMIT). Every bench
+4-sigma calibration rows, which come from runs of those benches with their injected real part ramped in with the
+replica's tails, as in commit de763ee (the growth case at ff_cold and ss_cold on that commit's extraction, the rest
+on the extraction before it). Commit de763ee also made `make extract` write each cell's netlist in one fixed order
+(design notes, Extraction order moved the figures between builds), so later runs simulate the same circuit in
+another element order and draw other dies for each sample, and the whole of CI was not run again after it. Every bench
 simulates cpole_lo, cpole_hi and the replica from their extracted layout (`make extract`), and the comparator, the
 DAC and the bias tree from their schematics with estimated wire loads (extracted core). The ring bench simulates the
 replica, the comparator, the bias tree and the DAC alone. The model bench fits the model and runs the transistors'
@@ -47,8 +50,8 @@ a row is marked as the project's own.
 | code shift through a 10 us supply ramp, en high (codes) | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | calibrate_ramp |
 | done after avdd reaches 1.62 V (us) | at most 40 (own row) | 27.19 | 28.07 | 25.31 | 28.50 | 28.63 | calibrate_ramp |
 | centre frequency after the ramp (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.003 | 2.000 | 1.974 | 1.993 | calibrate_ramp |
-| centre frequency, replica at 4-sigma growth (MHz) | 1.90 to 2.10 (own row) | GROWTH | calibrate_growth |
-| centre frequency, replica at 4-sigma decay (MHz) | 1.90 to 2.10 (own row) | DECAY | calibrate_decay |
+| centre frequency, replica at 4-sigma growth (MHz) | 1.90 to 2.10 (own row) | 2.048 | 2.002 | 2.050 | 2.089 | 2.126 | calibrate_growth |
+| centre frequency, replica at 4-sigma decay (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 1.974 | 1.993 | calibrate_decay |
 | centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.864 | 2.138 | tuned |
 | centre frequency at code 0 and 31 (MHz) | | 1.051, 2.745 | 0.866, 2.268 | 0.999, 2.610 | 1.136, 2.951 | 1.303, 3.396 | tuned |
 | centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 1.982 | 2.001 | tuned |
@@ -99,11 +102,11 @@ figures in the table come from that bench. Every binding row of the specificatio
 project's tracking, start-up, supply-ramp and calibrate rows. Four rows of the project's own miss and stand in
 `signoff/pending` with their figures: the counted ring with 4-sigma growth or decay against the nominal replica
 (-0.90 to -2.79% against 0.5%), the counted ring at the calibrated code against the settled ring (-0.54% at
-ff_cold against 0.4%), the second trial against the first (-0.37 to +0.45% against 0.25%), and STATUSGROWTH. The
+ff_cold against 0.4%), the second trial against the first (-0.37 to +0.45% against 0.25%), and the centre of a calibrated die whose replica grows at 4 sigma (2.126 MHz at ff_cold against 2.10 MHz). The
 planted faults comparator_pullup_enable, replica_im_width and ctrl_negedge_sampler are caught by replica_startup,
 model_centre and logic_bench. `signoff run signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an
 LVS match in cpole_lo, cpole_hi and the replica, the replica's ring at most 1.295 MHz at code 0 and at least 2.278
-MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole of `.ci/run` took CITIME minutes
+MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole of `.ci/run` took 90.5 minutes
 on 8 cores while a 50-sample mismatch run shared the machine for most of it, so it does not show the time of CI
 alone. The ring bench's figures move between runs of the same circuit by up to 0.2% in the trial shift and about
 0.3% in the 4-sigma pull, for a cause not yet found.
