@@ -140,7 +140,7 @@ from the clock, which keeps running in ragtune_ctrl after done, is not included.
 done, while a complex 2 MHz tone of 0.5 mV differential per path passes, and the tone gain is measured over the
 same window.
 
-The table is made by ``make datasheet`` from the sign-off run of ``.ci/run`` on a fresh clone of commit 8117df7,
+The table is made by ``make datasheet`` from the sign-off run of ``.ci/run`` on a fresh clone of commit 190db0c,
 with the fixed-seed mismatch samples of each row. The model bench fits the model and runs the transistors' AC in
 one ngspice session, so its rows give the model and the transistors at the same code and on the same sample. The
 logic and flow rows have no analog corner and are given once.
@@ -197,7 +197,8 @@ keeps its bit while the replica is still slower than that target.
 
 .. image:: calibration_tt.png
 
-Calibration at tt, from the calibrate bench of the CI run at commit 8117df7 (nominal, without mismatch), with
+Calibration at tt, from the calibrate bench of the CI run at commit 8117df7 (nominal, without mismatch, with the
+0.3 us clamp between trials that the controller had then; the plot was not made again for the 1.0 us clamp), with
 ragtune_ctrl in d_cosim, the sections and the replica extracted and every other block
 from its schematic. The top panel shows the code, and the count of each trial over its counting window (shaded).
 Counts are timed at the replica's analog output as the controller's rule counts them. The trials at codes 16,
@@ -238,13 +239,13 @@ nodes) in the ngspice session of the transistor run, at the same corner and on t
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (CI run at 8117df7)
+   * - Figure (CI run at 8117df7, codes from the CI run at 190db0c)
      - Model
      - Transistors
      - Difference
    * - code at tt, ss_hot, ss_hot_lowcap, ss_cold, ff_cold
      - 16, 24, 18, 14, 9
-     - 17, 25, 19, 15, 10 (calibrate)
+     - 17, 25, 19, 14, 10 (calibrate)
      -
    * - centre after calibration, nominal (MHz)
      - 1.933 to 1.982
