@@ -560,7 +560,11 @@ code 11 (2.060 MHz) in one and code 12 (2.126 MHz) in the other at ff_cold. The 
 order, so a sample of one build was another die in the next. `make extract` now sorts and renames the merged devices,
 the MIM instances and the wiring capacitors, takes the lower-named node of each device as its drain, and keeps five
 digits of each capacitance, so two extractions give the same netlist byte for byte. This is a likely cause of the
-ring bench's run-to-run spread that earlier CI runs showed, but it was not shown in a run.
+ring bench's run-to-run spread that earlier CI runs showed, but it was not shown in a run. On the sorted netlist,
+calibrate at ff_cold (no mismatch) counted 140, 122, 130 and 126 at codes 8, 12, 10 and 11, where the CI build of
+commit 190db0c counted 138, 120, 128 and 133 at codes 8, 12, 10 and 9. Both ended on code 10, but the rule applied
+to the new counts gives 11 (code_error 1, the row's limit). Two counts is more than a change of element order
+should give, and the transient's own step control is the next suspect. It was not examined.
 
 The copy of calibrate with 4-sigma growth also put its negative resistor across the nodes of the idle replica from
 the start, as the ring bench had, and it now ramps in with the replica's tails.
