@@ -101,7 +101,7 @@ class Bench:
             self.session.command(f"alter {source} acmag = 0")
         self.session.command("alter isettle acmag = 1u")
         # released for the AC runs
-        self.session.command(f"alter @vclamp[pwl] = [ 0 0 1 0 ]")
+        self.session.command("alter @vclamp[pwl] = [ 0 0 1 0 ]")
         pole = self.replica_pole(code, centre_hz)
         self.set_resistance(SLOPE_OHMS)
         loaded = self.replica_pole(code, centre_hz)
