@@ -536,11 +536,13 @@ controller set the word from that reading in the first three trials. The trim dr
 did not meet the pull row and it broke the tracking row.
 
 * The 4-sigma pull on rep_out fell from -0.97 to -4.86% to -0.55% (ss_hot_lowcap) to -0.81% (ss_hot), against
-  0.5% (ring bench, five corners, foursigma=1). The rule keeps the highest word whose ring still grows past the
+  0.5% (ring bench, five corners, foursigma=1, commit dbfdf98 of the scratch branch trim, extracted replica, the
+  comparator, DAC and bias tree from their schematics). The rule keeps the highest word whose ring still grows past the
   threshold, so every trimmed ring grows 1.2 to 1.75 times over a trial, and the pair offset moves the start of
-  the ring between 8 and 22 mV. One more step of damping after the search left -0.58% at tt and -0.72% at ff_cold.
+  the ring between 8 and 22 mV. One more step of damping after the search left -0.58% at tt and -0.72% at ff_cold
+  (ring bench with final_step=1, commit 3ff9ba3 of the same branch).
 * Tracking read -0.20, +0.67, -0.11, +0.17 and -1.25% at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold (tuned,
-  no mismatch, MIM retrimmed from L = 18.24 to 17.07 um for the trim's 70 fF of wiring and 14 um2 of gate a node),
+  no mismatch, commit dbfdf98 of the same branch, extracted sections and replica, MIM retrimmed from L = 18.24 to 17.07 um for the trim's 70 fF of wiring and 14 um2 of gate a node),
   against -0.47 to +0.47% without the trim. The move follows the process corner (about +0.5% at ss and -0.8% at
   ff). A likely cause, not shown in a run, is the units' binning: a unit of W = 0.42 um is binned apart from the
   31 um load fingers, so its share of the node current, and with it gm_IM, can move with the corner.
@@ -568,3 +570,14 @@ should give, and the transient's own step control is the next suspect. It was no
 
 The copy of calibrate with 4-sigma growth also put its negative resistor across the nodes of the idle replica from
 the start, as the ring bench had, and it now ramps in with the replica's tails.
+
+Second trial faster than the first
+----------------------------------
+
+With the 1.0 us clamp, the ring bench's second trial at a code counts -0.37 to +0.45% off the first over CI's 20
+samples at each corner, against the 0.25% of its row, and -0.14 to +0.20% on the nominal die (ring bench, CI run at
+commit 190db0c, extracted replica, the comparator, DAC and bias tree from their schematics). What is left of the
+first ring after the clamp moves the second start, so the second ring runs at another amplitude and another pull.
+Harder damping during the clamp is the candidate fix, and it is not built, so the row stays pending. The same 20
+ff_cold samples read -0.16 to +0.27% in a run on another build of that commit, so part of the spread moves between
+builds (see Extraction order moved the figures between builds).

@@ -121,8 +121,9 @@ before the fit window. calibrate now judges rising time over its fit window alon
 
 ### Fresh mismatch samples
 
-`make mismatch` was run in part on the circuit of commit 0962a39 (the circuit of the CI run), on seed 6029, which
-CI does not use: tuned at ff_cold on 50 samples and at ss_cold on 15, after which the run was stopped to leave the
+`make mismatch` was run in part on the circuit of commit 0962a39 (the circuit of the CI run, with the sections and
+the replica extracted and the comparator, DAC and bias tree from their schematics), on seed 6029, which CI does not
+use: tuned at ff_cold on 50 samples and at ss_cold on 15, after which the run was stopped to leave the
 machine to CI. Its ring run at ff_cold and model run at tt were not made on this circuit. ff_cold is where the
 centre and the replica's growth are tightest.
 
@@ -142,8 +143,8 @@ stays within 0.2% of the nominal die's, so its spread is mismatch between the re
 budget's mismatch term. The counted ring still reads slow on growing dies, which is the pending count_pull row.
 
 The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code. Against
-envelope fits of the real part on mismatch samples (ring bench with envelope=1, code 12, seed 4711, commit 244e77c)
-it reads:
+envelope fits of the real part on mismatch samples (ring bench with envelope=1, code 12, seed 4711, commit 244e77c,
+extracted replica, comparator, DAC and bias tree from their schematics) it reads:
 
 | corner | samples | real part, mean (kHz) | 4 sigma of the samples (kHz) | injected 4-sigma real part (kHz) | ratio |
 |---|---|---|---|---|---|
