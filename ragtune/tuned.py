@@ -246,9 +246,11 @@ class Sequence:
         self.corners = []
 
     def run_until(self, time):
-        """Run the transient to exactly this time and halt there."""
+        """Run the transient to this time, or at most one time step past it, and halt there."""
         self.write()
+        # ngspice can step over a 'time =' stop (seen once in a run of 25), so a 'time >' stop backs it up
         self.session.command(f"stop when time = {time:.15g}")
+        self.session.command(f"stop when time > {time:.15g}")
         for _ in range(self.CHECKS):
             if self.started:
                 self.session.command("resume")
@@ -258,12 +260,23 @@ class Sequence:
             reached = float(self.session.vector("time")[-1])
             if reached >= self.LAST_S * (1 - 1e-12):
                 raise SimulationError(f"the trim search from en ran past {self.LAST_S:g} s")
-            if abs(reached - time) <= 1e-13:
-                self.now = reached
-                return
-            if reached > time + 1e-13:
+            if reached > time + TRIAL_STEP_S * 1.001:
                 raise SimulationError(f"the transient halted at {reached:g} s, past {time:g} s")
+            if reached >= time - 1e-13:
+                self.now = reached
+                self.clear_stops()
+                return
         raise SimulationError(f"the transient did not reach {time:g} s")
+
+    def clear_stops(self):
+        """Delete every stop at or before the present time, so that a 'time >' stop never halts the run again."""
+        passed = []
+        for line in self.session.command("status"):
+            found = re.match(r"\s*(\d+)\s+stop when time [=>] (\S+)", line)
+            if found and float(found.group(2)) <= self.now + 1e-13:
+                passed.append(found.group(1))
+        if passed:
+            self.session.command("delete " + " ".join(passed))
 
     def start(self):
         """Reset levels, and en rising midway between clock edges; returns the clock edge of the first trial's code."""
