@@ -571,6 +571,15 @@ should give, and the transient's own step control is the next suspect. It was no
 The copy of calibrate with 4-sigma growth also put its negative resistor across the nodes of the idle replica from
 the start, as the ring bench had, and it now ramps in with the replica's tails.
 
+The sorted-netlist figures above, and the 2.126 MHz that calibrate_growth read at ff_cold on them, came from a build
+in the working folder that was not kept. Two builds from fresh clones of commit 1985dd0 gave the same three
+netlists byte for byte (md5 of ``build/pex/*.spice``), and on them calibrate at ff_cold counts 138, 120, 128 and 133
+at codes 8, 12, 10 and 9 again, the CI build's counts, with code_error 0, while calibrate_growth counts 128 at code
+11, ends there and reads 2.060 MHz (``signoff run signoff/ragtune.toml`` on a fresh clone of commit 1985dd0). The CI
+run of that commit failed because the centre_growth_4sigma row in ``signoff/pending`` had nothing failing under it,
+and the row has left the list. Its count at code 11 is the target itself, so one count more would end on code 12
+again.
+
 Second trial faster than the first
 ----------------------------------
 
@@ -581,3 +590,15 @@ first ring after the clamp moves the second start, so the second ring runs at an
 Harder damping during the clamp is the candidate fix, and it is not built, so the row stays pending. The same 20
 ff_cold samples read -0.16 to +0.27% in a run on another build of that commit, so part of the spread moves between
 builds (see Extraction order moved the figures between builds).
+
+Trim search ran past a stop
+---------------------------
+
+tuned's trim search halts its transient at each controller output change and at checks of rep_out with
+``stop when time = t``. In CI's sample 4 at ss_hot_lowcap, the check 1.06 us after the fifth trial's release never
+halted the run, which went on to the search's 45 us limit and failed the run (``signoff run signoff/ragtune.toml``
+on a fresh clone of commit 1985dd0). The same sample failed the same way when run alone, and deleting the stops
+already passed did not change it. Every halt of the search is now backed by a ``stop when time > t`` that halts on
+the next time step, at most 2 ns late, and both are deleted once passed. The rerun of that sample then ended its
+search on code 19 with a centre of 1.967 MHz (commit c7de45e). Why ngspice stepped over that one stop was not
+found.
