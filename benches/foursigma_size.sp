@@ -30,7 +30,7 @@ xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out 0 comparator
 xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy 0 comparator
 Cwire_rep_out rep_out 0 20f
 
-* one load finger and one pair finger held at the replica's voltages, for their own gm/Id
+* one load finger and one pair finger held at the replica's voltages, for their own gm/Id and the loads' gm slope
 eload_copy load_node 0 rep_ip 0 1
 xload_copy load_node load_node 0 0 sky130_fd_pr__nfet_01v8 W=31.07 L=3 ad=9.0103 as=9.0103 pd=62.72 ps=62.72
 epair_source pair_source 0 xreplica.tail_i 0 1

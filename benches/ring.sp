@@ -17,12 +17,13 @@
 * kit mismatch (Pelgrom terms) and the replica sizes that the injection is sized from
 .param pelgrom_nfet=3.36m
 .param pelgrom_pfet=5.86m
+.param threshold_step=1m
 .param pair_w=200 pair_l=0.5
 .param load_w=62.14 load_l=3
 .param im_w=68
 .param node_load_w=192
 .csparam four_sigma={foursigma} envelope_fit={envelope}
-.csparam pelgrom_nfet_c={pelgrom_nfet} pelgrom_pfet_c={pelgrom_pfet}
+.csparam pelgrom_nfet_c={pelgrom_nfet} pelgrom_pfet_c={pelgrom_pfet} threshold_step_c={threshold_step}
 .csparam pair_area={pair_w * pair_l} load_area={load_w * load_l}
 .csparam load_ratio={load_w / im_w} node_ratio={node_load_w / im_w}
 
@@ -62,7 +63,7 @@ xcomparator avdd 0 vbn vbcn rep_en rep_clamp rep_ip rep_in rep_out bias_short co
 xcomparator_dummy avdd 0 vbn vbcn rep_en rep_clamp rep_qp rep_qn rep_out_dummy bias_short comparator
 Cwire_rep_out rep_out 0 20f
 
-* one load finger and one pair finger held at the replica's voltages, for their own gm/Id
+* one load finger and one pair finger held at the replica's voltages, for their own gm/Id and the loads' gm slope
 eload_copy load_node 0 rep_ip 0 1
 xload_copy load_node load_node 0 0 sky130_fd_pr__nfet_01v8 W=31.07 L=3 ad=9.0103 as=9.0103 pd=62.72 ps=62.72
 epair_source pair_source 0 xreplica.tail_i 0 1
@@ -116,6 +117,12 @@ let least_q = 0
 let largest_i = 0
 let largest_q = 0
 let load_gm_id = 0
+let load_gm = 0
+let load_slope = 0
+let copy_threshold = 0
+let shifted_threshold = 0
+let gm_high = 0
+let gm_low = 0
 let pair_gm_id = 0
 let test = 1e-6
 let cases = 1
@@ -149,7 +156,8 @@ foreach code $codes
   op
   let released_i = v(rep_ip) - v(rep_in)
   let released_q = v(rep_qp) - v(rep_qn)
-  let load_gm_id = @m.xload_copy.msky130_fd_pr__nfet_01v8[gm] / @m.xload_copy.msky130_fd_pr__nfet_01v8[id]
+  let load_gm = @m.xload_copy.msky130_fd_pr__nfet_01v8[gm]
+  let load_gm_id = load_gm / @m.xload_copy.msky130_fd_pr__nfet_01v8[id]
   let pair_gm_id = @m.xpair_copy.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xpair_copy.msky130_fd_pr__pfet_01v8[id])
   alter ioffset_q acmag = 1u
   ac dec 200 0.5meg 5meg
@@ -198,6 +206,19 @@ foreach code $codes
 
   let sized = four_sigma * (envelope_fit = 0)
   if sized > 0
+    * gm slope of the load finger against the kit's threshold term, which is how a threshold offset moves gm
+    let copy_threshold = @m.xload_copy.msky130_fd_pr__nfet_01v8[delvto]
+    let shifted_threshold = copy_threshold - threshold_step_c
+    alter @m.xload_copy.msky130_fd_pr__nfet_01v8[delvto] = $&shifted_threshold
+    op
+    let gm_high = @m.xload_copy.msky130_fd_pr__nfet_01v8[gm]
+    let shifted_threshold = copy_threshold + threshold_step_c
+    alter @m.xload_copy.msky130_fd_pr__nfet_01v8[delvto] = $&shifted_threshold
+    op
+    let gm_low = @m.xload_copy.msky130_fd_pr__nfet_01v8[gm]
+    alter @m.xload_copy.msky130_fd_pr__nfet_01v8[delvto] = $&copy_threshold
+    let load_slope = (gm_high - gm_low) / (2 * threshold_step_c) / load_gm
+
     * offset transfers for 1 uA into each path, released and clamped
     alter ioffset_i dc = $&test
     op
@@ -233,9 +254,10 @@ foreach code $codes
     let pair_sigma = sqrt(2) * pelgrom_pfet_c / sqrt(pair_area)
     let offset_current = 4 * pair_sigma * gm_im * node_ratio * pair_gm_id / load_gm_id / 2
 
-    * 4 sigma of gm_RE - gm_NEG, two devices a node averaged over four nodes, at the loads' own gm/Id
+    * 4 sigma of gm_RE - gm_NEG, two devices a node averaged over four nodes. Node voltages that the offsets move
+    * cancel in that average, because every node is the gate of one M_RE and one M_NEG.
     let load_sigma = pelgrom_nfet_c / sqrt(load_area)
-    let real_sigma = gm_load * load_sigma * load_gm_id / sqrt(2)
+    let real_sigma = gm_load * load_sigma * load_slope / sqrt(2)
     let resistance = 2 / (4 * real_sigma)
 
     * the release kick moves the I path down, so the clamp's error along +I shrinks the ring and along -I grows it
@@ -260,11 +282,12 @@ foreach code $codes
       let angle = angle + 10
     end
     let offset_mv = 2 * offset_current / gm_im * 1e3
+    let real_us = 4 * real_sigma * 1e6
     let real_khz = 4 * real_sigma / gm_im * ring_hz / 1e3
     let least_mv = least * 1e3
     let largest_mv = largest * 1e3
     let resistance_k = resistance / 1e3
-    echo code $code: loads at gm/Id $&load_gm_id /V, pairs at $&pair_gm_id /V, 4 sigma offset $&offset_mv mV at the released nodes, real part $&real_khz kHz ($&resistance_k kOhm), clamp error along I $&least_mv and $&largest_mv mV
+    echo code $code: loads at gm/Id $&load_gm_id /V and gm slope $&load_slope /V, pairs at $&pair_gm_id /V, 4 sigma offset $&offset_mv mV at the released nodes, real part $&real_us uS a node, $&real_khz kHz small-signal ($&resistance_k kOhm), clamp error along I $&least_mv and $&largest_mv mV
     let cases = 3
   end
 

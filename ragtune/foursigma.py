@@ -20,6 +20,7 @@ from .tuned import deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TEST_A = 1e-6
+THRESHOLD_STEP_V = 1e-3
 ANGLE_STEP = 10
 
 # the ring bench's sizing: the kit's Pelgrom terms and the replica's sizes
@@ -31,22 +32,24 @@ LOAD_RATIO = 62.14 / 68
 NODE_RATIO = 192 / 68
 
 
-def sizing(transfers, load_gm_id, pair_gm_id):
+def sizing(transfers, load_gm_id, pair_gm_id, load_slope):
     """The ring bench's 4-sigma injection from the replica's levels and offset transfers.
 
     transfers holds the released and clamped levels of the I and Q node pairs (released_i, released_q, clamped_i,
     clamped_q) and their responses to a current into each pair (released_i_i for I into I, and so on).
-    load_gm_id and pair_gm_id are the gm/Id of one load finger and one pair finger at the replica's voltages.
+    load_gm_id and pair_gm_id are the gm/Id of one load finger and one pair finger at the replica's voltages, and
+    load_slope is the load finger's gm slope against the kit's threshold term over its gm.
     Returns {case: (offset_i, offset_q, resistance)}: decay along the clamp error that shrinks the ring, and
     growth along the one that grows it.
     """
-    if load_gm_id <= 0 or pair_gm_id <= 0:
-        raise ValueError(f"gm/Id must be positive, got {load_gm_id:g} and {pair_gm_id:g} /V")
+    if load_gm_id <= 0 or pair_gm_id <= 0 or load_slope <= 0:
+        raise ValueError(f"gm/Id and gm slope must be positive, got {load_gm_id:g}, {pair_gm_id:g} and "
+                         f"{load_slope:g} /V")
     gm_im = 2 / math.hypot(transfers["released_i_q"], transfers["released_q_q"])
     gm_load = gm_im * LOAD_RATIO
     pair_sigma = math.sqrt(2) * PELGROM_PFET / math.sqrt(PAIR_AREA)
     offset = 4 * pair_sigma * gm_im * NODE_RATIO * pair_gm_id / load_gm_id / 2
-    real_sigma = gm_load * PELGROM_NFET / math.sqrt(LOAD_AREA) * load_gm_id / math.sqrt(2)
+    real_sigma = gm_load * PELGROM_NFET / math.sqrt(LOAD_AREA) * load_slope / math.sqrt(2)
     resistance = 2 / (4 * real_sigma)
 
     # the release kick moves the I path down, so the clamp's error along +I shrinks the ring and along -I grows it
@@ -67,6 +70,24 @@ def pair_levels(session):
     return tuple(float(session.vector(f"rep_{path}p")[0] - session.vector(f"rep_{path}n")[0]) for path in ("i", "q"))
 
 
+def load_slope(session):
+    """gm slope of the load copy against the kit's threshold term, over its gm, at the last operating point."""
+    device = "@m.xload_copy.msky130_fd_pr__nfet_01v8"
+    session.command(f"let copy_gm = {device}[gm]")
+    gm = float(session.vector("copy_gm")[0])
+    session.command(f"let copy_threshold = {device}[delvto]")
+    threshold = float(session.vector("copy_threshold")[0])
+    shifted = []
+    for step in (-THRESHOLD_STEP_V, THRESHOLD_STEP_V):
+        session.command(f"alter {device}[delvto] = {threshold + step:.9g}")
+        session.command("op")
+        session.command(f"let copy_gm = {device}[gm]")
+        shifted.append(float(session.vector("copy_gm")[0]))
+    session.command(f"alter {device}[delvto] = {threshold:.9g}")
+    session.command("op")
+    return (shifted[0] - shifted[1]) / (2 * THRESHOLD_STEP_V) / gm
+
+
 def measure_transfers(session, supply):
     levels = {}
     for state, clamp in (("released", 0.0), ("clamped", supply)):
@@ -81,6 +102,7 @@ def measure_transfers(session, supply):
                 session.command(f"let {device}_gm_id = @m.x{device}_copy.msky130_fd_pr__{model}_01v8[gm]"
                                 f" / abs(@m.x{device}_copy.msky130_fd_pr__{model}_01v8[id])")
                 levels[f"{device}_gm_id"] = float(session.vector(f"{device}_gm_id")[0])
+            levels["load_slope"] = load_slope(session)
         for path in ("i", "q"):
             session.command(f"alter ioffset_{path} dc = {TEST_A:g}")
             session.command("op")
@@ -119,7 +141,8 @@ def figures(folder, header, netlist, case):
     session = open_session(folder)
     session.command(f"source {deck(folder, header, netlist, 'foursigma_size')}")
     transfers = measure_transfers(session, supply)
-    offset_i, offset_q, resistance = sizing(transfers, transfers["load_gm_id"], transfers["pair_gm_id"])[case]
+    offset_i, offset_q, resistance = sizing(transfers, transfers["load_gm_id"], transfers["pair_gm_id"],
+                                            transfers["load_slope"])[case]
     print(f"injection: {offset_i * 1e9:+.2f} nA into I, {offset_q * 1e9:+.2f} nA into Q, {resistance / 1e3:+.1f} kOhm "
           "across each node pair", file=sys.stderr)
 
