@@ -381,18 +381,164 @@ trial with 4-sigma decay or growth against the nominal replica's same trial at t
 drifts with the amplitude is part of the figure. An offset current that the bench injected while the replica was
 off also drove its nodes to -0.24 V, so it now ramps with the tails.
 
-Injection larger than the samples at ff_cold
---------------------------------------------
+4-sigma injection against the samples
+-------------------------------------
 
-The ring bench sized the 4-sigma real part with a weak-inversion gm/Id of 1/(1.3 Vt), 38.3 /V at -40 C, while the
-loads sit at 27.4 /V at ff_cold and code 12 and the pairs at 21.5 /V. It now takes both from an operating point of
-one load finger and one pair finger held at the replica's voltages. The 4-sigma real part at code 12 is then
-37.97 kHz at ff_cold and 17.65 kHz at ss_hot, while envelope fits of the first trial's ring give 4 sigma of 25.33 kHz
-on 40 samples at ff_cold and 18.94 kHz on 20 samples at ss_hot (``signoff sim signoff/ragtune.toml ring --corner
-ff_cold --samples 40 --seed 4711 --at envelope=1``, and ss_hot with 20, commit 244e77c, extracted replica). ss_hot
-agrees within 7%, ff_cold reads 1.50 times the samples. Using the slope of the loads' gm in place of gm/Id, which
-is what a threshold offset moves once the loads leave weak inversion, changed the ff_cold figure by only 8%
-(scratch run), so the cause at ff_cold is not found, and the injection there stays above 4 sigma of the samples.
+The ring bench's 4-sigma real part is a resistor across each node pair of the replica whose conductance is 4 sigma
+of gm_RE - gm_NEG, the two loads of a node averaged over the four nodes. The bench first scaled the kit's threshold
+sigma by the loads' gm/Id, and at code 12 it printed that resistor as 37.97 kHz at ff_cold and 17.65 kHz at ss_hot.
+Envelope fits of the first trial's ring gave 4 sigma of 25.33 kHz on 40 samples at ff_cold and 18.94 kHz on 20 at
+ss_hot (seed 4711, commit 244e77c), 1.50 and 0.93 times.
+
+Most of the ratio at ff_cold came from comparing two different measures. The printed figure is a small-signal real
+part, the conductance times f_ring/gm_IM, while the samples are read by the envelope fit of a ring released at
+about 14 mV, which compresses. A resistor across each node pair of the nominal die moves the replica's AC pole
+(measure.ring_pole on an AC run of the released replica) by 21.5 kHz per uS at ff_cold, and the envelope fit by
+16.3 kHz per uS. At ss_hot the two are 19.0 and 17.4 kHz per uS. The nominal die's own real part is -16.3 kHz in
+the AC fit and -7.4 kHz in the envelope fit at ff_cold (negative grows), and +3.7 against +5.6 kHz at ss_hot. Every
+comparison below is made through the envelope fit, on the samples and on the injection alike. Stepping the
+threshold of all four M_IM by 2 mV either way at ff_cold moved their gm by 3.3% and the AC ring by 3.3%, so
+f_ring/gm_IM is the right small-signal scale, and the bench still prints it beside the conductance.
+
+The rest was the sizing. A threshold offset moves gm by its slope against the threshold, which is below gm times
+gm/Id once the loads leave weak inversion. The bench now steps the kit's threshold term (delvto) of the load copy,
+held at the replica's node voltage, by 1 mV either way and takes the gm slope over gm. At code 12 that is 25.3 /V
+at ff_cold against a gm/Id of 27.4 /V, and 18.2 /V at ss_hot against 19.2 /V. The resistor rose from 1165 to 1261
+kOhm at ff_cold (ring bench, foursigma=1, commits 55ce9c9 and c269044) and by 5.6% to 2314 kOhm at ss_hot.
+``ragtune/foursigma.py`` takes the same slope for the calibrate_growth and calibrate_decay copies.
+
+The real part's sigma was decomposed over the replica's devices by stepping each device's threshold by 1 mV either
+way (its delvto) on the nominal die and fitting the envelope (scratch copy of the ring bench, commit 55ce9c9, whose circuit and
+netlist c269044 keeps). Each device's slope is weighted by the kit's sigma for its size (3.356 mV·um over
+sqrt(W·L·mult) for nfet_01v8, times the kit's geometry factor of 0.985 for the loads, and 5.856 mV·um for
+pfet_01v8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - slope at ff_cold (kHz/mV)
+     - slope at ss_hot (kHz/mV)
+     - share of the variance at ff_cold
+   * - M_RE, four
+     - -9.3 to -9.7
+     - -5.5 to -5.7
+     - 51%
+   * - M_NEG, four
+     - +9.1 to +9.4
+     - +5.3 to +5.5
+     - 48%
+   * - M_IM, four
+     - +0.1 to +0.6
+     - +0.1 to +0.2
+     - under 0.1%
+   * - input pairs, four
+     - -0.54 to +0.54
+     - -0.12 to +0.12
+     - 0.5%
+   * - tails, clamp switches, copies and enables
+     - under 0.33
+     - under 0.08
+     - 0.9%
+
+The sum is 4 sigma of 25.8 kHz at ff_cold and 15.2 kHz at ss_hot. M_RE and M_NEG carry the real part with equal
+weight, and the node voltages that their offsets move do not change it, because every node is the gate of one M_RE
+and one M_NEG and those shifts cancel in the average over the four nodes. A current shared by the three loads of a
+node therefore leaves the sizing as it is. The kit's model file applies the mismatch of nfet_01v8 as a threshold
+term alone (delvto) of 3.356 mV·um, as the sizing assumes.
+
+The injection is read by the same fit as the samples. Envelope fits of the nominal die with the bench's resistor
+across each node pair, both signs, are set against 4 sigma of envelope fits on fresh samples. The ratio takes the
+mean of the two signs, because at 4 sigma a growing ring compresses and reads low while a decaying one reads high.
+At a quarter of the conductance the two signs read +7.16 and -6.88 kHz at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - mean of the samples (kHz)
+     - 4 sigma of the samples (kHz)
+     - injected decay, growth (kHz)
+     - injected, mean of both (kHz)
+     - ratio
+   * - ff_cold
+     - 40
+     - -7.28
+     - 25.30
+     - +28.91, -21.26
+     - 25.08
+     - 0.99
+   * - ss_hot
+     - 20
+     - +7.11
+     - 16.40
+     - +15.43, -14.58
+     - 15.00
+     - 0.91
+
+The samples were run with ``signoff sim signoff/ragtune.toml ring --corner ff_cold --samples 40 --seed 2026 --at
+envelope=1`` and ``--corner ss_hot --samples 20`` on commit 55ce9c9, whose envelope run and netlist are those of
+c269044. The injection was read by a scratch copy of the same fit at the resistance that the ring bench printed on
+commit c269044 (1261.1 kOhm at ff_cold, 2313.9 kOhm at ss_hot). Both corners agree within 15%.
+
+The smaller resistor moves the rows that use the injection. On commit c269044 the ring bench with foursigma=1
+(``signoff sim signoff/ragtune.toml ring --corner CORNER --samples 0``) and calibrate_growth and calibrate_decay
+(``signoff sim signoff/ragtune.toml calibrate_growth --corner CORNER``) read as below. At ff_cold the pull had been
+-2.81% and the shortest low phase 138.7 ns with the earlier sizing (ring bench, commit 55ce9c9). ring_pull_4sigma
+still misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - resistor at code 12 (kOhm)
+     - first edge (periods)
+     - largest gap (periods)
+     - shortest low phase (ns)
+     - pull_pct
+     - calibrate_growth centre (MHz), code
+     - calibrate_decay centre (MHz), code
+   * - tt
+     - 1760.3
+     - 0.386
+     - 1.018
+     - 175.6
+     - -1.45
+     - not run
+     - not run
+   * - ss_hot
+     - 2313.9
+     - 0.394
+     - 1.025
+     - 211.4
+     - -0.98
+     - not run
+     - not run
+   * - ss_hot_lowcap
+     - 2310.4
+     - 0.407
+     - 1.015
+     - 179.4
+     - -0.97
+     - not run
+     - not run
+   * - ss_cold
+     - 1259.5
+     - 0.407
+     - 1.024
+     - 164.8
+     - -2.35
+     - 2.032, 15
+     - 1.974, 14
+   * - ff_cold
+     - 1261.1
+     - 0.404
+     - 1.028
+     - 140.0
+     - -2.61
+     - 2.060, 11
+     - 1.993, 10
 
 Tracking with the release kick
 ------------------------------

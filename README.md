@@ -142,17 +142,21 @@ was lengthened (2.030 against 2.001 MHz on 20 samples), and the highest centre k
 stays within 0.2% of the nominal die's, so its spread is mismatch between the replica and the sections, the
 budget's mismatch term. The counted ring still reads slow on growing dies, which is the pending count_pull row.
 
-The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code. Against
-envelope fits of the real part on mismatch samples (ring bench with envelope=1, code 12, seed 4711, commit 244e77c,
-extracted replica, comparator, DAC and bias tree from their schematics) it reads:
+The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code, with the
+loads' gm slope against the kit's threshold term. Read by the same envelope fit as the samples (ring bench with
+envelope=1, code 12), on the nominal die with the bench's resistor of either sign, it stands against 4 sigma of
+fresh samples as follows (samples on seed 2026 and commit 55ce9c9, the netlist of c269044, injection at the
+resistance that the ring bench printed on commit c269044, extracted sections and replica, comparator, DAC and bias
+tree from their schematics).
 
-| corner | samples | real part, mean (kHz) | 4 sigma of the samples (kHz) | injected 4-sigma real part (kHz) | ratio |
-|---|---|---|---|---|---|
-| ff_cold | 40 | -9.47 (grows) | 25.33 | 37.97 | 1.50 |
-| ss_hot | 20 | +5.07 (decays) | 18.94 | 17.65 | 0.93 |
+| corner | samples | real part, mean (kHz) | 4 sigma of the samples (kHz) | injected decay, growth (kHz) | injected, mean of both (kHz) | ratio |
+|---|---|---|---|---|---|---|
+| ff_cold | 40 | -7.28 (grows) | 25.30 | +28.91, -21.26 | 25.08 | 0.99 |
+| ss_hot | 20 | +7.11 (decays) | 16.40 | +15.43, -14.58 | 15.00 | 0.91 |
 
-ss_hot agrees within 15%, ff_cold does not, and its cause is not found (design notes, Injection larger than the
-samples at ff_cold). The ff_cold rows with foursigma=1 therefore judge a die about 6 sigma out there.
+Both corners agree within 15%. The earlier 1.50 at ff_cold set the bench's small-signal figure against the
+envelope fit, which reads a change of conductance at 0.76 of its small-signal value there (design notes, 4-sigma
+injection against the samples).
 
 ### Crossed corners
 
@@ -349,7 +353,7 @@ each on its extracted netlist.
 | tuned | command | a trim search that repeats ragtune_ctrl's rule count for count in one transient from en, timed as the controller times its trials (the run halts at each of the controller's edges and at checks of rep_out, and the rule sets the next code), then AC and noise at that code: code, centre_mhz, centre_before_mhz (code 12), centre_code0_mhz, centre_code31_mhz, tracking at the calibrated code and at codes 0, 12 and 31 (tracking_calibrated_pct, tracking_code0_pct, tracking_code12_pct, tracking_code31_pct) and the worst of the four by magnitude (tracking_pct), tail_vsd_min_v (at the calibrated code), gain_db, image_rejection_db, noise_nv, the fitted section poles, and count_pull_pct, rep_out's frequency over the counted periods of the last trial at the calibrated code (interpolated edges) against a ring at that code whose real part is taken out by resistors across the replica's nodes |
 | cmloop | deck | common-mode loop gain of each complex-pole cell at every DAC code |
 | startup | deck | the analog top from en low, with the controller's edges: replica_us, from rep_en to the fourth transition of rep_out at codes 0 and 31, vbcn_error_mv and vgate_error_mv at the first release against an operating point with en high, and supply_peak_ma |
-| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31 with the controller's 1.0 us clamps: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct, and trial_shift_pct (the second trial's counted rep_out frequency against the first's); with foursigma=1 the nominal replica, then the replica with a 4-sigma pair offset and a 4-sigma decay, and with 4-sigma growth, sized at the loads' and pairs' own gm/Id, and pull_pct, the counted rep_out frequency of each injected case against the nominal replica's same trial; with envelope=1 the real part fitted to the envelope of the first trial's ring at code 12 (real_khz) |
+| ring | deck | replica and comparator alone, two trials at each of codes 0, 12 and 31 with the controller's 1.0 us clamps: first_edge_periods, largest_gap_periods and low_min_ns (the shortest single low phase between counted rises, the worst over codes and trials), duty_min_pct and duty_max_pct, and trial_shift_pct (the second trial's counted rep_out frequency against the first's); with foursigma=1 the nominal replica, then the replica with a 4-sigma pair offset and a 4-sigma decay, and with 4-sigma growth, sized at the loads' gm slope against the kit's threshold term and the pairs' gm/Id, and pull_pct, the counted rep_out frequency of each injected case against the nominal replica's same trial; with envelope=1 the real part fitted to the envelope of the first trial's ring at code 12 (real_khz) |
 | calibrate_ramp | deck | calibrate with en high while avdd ramps from 0 over 10 us, its probes, then en low at 58 us and a second calibration at the settled supply: code, stable_code, code_shift, restarts, done_us (from avdd reaching 1.62 V), centre_mhz |
 | calibrate_growth, calibrate_decay | command | the ring bench's 4-sigma injection sized at code 12 from operating points of the replica alone, then calibrate with it at the replica's nodes, probes only: code, done_us, centre_mhz, image_rejection_db |
 | sections | deck | in `ragtune_layout.toml`: cpole_lo into cpole_hi into the pin load, common-mode loop gain of each at codes 0, 12 and 31 |
