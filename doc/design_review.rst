@@ -330,6 +330,8 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - The ring bench's injection assumed a weak-inversion gm/Id of 38.3 /V where the loads sit at 27.4 /V, so
        it was 1.2 to 1.8 times 4 sigma of the samples at ff_cold.
      - serious
-     - The injection takes the gm/Id of a load finger and a pair finger held at the replica's voltages.
-     - README, Fresh mismatch samples: the injection against 4 sigma of envelope fits on 40 samples at ff_cold
-       and 20 at ss_hot. ss_hot agrees (0.93 times), ff_cold does not (1.50 times), and the own key ring/injection stays in signoff/pending.
+     - The injection takes the gm slope of a load finger against the kit's threshold term, and the gm/Id of a
+       pair finger, each held at the replica's voltages.
+     - README, Fresh mismatch samples: the injection read by the same envelope fit as 40 samples at ff_cold and
+       20 at ss_hot (seed 2026). The mean of decay and growth is 0.99 and 0.91 times the samples' 4 sigma. The
+       earlier 1.50 at ff_cold compared a small-signal figure with the fit, which reads a ring that compresses.

@@ -154,7 +154,7 @@ tree from their schematics).
 | ff_cold | 40 | -7.28 (grows) | 25.30 | +28.91, -21.26 | 25.08 | 0.99 |
 | ss_hot | 20 | +7.11 (decays) | 16.40 | +15.43, -14.58 | 15.00 | 0.91 |
 
-Both corners agree within 15%. The earlier 1.50 at ff_cold set the bench's small-signal figure against the
+The mean of both signs agrees within 15% at both corners, because at 4 sigma the fit reads a growing ring low and a decaying one high. Taken alone, the growth case at ff_cold is 0.84 of the samples' 4 sigma, just outside 15%, and the decay case 1.14 (0.89 and 0.94 at ss_hot). The earlier 1.50 at ff_cold set the bench's small-signal figure against the
 envelope fit, which reads a change of conductance at 0.76 of its small-signal value there (design notes, 4-sigma
 injection against the samples).
 
