@@ -176,7 +176,7 @@ foreach code $codes
 
   * 3 percent of margin, so the second release follows the first trial's tenth edge
   let ring_period = 1.03 / ring_hz
-  let step_max = ring_period / 40
+  let step_max = ring_period / 200
 
   * envelope of the released I and Q rings about their released levels, fitted over the eight counted periods
   if envelope_fit > 0

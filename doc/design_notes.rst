@@ -748,3 +748,58 @@ already passed did not change it. Every halt of the search is now backed by a ``
 the next time step, at most 2 ns late, and both are deleted once passed. The rerun of that sample then ended its
 search on code 19 with a centre of 1.967 MHz (commit c7de45e). Why ngspice stepped over that one stop was not
 found.
+
+Amplitude regulation of the replica's ring
+------------------------------------------
+
+The third attempt at the 4-sigma pull was an amplitude regulation, built on the scratch branch ``regulation``
+(circuit at commit 4e423d4, its own notes at commit 58b7776) and not kept. A new leaf beside the comparators read
+the ring's envelope with a squarer of two unbalanced pairs per path on MIM-coupled gates, which gives a constant
+output for a circular ring, and drove a PMOS steering pair through a resistor-loaded gain stage. The steering pair
+divided four DAC units between a cross-coupled pair and a diode-like pair on each path, so it moved the replica's
+real part while the DC current that it took from each node stayed fixed, and a copy of the DAC unit on each node
+gave that current back. Every offset ahead of the steering pair was stored while ``rep_clamp`` held the ring at
+zero, and a 63 fF MIM stepped the target at the release. The loop was proportional, and the replica's MIM was
+retrimmed from L = 18.24 to 17.94 um.
+
+Without mismatch (``signoff sim signoff/ragtune.toml ring --corner CORNER --samples 0 --at foursigma=1`` and the
+same for tuned, commit 4e423d4, injection sized at gm/Id as before commit c269044):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pull, growth and decay (%)
+     - tracking (%)
+     - count_pull (%)
+   * - tt
+     - -0.50, -0.34
+     - +0.09 to +0.22
+     - -0.01
+   * - ss_hot
+     - -0.56, -0.38
+     - +0.17 to +0.36
+     - -0.06
+   * - ss_hot_lowcap
+     - -0.36, -0.25
+     - -0.30 to -0.13
+     - -0.08
+   * - ss_cold
+     - -1.04, -0.36
+     - +0.34 to +0.69
+     - -0.05
+   * - ff_cold
+     - -0.82, -0.38
+     - -0.13 to -0.02
+     - +0.03
+
+The pull fell from -1.49 to -2.81% to -0.36 to -1.04%, and calibrate_growth at ff_cold ended on code 10, the code
+of the die without growth (1.993 MHz), but the row was met at tt and ss_hot_lowcap only. The block broke the
+tracking row at ss_cold (+0.69%), which the circuit without it meets, and on 20 samples at ff_cold it moved the
+second trial against the first to -0.69 to +0.45% (11 outside 0.25%) and the shortest low phase to 127.9 ns
+against 125 ns. Growth read worse than decay at every corner, so the loop's gain was short at the cold corners, and
+a scratch run with 11.5 mV of offset across the I nodes slowed the replica's own crossings by 0.69 to 0.78% with the
+block or without it, so part of the pull belongs to the loads' response to the pair offset, which no regulation of
+the amplitude removes. With three attempts recorded (a halved kick, a trim of the real part and this regulation),
+ring_pull_4sigma stays in ``signoff/pending`` with its best figure and carries ``out_of_reach`` in
+``signoff/ragtune.toml``.
