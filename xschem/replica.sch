@@ -156,48 +156,48 @@ C {lab_pin.sym} 1300 1330 0 1 {name=l108 lab=copy_ip}
 C {lab_pin.sym} 1260 1300 0 0 {name=l109 lab=rep_clamp}
 C {lab_pin.sym} 1300 1300 0 1 {name=l110 lab=avss}
 T {damping switch, wide against the copy's 1/gm} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M_COPY_IP W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M_COPY_IP W=31.405 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1270 0 1 {name=l111 lab=copy_ip}
 C {lab_pin.sym} 1620 1330 0 1 {name=l112 lab=avss}
 C {lab_pin.sym} 1580 1300 0 0 {name=l113 lab=copy_ip}
 C {lab_pin.sym} 1620 1300 0 1 {name=l114 lab=avss}
-T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1350 0 0 0.2 0.2 {}
+T {two M_RE fingers, a quarter of the node gm, so the ring decays in about 0.2 us at code 0 and is settled within the 1 us clamp} 1560 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=M_CLAMP_IN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1470 0 1 {name=l200 lab=out_in}
 C {lab_pin.sym} 1300 1530 0 1 {name=l201 lab=copy_in}
 C {lab_pin.sym} 1260 1500 0 0 {name=l202 lab=rep_clamp}
 C {lab_pin.sym} 1300 1500 0 1 {name=l203 lab=avss}
 T {damping switch, wide against the copy's 1/gm} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M_COPY_IN W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M_COPY_IN W=31.405 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1470 0 1 {name=l204 lab=copy_in}
 C {lab_pin.sym} 1620 1530 0 1 {name=l205 lab=avss}
 C {lab_pin.sym} 1580 1500 0 0 {name=l206 lab=copy_in}
 C {lab_pin.sym} 1620 1500 0 1 {name=l207 lab=avss}
-T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1550 0 0 0.2 0.2 {}
+T {two M_RE fingers, a quarter of the node gm, so the ring decays in about 0.2 us at code 0 and is settled within the 1 us clamp} 1560 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1900 0 0 {name=M_CLAMP_QP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 1870 0 1 {name=l300 lab=out_qp}
 C {lab_pin.sym} 1300 1930 0 1 {name=l301 lab=copy_qp}
 C {lab_pin.sym} 1260 1900 0 0 {name=l302 lab=rep_clamp}
 C {lab_pin.sym} 1300 1900 0 1 {name=l303 lab=avss}
 T {damping switch, wide against the copy's 1/gm} 1240 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1900 0 0 {name=M_COPY_QP W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1900 0 0 {name=M_COPY_QP W=31.405 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 1870 0 1 {name=l304 lab=copy_qp}
 C {lab_pin.sym} 1620 1930 0 1 {name=l305 lab=avss}
 C {lab_pin.sym} 1580 1900 0 0 {name=l306 lab=copy_qp}
 C {lab_pin.sym} 1620 1900 0 1 {name=l307 lab=avss}
-T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 1950 0 0 0.2 0.2 {}
+T {two M_RE fingers, a quarter of the node gm, so the ring decays in about 0.2 us at code 0 and is settled within the 1 us clamp} 1560 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 2100 0 0 {name=M_CLAMP_QN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 2070 0 1 {name=l320 lab=out_qn}
 C {lab_pin.sym} 1300 2130 0 1 {name=l321 lab=copy_qn}
 C {lab_pin.sym} 1260 2100 0 0 {name=l322 lab=rep_clamp}
 C {lab_pin.sym} 1300 2100 0 1 {name=l323 lab=avss}
 T {damping switch, wide against the copy's 1/gm} 1240 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=M_COPY_QN W=31.405 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=M_COPY_QN W=31.405 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X ad=9.1075 as=9.1075 pd=63.39 ps=63.39 nrd=0.00923 nrs=0.00923 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1620 2070 0 1 {name=l324 lab=copy_qn}
 C {lab_pin.sym} 1620 2130 0 1 {name=l325 lab=avss}
 C {lab_pin.sym} 1580 2100 0 0 {name=l326 lab=copy_qn}
 C {lab_pin.sym} 1620 2100 0 1 {name=l327 lab=avss}
-T {one M_RE finger, damps the node while clamped so it settles at its own offset} 1560 2150 0 0 0.2 0.2 {}
+T {two M_RE fingers, a quarter of the node gm, so the ring decays in about 0.2 us at code 0 and is settled within the 1 us clamp} 1560 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 1300 0 0 {name=C_KICK model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1270 0 1 {name=l340 lab=out_ip}
 C {lab_pin.sym} 1920 1330 0 1 {name=l341 lab=rep_clamp}
