@@ -571,13 +571,136 @@ should give, and the transient's own step control is the next suspect. It was no
 The copy of calibrate with 4-sigma growth also put its negative resistor across the nodes of the idle replica from
 the start, as the ring bench had, and it now ramps in with the replica's tails.
 
-Second trial faster than the first
-----------------------------------
+Second trial against the first
+------------------------------
 
-With the 1.0 us clamp, the ring bench's second trial at a code counts -0.37 to +0.45% off the first over CI's 20
-samples at each corner, against the 0.25% of its row, and -0.14 to +0.20% on the nominal die (ring bench, CI run at
-commit 190db0c, extracted replica, the comparator, DAC and bias tree from their schematics). What is left of the
-first ring after the clamp moves the second start, so the second ring runs at another amplitude and another pull.
-Harder damping during the clamp is the candidate fix, and it is not built, so the row stays pending. The same 20
-ff_cold samples read -0.16 to +0.27% in a run on another build of that commit, so part of the spread moves between
-builds (see Extraction order moved the figures between builds).
+Between trials M_CLAMP connects a diode copy of the loads (M_COPY, two fingers of W = 31.405 um, L = 3 um a node)
+to each replica node, so the ring decays towards the clamped level while the comparator's auto-zero follows it. Two
+fingers take a quarter of the node's load gm. On ff_cold sample 5 of the ring bench the ring then decays with a
+time constant of 0.19 us at code 0 and 0.12 us at code 12, and a ring of 30 mV at the start of the 1.0 us clamp is
+down to 0.18 mV at the next release at code 0 (0.008 mV at code 12). These figures, and every figure below marked
+fine, come from a scratch copy of the sample's deck with the transient step limited to a four-hundredth of a ring
+period instead of a fortieth, run in ngspice with the sample's own netlist and .spiceinit.
+
+With one finger a node the same die decayed with 0.33 us at code 0 and 0.20 us at code 12, and 1.5 mV of the first
+trial's ring was left at the second release at code 0 (0.25 mV at code 12). That residue adds to the release kick
+at a phase set by the die and the code. On sample 5 the second ring at code 0 started at 15.4 mV against 16.8 mV,
+and through the amplitude pull it ran 0.14% faster on the replica's own zero crossings and 0.15% faster on rep_out.
+Code 0 carries the least current, so its ring decays slowest, and at ff_cold it is the only code where the residue
+showed.
+
+Most of what the ring bench prints is its own time step, not the circuit. The deck limits the step to a fortieth of
+a ring period (12 ns at code 12 and 19 ns at code 0 at ff_cold), and rep_out's inverter switches within one step,
+so each counted edge is interpolated across a whole step and the eight-period window can move by up to a step at
+either end. On sample 5 with one finger the replica's own crossings gave the same frequency in both trials at code
+12 (within 0.0001%), while rep_out read +0.116%, and the fine copy of the deck read -0.007%. The time points fall
+elsewhere whenever the netlist or the circuit changes, so this is a likely cause of the 0.2% that the same samples
+moved between builds, though two builds were not compared. The step also lowers every ring frequency that the bench
+reads by about 0.3% (2.117 MHz against 2.123 MHz at code 12 on sample 5), a part that the ratios in
+trial_shift_pct and pull_pct cancel.
+
+.. list-table:: trial_shift_pct over 20 samples, codes 0, 12 and 31
+   :header-rows: 1
+
+   * - corner
+     - clamp copy
+     - ring bench as committed
+     - fine, code 0
+     - fine, codes 12 and 31
+   * - ff_cold
+     - one finger
+     - -0.129 to +0.456% (4 outside)
+     - +0.052 to +0.231%
+     - -0.029 to +0.016%
+   * - ff_cold
+     - two fingers
+     - -0.271 to +0.218% (1 outside)
+     - +0.004 to +0.021%
+     - -0.010 to +0.005%
+   * - tt
+     - two fingers
+     - -0.213 to +0.228%
+     - -0.018 to +0.006%
+     - -0.018 to +0.008%
+   * - ss_cold
+     - two fingers
+     - -0.463 to +0.375% (5 outside)
+     - -0.012 to +0.023%
+     - -0.023 to +0.016%
+   * - ss_hot
+     - two fingers
+     - -0.420 to +0.373% (4 outside)
+     - -0.037 to -0.010%
+     - -0.023 to +0.025%
+   * - ss_hot_lowcap
+     - two fingers
+     - -0.234 to +0.245%
+     - not run
+     - not run
+
+The bench runs were ``signoff sim signoff/ragtune.toml ring --corner CORNER --samples 20 -j 2``, one finger at
+commit 1985dd0 and two fingers at commit 298edbb, both with the extracted replica and the comparator, DAC and bias
+tree from their schematics. The fine runs took each sample's folder from those runs. With two fingers the second
+trial is within 0.04% of the first on every fine run, and the misses that remain on the committed bench are the
+bench's step. The slowest ring, at ss_hot and code 0 (0.87 MHz), still reads -0.010 to -0.037%, what is left of
+the residue. ring_trial_shift therefore stays pending until the bench resolves rep_out's edges, for example with
+``let step_max = ring_period / 400`` in benches/ring.sp, which makes the bench about three times slower.
+
+The other rows at commit 298edbb, from the same bench runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first edge (periods)
+     - largest gap (periods)
+     - duty (%)
+     - shortest low (ns)
+   * - ff_cold
+     - 0.333 to 0.396
+     - 1.012 to 1.026
+     - 47.0 to 54.1
+     - 131.6
+   * - tt
+     - 0.329 to 0.385
+     - 1.010 to 1.025
+     - 47.6 to 54.3
+     - 166.9
+   * - ss_cold
+     - 0.331 to 0.408
+     - 1.011 to 1.023
+     - 46.6 to 51.6
+     - 161.7
+   * - ss_hot
+     - 0.320 to 0.375
+     - 1.011 to 1.030
+     - 47.8 to 54.9
+     - 200.8
+   * - ss_hot_lowcap
+     - 0.330 to 0.404
+     - 1.012 to 1.022
+     - 46.7 to 58.3
+     - 165.2
+
+The widest duty, 58.3% on ss_hot_lowcap sample 5, read 59.1% on the same die with one finger.
+
+Tracking reads +0.11, +0.27, +0.45, -0.39 and -0.47% at tt, ss_hot, ss_hot_lowcap, ss_cold and ff_cold (``signoff
+sim signoff/ragtune.toml tuned --corner CORNER --samples 0``, commit 298edbb), within the -0.47 to +0.47% that the
+replica's MIM at L = 18.24 um gave before, so the MIM was not retrimmed. The copies sit behind the open switches
+while the replica rings. The start-up rows read -7.3 to +2.2 mV for vgate and -0.57 to -0.05 mV for vbcn at the
+first release, and replica_startup 2.55 to 4.04 us (``signoff sim signoff/ragtune.toml startup``, every corner,
+codes 0 and 31, commit 298edbb). The replica matches its schematic in ``signoff extract signoff/ragtune_layout.toml
+replica``.
+
+A heavier copy has a cost on a die with a pair offset. The clamped level moves further from the level that the
+released replica settles at, so the ring starts further from its own centre. The ring bench's clamp error along I
+at its 4-sigma offset rises from 2.8 to 3.3 mV to 4.6 to 5.3 mV over codes 0 to 31 at tt, ss_cold and ff_cold,
+and ring_pull_4sigma moves from -1.49, -2.66 and -2.81% to -2.04, -2.96 and -3.32% at those corners, and from
+-0.99 to -1.13% at ss_hot (ring bench with foursigma=1 at commits 1985dd0 and 298edbb, the one-finger figures at
+tt and ss_cold from the two-finger runs' decks with the one-finger netlist). That row already misses and waits for
+the replica's amplitude regulation. Three fingers a node left 0.000% at code 0 on sample 5 (fine), but the clamp
+error rose to 5.8 to 6.3 mV and the pull to -3.61% at ff_cold, so two were kept. The 4-sigma edge rows hold, with
+the first edge at 0.42 to 0.45 periods against 0.39 to 0.41 before.
+
+ss_hot_lowcap was not run fine, and calibrate, the model, the 4-sigma calibrate rows and make mismatch were not
+run on the two-finger copy.
