@@ -635,16 +635,17 @@ trial_shift_pct and pull_pct cancel.
    * - ss_hot_lowcap
      - two fingers
      - -0.234 to +0.245%
-     - not run
-     - not run
+     - -0.013 to +0.000%
+     - -0.006 to +0.007%
 
 The bench runs were ``signoff sim signoff/ragtune.toml ring --corner CORNER --samples 20 -j 2``, one finger at
 commit 1985dd0 and two fingers at commit 298edbb, both with the extracted replica and the comparator, DAC and bias
 tree from their schematics. The fine runs took each sample's folder from those runs. With two fingers the second
 trial is within 0.04% of the first on every fine run, and the misses that remain on the committed bench are the
 bench's step. The slowest ring, at ss_hot and code 0 (0.87 MHz), still reads -0.010 to -0.037%, what is left of
-the residue. ring_trial_shift therefore stays pending until the bench resolves rep_out's edges, for example with
-``let step_max = ring_period / 400`` in benches/ring.sp, which makes the bench about three times slower.
+the residue. ring_trial_shift therefore stays pending until the bench resolves rep_out's edges. A step of a
+two-hundredth of a period (``let step_max = ring_period / 200`` in benches/ring.sp) read -0.026 to +0.025% on the
+20 ss_cold samples and took about twice the time of the committed deck, and a four-hundredth about four times.
 
 The other rows at commit 298edbb, from the same bench runs:
 
@@ -702,5 +703,4 @@ the replica's amplitude regulation. Three fingers a node left 0.000% at code 0 o
 error rose to 5.8 to 6.3 mV and the pull to -3.61% at ff_cold, so two were kept. The 4-sigma edge rows hold, with
 the first edge at 0.42 to 0.45 periods against 0.39 to 0.41 before.
 
-ss_hot_lowcap was not run fine, and calibrate, the model, the 4-sigma calibrate rows and make mismatch were not
-run on the two-finger copy.
+Calibrate, the model, the 4-sigma calibrate rows and make mismatch were not run on the two-finger copy.
