@@ -140,7 +140,7 @@ from the clock, which keeps running in ragtune_ctrl after done, is not included.
 done, while a complex 2 MHz tone of 0.5 mV differential per path passes, and the tone gain is measured over the
 same window.
 
-The table is made by ``make datasheet`` from the sign-off run of ``.ci/run`` on a fresh clone of commit 190db0c,
+The table is made by ``make datasheet`` from ``signoff run signoff/ragtune.toml`` on a fresh clone of commit c46fd43,
 with the fixed-seed mismatch samples of each row. The model bench fits the model and runs the transistors' AC in
 one ngspice session, so its rows give the model and the transistors at the same code and on the same sample. The
 logic and flow rows have no analog corner and are given once.
@@ -197,13 +197,13 @@ keeps its bit while the replica is still slower than that target.
 
 .. image:: calibration_tt.png
 
-Calibration at tt, from the calibrate bench of the CI run at commit 8117df7 (nominal, without mismatch, with the
-0.3 us clamp between trials that the controller had then; the plot was not made again for the 1.0 us clamp), with
-ragtune_ctrl in d_cosim, the sections and the replica extracted and every other block
-from its schematic. The top panel shows the code, and the count of each trial over its counting window (shaded).
-Counts are timed at the replica's analog output as the controller's rule counts them. The trials at codes 16,
-24, 20, 18 and 17 read 132, 108, 118, 125 and 129, so n is 17, one count slow, and code 18, three counts fast, is
-not taken. The vertical line marks the end of the last trial, one clock before done. The middle panel shows the
+Calibration at tt, from the calibrate bench of ``signoff run signoff/ragtune.toml`` on a fresh clone of commit
+c46fd43 (nominal, without mismatch, with the 1.0 us clamp between trials), with ragtune_ctrl in d_cosim, the
+sections and the replica extracted and every other block from its schematic. The top panel shows the code, and
+the count of each trial over its counting window (shaded). Counts are timed at the replica's analog output as the
+controller's rule counts them. The trials at codes 16, 24, 20, 18 and 17 read 132, 107, 118, 125 and 128, so n is
+16, and the controller keeps 17, whose count equals the target and so lies within half a step of it. The
+vertical line marks the end of the last trial, one clock before done. The middle panel shows the
 replica's differential I node and rep_out. The bottom panel shows the differential I output for the complex 2 MHz
 tone applied after done, against the source scaled by the measured gain. The plot is made by ``python3 -m
 ragtune.plots --calibration build/signoff/ragtune doc``.

@@ -20,15 +20,10 @@ process, 1.62 to 1.98 V and -40 to 85 C.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (that is `make check`, with `signoff run` on both configurations)
-on a fresh clone of commit 190db0c, whose figures are in `build/signoff/ragtune/spec/values.csv`, except the two
-4-sigma calibration rows, which come from runs of those benches with their injected real part ramped in with the
-replica's tails, as in commit de763ee (the growth case at ff_cold and ss_cold on that commit's extraction, the rest
-on the extraction before it). Commit de763ee also made `make extract` write each cell's netlist in one fixed order
-(design notes, Extraction order moved the figures between builds), so later runs simulate the same circuit in
-another element order and draw other dies for each sample, and the whole of CI was not run again after it. Every bench
-simulates cpole_lo, cpole_hi and the replica from their extracted layout (`make extract`), and the comparator, the
-DAC and the bias tree from their schematics with estimated wire loads (extracted core). The ring bench simulates the
+Every figure below is from one run of `signoff run signoff/ragtune.toml` on a fresh clone of commit c46fd43, the
+run that `.ci/run` makes, with its figures in `build/signoff/ragtune/spec/values.csv`. Every bench simulates
+cpole_lo, cpole_hi and the replica from their extracted layout (`make extract`), and the comparator, the DAC and
+the bias tree from their schematics with estimated wire loads (extracted core). The ring bench simulates the
 replica, the comparator, the bias tree and the DAC alone. The model bench fits the model and runs the transistors'
 AC in one ngspice session, at the code that the model's replica and the controller's rule choose. Rows with
 mismatch give the range over the fixed-seed samples at each corner. The limits are the specification's except where
@@ -38,40 +33,40 @@ a row is marked as the project's own.
 |---|---|---|---|---|---|---|---|
 | code found by ragtune_ctrl |  | 17 | 25 | 19 | 14 | 10 | calibrate |
 | code found by the trim search from en |  | 17 | 25 | 19 | 14 | 10 | tuned |
-| calibration time (us) | at most 40 | 29.05 | 30.86 | 29.86 | 31.30 | 29.61 | calibrate |
+| calibration time (us) | at most 40 | 29.11 | 30.92 | 29.86 | 31.30 | 29.61 | calibrate |
 | 2 MHz tone gain (dB) | at least 24 | 36.8 | 37.5 | 37.5 | 37.3 | 37.1 | calibrate |
-| the same, 3 samples (dB) | at least 24 | 36.4 to 36.7 | 37.3 to 37.4 | 37.2 to 37.4 | 36.9 to 37.2 | 36.7 to 37.1 | calibrate |
+| the same, 3 samples (dB) | at least 24 | 36.6 to 37.2 | 37.4 to 37.9 | 37.4 to 37.9 | 37.2 to 37.8 | 37.0 to 37.7 | calibrate |
 | controller code against the rule (codes) | at most 1 | 0 | 0 | 0 | 0 | 0 | calibrate |
 | power after calibration (mW) | at most 1.2 at tt | 0.64 | 0.69 | 0.61 | 0.52 | 0.57 | calibrate |
 | centre frequency of calibrate's own die (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 1.974 | 1.993 | calibrate |
-| the same, 3 samples (MHz) | 1.90 to 2.10 (own row) | 1.995 to 2.027 | 1.979 to 2.012 | 1.982 to 2.006 | 1.989 to 2.021 | 2.007 to 2.044 | calibrate |
+| the same, 3 samples (MHz) | 1.90 to 2.10 (own row) | 1.989 to 2.011 | 1.966 to 2.000 | 1.992 to 2.012 | 1.972 to 2.015 | 1.988 to 2.037 | calibrate |
 | image rejection of calibrate's own die (dB) | at least 27 (own row) | 35.8 | 35.4 | 35.7 | 35.8 | 36.2 | calibrate |
-| the same, 3 samples (dB) | at least 27 (own row) | 34.1 to 35.6 | 34.1 to 35.4 | 34.3 to 35.8 | 33.8 to 35.2 | 33.9 to 35.6 | calibrate |
+| the same, 3 samples (dB) | at least 27 (own row) | 33.6 to 34.5 | 33.7 to 34.6 | 33.9 to 34.6 | 33.1 to 34.3 | 33.1 to 34.3 | calibrate |
 | code shift through a 10 us supply ramp, en high (codes) | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | calibrate_ramp |
-| done after avdd reaches 1.62 V (us) | at most 40 (own row) | 27.19 | 28.07 | 25.31 | 28.50 | 28.63 | calibrate_ramp |
+| done after avdd reaches 1.62 V (us) | at most 40 (own row) | 27.25 | 28.07 | 25.25 | 28.50 | 28.63 | calibrate_ramp |
 | centre frequency after the ramp (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.003 | 2.000 | 1.974 | 1.993 | calibrate_ramp |
-| centre frequency, replica at 4-sigma growth (MHz) | 1.90 to 2.10 (own row) | 2.048 | 2.002 | 2.050 | 2.089 | 2.126 | calibrate_growth |
+| centre frequency, replica at 4-sigma growth (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 2.032 | 2.060 | calibrate_growth |
 | centre frequency, replica at 4-sigma decay (MHz) | 1.90 to 2.10 (own row) | 1.995 | 2.002 | 2.000 | 1.974 | 1.993 | calibrate_decay |
 | centre frequency at code 12, before calibration (MHz) | reported | 1.726 | 1.424 | 1.641 | 1.864 | 2.138 | tuned |
-| centre frequency at code 0 and 31 (MHz) | | 1.051, 2.745 | 0.866, 2.268 | 0.999, 2.610 | 1.136, 2.951 | 1.303, 3.396 | tuned |
+| centre frequency at code 0 and 31 (MHz) |  | 1.051, 2.745 | 0.866, 2.268 | 0.999, 2.610 | 1.136, 2.951 | 1.303, 3.396 | tuned |
 | centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001 | 2.007 | 2.005 | 1.982 | 2.001 | tuned |
-| the same, 5 samples (MHz) | 1.90 to 2.10 | 2.000 to 2.033 | 1.978 to 2.017 | 1.970 to 2.011 | 1.991 to 2.030 | 2.009 to 2.053 | tuned |
-| replica tracking at the calibrated code (%) | | -0.02 | +0.18 | +0.32 | -0.37 | -0.45 | tuned |
-| replica tracking at codes 0, 12 and 31 (%) | | +0.13, +0.01, -0.04 | +0.29, +0.26, +0.17 | +0.47, +0.38, +0.30 | -0.26, -0.36, -0.35 | -0.29, -0.46, -0.47 | tuned |
-| replica tracking, worst of the four (%) | within 0.5 (own row) | +0.13 | +0.29 | +0.47 | -0.37 | -0.47 | tuned |
-| counted ring against the settled ring, 5 samples (%) | within 0.4 (own row) | -0.17 to +0.05 | +0.01 to +0.08 | -0.10 to +0.01 | -0.30 to +0.04 | -0.54 to -0.03 | tuned |
+| the same, 5 samples (MHz) | 1.90 to 2.10 | 1.994 to 2.017 | 1.966 to 2.006 | 1.967 to 2.017 | 1.980 to 2.024 | 1.997 to 2.046 | tuned |
+| replica tracking at the calibrated code (%) |  | -0.03 | +0.16 | +0.30 | -0.39 | -0.46 | tuned |
+| replica tracking at codes 0, 12 and 31 (%) |  | +0.11, -0.01, -0.06 | +0.27, +0.24, +0.15 | +0.45, +0.36, +0.28 | -0.28, -0.38, -0.36 | -0.30, -0.47, -0.47 | tuned |
+| replica tracking, worst of the four (%) | within 0.5 (own row) | +0.11 | +0.27 | +0.45 | -0.39 | -0.47 | tuned |
+| counted ring against the settled ring, 5 samples (%) | within 0.4 (own row) | -0.38 to +0.02 | -0.08 to +0.07 | -0.23 to +0.01 | -0.66 to +0.00 | -1.02 to -0.07 | tuned |
 | least tail Vsd at the calibrated code (V) | at least 0.2 (own row) | 0.64 | 0.52 | 0.60 | 0.29 | 0.74 | tuned |
 | gain at 2 MHz (dB) | at least 24 | 36.3 | 37.2 | 37.1 | 36.5 | 36.4 | tuned |
 | image rejection at 2 MHz (dB) | at least 27 | 35.6 | 35.3 | 35.6 | 35.6 | 35.9 | tuned |
-| the same, 5 samples (dB) | at least 27 | 34.0 to 35.7 | 34.0 to 35.4 | 34.2 to 35.9 | 33.5 to 35.2 | 33.7 to 35.6 | tuned |
+| the same, 5 samples (dB) | at least 27 | 33.6 to 35.1 | 33.8 to 35.1 | 34.0 to 35.4 | 33.1 to 35.0 | 33.1 to 35.1 | tuned |
 | input-referred noise at 2 MHz (nV/rtHz) | at most 15 at ss_hot and ss_hot_lowcap | 10.9 | 11.1 | 12.1 | 8.8 | 9.7 | tuned |
-| first edge after release, 20 samples (periods) | at most 1 (own row) | 0.32 to 0.40 | 0.32 to 0.39 | 0.31 to 0.41 | 0.33 to 0.41 | 0.33 to 0.41 | ring |
-| largest gap between edges, 20 samples (periods) | at most 1.5 (own row) | 1.01 to 1.02 | 1.01 to 1.02 | 1.01 to 1.02 | 1.01 to 1.03 | 1.01 to 1.02 | ring |
-| shortest single low phase, 20 samples (ns) | at least 125 (own row) | 166 to 190 | 199 to 227 | 164 to 204 | 163 to 179 | 133 to 154 | ring |
-| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 46.7 to 54.7 | 47.0 to 54.6 | 46.0 to 58.8 | 46.7 to 52.1 | 47.0 to 54.7 | ring |
-| second trial against the first, 20 samples (%) | within 0.25 (own row) | -0.27 to +0.28 | -0.32 to +0.24 | -0.32 to +0.29 | -0.37 to +0.44 | -0.16 to +0.45 | ring |
-| 4-sigma offset with decay, and with growth: first edge (periods), largest gap (periods), low phase (ns) | 1, 1.5, 125 (own rows) | 0.39, 1.02, 175 | 0.39, 1.03, 211 | 0.41, 1.02, 178 | 0.41, 1.02, 165 | 0.40, 1.03, 139 | ring |
-| counted ring with 4-sigma decay or growth against the nominal replica (%) | within 0.5 (own row) | -1.69 | -1.25 | -0.90 | -2.48 | -2.79 | ring |
+| first edge after release, 20 samples (periods) | at most 1 (own row) | 0.33 to 0.39 | 0.32 to 0.38 | 0.34 to 0.40 | 0.34 to 0.41 | 0.33 to 0.40 | ring |
+| largest gap between edges, 20 samples (periods) | at most 1.5 (own row) | 1.00 to 1.01 | 1.00 to 1.01 | 1.00 to 1.01 | 1.00 to 1.01 | 1.00 to 1.02 | ring |
+| shortest single low phase, 20 samples (ns) | at least 125 (own row) | 169 to 189 | 204 to 229 | 167 to 203 | 164 to 180 | 135 to 153 | ring |
+| duty cycle of rep_out, 20 samples (%) | 40 to 60 (stretch) | 47.7 to 54.1 | 47.8 to 54.6 | 46.9 to 58.1 | 47.0 to 52.0 | 47.4 to 54.0 | ring |
+| second trial against the first, 20 samples (%) | within 0.25 (own row) | -0.02 to +0.01 | -0.04 to +0.02 | -0.01 to +0.01 | -0.03 to +0.03 | -0.02 to +0.02 | ring |
+| 4-sigma offset with decay, and with growth: first edge (periods), largest gap (periods), low phase (ns) | 1, 1.5, 125 (own rows) | 0.44, 1.01, 171 | 0.42, 1.02, 206 | 0.45, 1.02, 178 | 0.45, 1.01, 161 | 0.45, 1.02, 138 | ring |
+| counted ring with 4-sigma decay or growth against the nominal replica (%) | within 0.5 (own row) | -1.65 | -1.00 | -1.01 | -2.55 | -2.92 | ring |
 | common-mode loop gain, worst cell and code | at most 0.7 | 0.504 | 0.504 | 0.504 | 0.505 | 0.502 | cmloop |
 | replica start-up at code 0 and 31 (us) | at most 5 | 3.69, 2.67 | 4.04, 2.81 | 3.76, 2.71 | 3.57, 2.63 | 3.37, 2.55 | startup |
 | vgate at the first release, code 0 and 31 (mV) | within 10 (own row) | +1.9, +1.5 | +0.4, -0.7 | +2.2, +1.7 | -5.8, -7.3 | +0.4, +0.3 | startup |
@@ -81,35 +76,39 @@ a row is marked as the project's own.
 | the same, transistors at the model's code (MHz) |  | 1.946 | 1.963 | 1.953 | 1.982 | 1.932 | model |
 | image rejection at 2 MHz, model (dB) |  | 35.87 | 35.48 | 35.82 | 35.64 | 36.25 | model |
 | the same, transistors at the model's code (dB) |  | 35.86 | 35.47 | 35.81 | 35.63 | 36.23 | model |
-| image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0084 to 0.013 | 0.0045 to 0.017 | 0.0052 to 0.013 | 0.0019 to 0.020 | 0.013 to 0.023 | model |
+| image rejection, model against transistors, 3 samples (dB) | at most 2 | 0.0018 to 0.019 | 0.0071 to 0.012 | 0.0010 to 0.016 | 0.0034 to 0.013 | 0.013 to 0.039 | model |
 
 The trim search of tuned runs as one transient from en, timed as ragtune_ctrl, and without mismatch it ends on the
 controller's code at all five corners. Two decisions lie one count from going the other way: at ff_cold the trial at
 code 10 counts 128, the target, so it reads fast, and at ss_cold the trial at code 14 counts 129 and reads slow
-(tuned's trial log in the CI run). A count that moved by one there would end on the neighbouring code. The model's
-replica, a small-signal complex pole, rings about 1% faster than the transistor replica, whose ring is slowed by
-the loads' compression, so the model calibrates one code below the controller at four corners and on the same code
-at ss_cold. Its agreement with the transistors at its own code is unchanged.
+(tuned's trial log). A count that moved by one there would end on the neighbouring code. The 4-sigma growth case of
+calibrate at ff_cold also counts the target at code 11, so one count more would end on code 12 and centre the filter
+at 2.126 MHz. The model's replica, a small-signal complex pole, rings about 1% faster than the transistor replica,
+whose ring is slowed by the loads' compression, so the model calibrates one code below the controller at four
+corners and on the same code at ss_cold. Its agreement with the transistors at its own code is unchanged.
 
 The logic testbench, run on the model's replica periods at the five corners, reports 0 failures, and the reset
 test 0 unknown outputs. The stock flow leaves 0 routing and antenna violations, a worst setup slack of 18.33 ns and
-a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. In that CI run `signoff run
-signoff/ragtune.toml` ended SIGNOFF FAIL, because one row in `signoff/pending` (centre_growth_4sigma) had nothing
-failing under it, while an earlier run of the same bench had missed at ff_cold (2.126 MHz against 2.060 MHz in CI).
-Its copy of calibrate put a negative resistor across the nodes of the idle replica, whose operating point then has
-more than one solution, as the ring bench's had. The resistor now ramps in with the replica's tails, and the row's
-figures in the table come from that bench. Every binding row of the specification is met, and so are the
-project's tracking, start-up, supply-ramp and calibrate rows. Four rows of the project's own miss and stand in
-`signoff/pending` with their figures: the counted ring with 4-sigma growth or decay against the nominal replica
-(-0.90 to -2.79% against 0.5%), the counted ring at the calibrated code against the settled ring (-0.54% at
-ff_cold against 0.4%), the second trial against the first (-0.37 to +0.45% against 0.25%), and the centre of a calibrated die whose replica grows at 4 sigma (2.126 MHz at ff_cold against 2.10 MHz). The
-planted faults comparator_pullup_enable, replica_im_width and ctrl_negedge_sampler are caught by replica_startup,
-model_centre and logic_bench. `signoff run signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an
-LVS match in cpole_lo, cpole_hi and the replica, the replica's ring at most 1.295 MHz at code 0 and at least 2.278
-MHz at code 31, and the planted layout fault im_gate_sign caught by LVS. The whole of `.ci/run` took 90.5 minutes
-on 8 cores while a 50-sample mismatch run shared the machine for most of it, so it does not show the time of CI
-alone. The ring bench's figures move between runs of the same circuit by up to 0.2% in the trial shift and about
-0.3% in the 4-sigma pull, for a cause not yet found.
+a worst hold slack of 0.12 ns over the slow and fast corners with the 5% derate. `signoff run
+signoff/ragtune.toml` ends SIGNOFF OPEN: every binding row of the specification is met, and so are the project's
+tracking, start-up, supply-ramp, calibrate, 4-sigma calibrate and second-trial rows. Two rows of the project's own
+miss and stand in `signoff/pending` with their figures. The counted ring with 4-sigma growth or decay against the
+nominal replica reads -1.00 to -2.92% against 0.5%, and it carries `out_of_reach` with its three recorded attempts
+(a halved kick, a trim of the replica's real part and an amplitude regulation, in `doc/attempts`). The counted ring
+at the calibrated code against the settled ring reads -1.02% at ff_cold and -0.66% at ss_cold on one sample each
+against 0.4%, for the same cause. The planted faults comparator_pullup_enable, replica_im_width and
+ctrl_negedge_sampler are caught by replica_startup, model_centre and logic_bench. `signoff run
+signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an LVS match in cpole_lo, cpole_hi and the
+replica, the replica's ring at most 1.295 MHz at code 0 and at least 2.277 MHz at code 31, and the planted layout
+fault im_gate_sign caught by LVS (run on a fresh clone of commit c46fd43). On this 8-core machine the ragtune run took 26.4
+minutes with nothing else running (commit 1985dd0) and 34.7 minutes for commit c46fd43, whose ring bench takes a
+finer step, while a 50-sample mismatch run shared the machine, and the layout run 1.8 minutes.
+
+The CI run of commit 1985dd0 failed on one tuned sample (ss_hot_lowcap, sample 4), whose trim search ran past its
+45 us limit because ngspice stepped over one of its stops (design notes, Trim search ran past a stop). The ring
+bench's trial shift and 4-sigma pull moved between earlier runs of one circuit by up to 0.2 and 0.3%, because the
+bench's step of a fortieth of a ring period interpolated each rep_out edge across a whole step. It now takes a
+two-hundredth (design notes, Second trial against the first).
 
 The calibration time of earlier runs moved by one clock (62.5 ns) between two CI runs of the same commit. The
 calibrate bench raised en as a clock edge rose (both crossed half the supply at 501 ns), so the solver's time points
