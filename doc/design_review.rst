@@ -296,16 +296,24 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - A ring that grows reads slow, so 23 of 25 tuned samples centre above 2.000 MHz, and 4-sigma growth
        injected into calibrate ends on code 12 against 10 at ff_cold (2.127 MHz).
      - serious
-     - A trim of the replica's real part or an amplitude regulation. A trim was built and not kept, because it
-       broke the tracking row (design notes, Replica trim of the real part). No fix is built.
+     - A trim of the replica's real part or an amplitude regulation. Both were built and not kept, because each
+       broke the tracking row (design notes, Replica trim of the real part, and Amplitude regulation of the
+       replica's ring). No fix is built.
      - Rows count_pull (tuned, 5 samples), centre_growth_4sigma and centre_decay_4sigma (calibrate copies), and
-       the centre's mean over 50 fresh samples in make mismatch. count_pull misses at ff_cold (-0.54%) and stays in signoff/pending, and so does centre_growth_4sigma (2.126 MHz at ff_cold). The centre's mean over 50 fresh samples at ff_cold lies 0.45% above the nominal die's (seed 6029), against 1.45% before the longer clamp.
+       the centre's mean over 50 fresh samples in make mismatch. count_pull misses at ff_cold (-1.02%) and ss_cold
+       (-0.66%) on one sample each and stays in signoff/pending. centre_growth_4sigma is met (2.060 MHz at ff_cold,
+       code 11, whose count is the target itself), and so is centre_decay_4sigma (signoff run on a fresh clone of
+       commit c46fd43). The centre's mean over 50 fresh samples at ff_cold lies
+       0.65% above the nominal die's and 1.2% above at ss_cold (seed 6029, commit c46fd43).
    * - R6.2
      - With a 0.3 us clamp the second trial at a code rings 0.3 to 1.0% slower than the first.
      - serious
-     - The clamp is 16 clocks (1.0 us) in ragtune_ctrl, in tuned's trim search and in the ring bench.
+     - The clamp is 16 clocks (1.0 us) in ragtune_ctrl, in tuned's trim search and in the ring bench, and the
+       replica's clamp copy is two load fingers a node, so the ring settles within it at code 0. The ring bench
+       takes a step of a two-hundredth of a ring period, so rep_out's edges are resolved.
      - Row ring_trial_shift (second trial against the first within 0.25%) at every corner with 20 samples, and
-       calibration_time at every corner. The row misses (-0.37 to +0.45% over 100 samples, 29 outside) and stays in signoff/pending. Calibration takes 29.1 to 31.3 us.
+       calibration_time at every corner. Met: -0.04 to +0.03% over 100 samples, calibration in 29.1 to 31.3 us
+       (signoff run on a fresh clone of commit c46fd43).
    * - R6.3
      - With en high while avdd ramps over 10 us, trials released at 0.27 to 1.19 V see no edge, read slow, and
        the search ends on code 29 (2.789 MHz).
@@ -318,7 +326,8 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - Area and a smaller ring alone leave 0.8% of pull.
      - serious
      - As R6.1.
-     - Row ring_pull_4sigma. Misses (-0.90 to -2.79%) and stays in signoff/pending.
+     - Row ring_pull_4sigma. Misses (-1.00 to -2.92%, signoff run on a fresh clone of commit c46fd43) and
+       stays in signoff/pending with out_of_reach and its three recorded attempts in doc/attempts.
    * - R6.5
      - The pull row timed the replica's own crossings, while the controller counts rep_out, whose delay grows
        as a decaying ring shrinks.

@@ -120,26 +120,28 @@ before the fit window. calibrate now judges rising time over its fit window alon
 
 ### Fresh mismatch samples
 
-`make mismatch` was run in part on the circuit of commit 0962a39 (the circuit of the CI run, with the sections and
-the replica extracted and the comparator, DAC and bias tree from their schematics), on seed 6029, which CI does not
-use: tuned at ff_cold on 50 samples and at ss_cold on 15, after which the run was stopped to leave the
-machine to CI. Its ring run at ff_cold and model run at tt were not made on this circuit. ff_cold is where the
-centre and the replica's growth are tightest.
+`make mismatch` was run on the circuit of commit c46fd43 (the sections and the replica extracted, the comparator,
+DAC and bias tree from their schematics), on seed 6029, which CI does not use: tuned at ff_cold and ss_cold on 50
+samples each, the ring bench at ff_cold on 50 and the model at tt on 50. ff_cold is where the centre and the
+replica's growth are tightest.
 
-| figure | limit | nominal die | ff_cold, 50 samples | ss_cold, 15 samples |
+| figure | limit | nominal die | ff_cold, 50 samples | ss_cold, 50 samples |
 |---|---|---|---|---|
-| code | | 10, 14 | 9 to 11 | 14 to 15 |
-| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001, 1.982 | 1.970 to 2.056, mean 2.010 (sigma 0.022) | 1.961 to 2.056, mean 2.004 (sigma 0.028) |
-| image rejection at 2 MHz, worse output (dB) | at least 27 | | 30.3 to 36.6 | 31.7 to 35.4 |
-| replica tracking, worst of four codes (%) | within 0.5 (own row, nominal die) | -0.47, -0.37 | -2.14 to +1.20, mean -0.58 | -1.29 to +1.17, mean -0.41 |
-| counted ring against the settled ring (%) | within 0.4 (own row) | -0.36, -0.19 | -1.03 to -0.01, mean -0.43, 25 outside | -0.54 to -0.01, mean -0.29 |
+| code | | 10, 14 | 9 to 11 | 13 to 15 |
+| centre frequency after calibration (MHz) | 1.90 to 2.10 | 2.001, 1.982 | 1.974 to 2.075, mean 2.014 (sigma 0.025) | 1.969 to 2.047, mean 2.006 (sigma 0.023) |
+| image rejection at 2 MHz, worse output (dB) | at least 27 | | 31.2 to 36.5 | 31.2 to 36.2 |
+| replica tracking, worst of four codes (%) | within 0.5 (own row, nominal die) | -0.47, -0.39 | -2.44 to +0.97, mean -0.60 | -2.20 to +0.92, mean -0.50 |
+| counted ring against the settled ring (%) | within 0.4 (own row) | -0.36, -0.17 | -1.47 to +0.07, mean -0.44, 24 outside | -1.02 to +0.13, mean -0.23, 6 outside |
 
-The nominal die's figures are those of the CI run at commit 190db0c (tuned, extracted sections and replica, the
-other blocks from their schematics). Every binding figure holds on every sample. The centre's mean lies 0.45% above
-the nominal die's at ff_cold and 1.1% above at ss_cold, against 1.45% at ff_cold before the clamp between trials
-was lengthened (2.030 against 2.001 MHz on 20 samples), and the highest centre keeps 2.1% of margin. Tracking's mean
-stays within 0.2% of the nominal die's, so its spread is mismatch between the replica and the sections, the
-budget's mismatch term. The counted ring still reads slow on growing dies, which is the pending count_pull row.
+The nominal die's figures are those of the run of commit c46fd43 in the results table. Every binding figure holds
+on every sample, and the highest centre (2.075 MHz, ff_cold) keeps 1.2% of margin. The stretch rows miss on some
+samples: the 3% centre on 4 of the 100 and 32 dB of image rejection on 8. The centre's mean lies 0.65% above the
+nominal die's at ff_cold and 1.2% above at ss_cold, because growing dies read slow, which is the pending count_pull
+row. Tracking's mean stays within 0.13% of the nominal die's, so its spread is mismatch between the replica and the
+sections, the budget's mismatch term. On the ring bench's 50 samples at ff_cold every edge row holds: first edge
+at most 0.42 periods, largest gap at most 1.02 periods, duty 45.3 to 55.0%, shortest low phase 128.5 ns against
+125 ns, and the second trial within -0.025 to +0.020% of the first. The model at tt calibrates on codes 15 to 17 and
+centres at 1.929 to 2.010 MHz, and its image rejection lies within 0.068 dB of the transistors' on every sample.
 
 The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code, with the
 loads' gm slope against the kit's threshold term. Read by the same envelope fit as the samples (ring bench with
