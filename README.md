@@ -102,7 +102,8 @@ signoff/ragtune_layout.toml` ends SIGNOFF PASS: zero DRC errors and an LVS match
 replica, the replica's ring at most 1.295 MHz at code 0 and at least 2.277 MHz at code 31, and the planted layout
 fault im_gate_sign caught by LVS (run on a fresh clone of commit c46fd43). On this 8-core machine the ragtune run took 26.4
 minutes with nothing else running (commit 1985dd0) and 34.7 minutes for commit c46fd43, whose ring bench takes a
-finer step, while a 50-sample mismatch run shared the machine, and the layout run 1.8 minutes.
+finer step, while a 50-sample mismatch run shared the machine, and the layout run 1.8 minutes. The whole of `.ci/run` on a fresh clone of commit fff5f95, with HOME empty and
+nothing else running, took 28.7 minutes and passed, with the same figures as the run of commit c46fd43.
 
 The CI run of commit 1985dd0 failed on one tuned sample (ss_hot_lowcap, sample 4), whose trim search ran past its
 45 us limit because ngspice stepped over one of its stops (design notes, Trim search ran past a stop). The ring
