@@ -718,8 +718,8 @@ The copy of calibrate with 4-sigma growth also put its negative resistor across 
 the start, as the ring bench had, and it now ramps in with the replica's tails.
 
 The sorted-netlist figures above, and the 2.126 MHz that calibrate_growth read at ff_cold on them, came from a build
-in the working folder that was not kept. Two builds from fresh clones of commit 1985dd0 gave the same three
-netlists byte for byte (md5 of ``build/pex/*.spice``), and on them calibrate at ff_cold counts 138, 120, 128 and 133
+in the working folder that was not kept. Two fresh builds of commit 1985dd0, one of them in a fresh clone, gave the
+same three netlists byte for byte (md5 of ``build/pex/*.spice``), and on them calibrate at ff_cold counts 138, 120, 128 and 133
 at codes 8, 12, 10 and 9 again, the CI build's counts, with code_error 0, while calibrate_growth counts 128 at code
 11, ends there and reads 2.060 MHz (``signoff run signoff/ragtune.toml`` on a fresh clone of commit 1985dd0). The CI
 run of that commit failed because the centre_growth_4sigma row in ``signoff/pending`` had nothing failing under it,

@@ -107,8 +107,9 @@ nothing else running, took 28.7 minutes and passed, with the same figures as the
 
 The CI run of commit 1985dd0 failed on one tuned sample (ss_hot_lowcap, sample 4), whose trim search ran past its
 45 us limit because ngspice stepped over one of its stops (design notes, Trim search ran past a stop). The ring
-bench's trial shift and 4-sigma pull moved between earlier runs of one circuit by up to 0.2 and 0.3%, because the
-bench's step of a fortieth of a ring period interpolated each rep_out edge across a whole step. It now takes a
+bench's trial shift and 4-sigma pull moved between earlier runs of one circuit by up to 0.2 and 0.3%. The likely cause, not shown by
+comparing two builds, is the bench's step of a fortieth of a ring period, which interpolated each rep_out edge across
+a whole step. It now takes a
 two-hundredth (design notes, Second trial against the first).
 
 The calibration time of earlier runs moved by one clock (62.5 ns) between two CI runs of the same commit. The
