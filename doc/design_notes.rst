@@ -722,8 +722,9 @@ in the working folder that was not kept. Two fresh builds of commit 1985dd0, one
 same three netlists byte for byte (md5 of ``build/pex/*.spice``), and on them calibrate at ff_cold counts 138, 120, 128 and 133
 at codes 8, 12, 10 and 9 again, the CI build's counts, with code_error 0, while calibrate_growth counts 128 at code
 11, ends there and reads 2.060 MHz (``signoff run signoff/ragtune.toml`` on a fresh clone of commit 1985dd0). The CI
-run of that commit failed because the centre_growth_4sigma row in ``signoff/pending`` had nothing failing under it,
-and the row has left the list. Its count at code 11 is the target itself, so one count more would end on code 12
+run of that commit failed. The fresh-clone run showed the cause, an error in one tuned sample (Trim search ran
+past a stop), and it showed the centre_growth_4sigma row in ``signoff/pending`` with nothing failing under it, so
+the row has left the list. Its count at code 11 is the target itself, so one count more would end on code 12
 again.
 
 Second trial against the first
