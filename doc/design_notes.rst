@@ -721,7 +721,7 @@ The sorted-netlist figures above, and the 2.126 MHz that calibrate_growth read a
 in the working folder that was not kept. Two fresh builds of commit 1985dd0, one of them in a fresh clone, gave the
 same three netlists byte for byte (md5 of ``build/pex/*.spice``), and on them calibrate at ff_cold counts 138, 120, 128 and 133
 at codes 8, 12, 10 and 9 again, the CI build's counts, with code_error 0, while calibrate_growth counts 128 at code
-11, ends there and reads 2.060 MHz (``signoff run signoff/ragtune.toml`` on a fresh clone of commit 1985dd0). The CI
+11, ends there and reads 2.060 MHz (``signoff run signoff/ragtune.toml`` on a fresh clone of commit 1985dd0, extracted sections and replica). The CI
 run of that commit failed. The fresh-clone run showed the cause, an error in one tuned sample (Trim search ran
 past a stop), and it showed the centre_growth_4sigma row in ``signoff/pending`` with nothing failing under it, so
 the row has left the list. Its count at code 11 is the target itself, so one count more would end on code 12
@@ -873,7 +873,8 @@ halted the run, which went on to the search's 45 us limit and failed the run (``
 on a fresh clone of commit 1985dd0). The same sample failed the same way when run alone, and deleting the stops
 already passed did not change it. Every halt of the search is now backed by a ``stop when time > t`` that halts on
 the next time step, at most 2 ns late, and both are deleted once passed. The rerun of that sample then ended its
-search on code 19 with a centre of 1.967 MHz (commit c7de45e). Why ngspice stepped over that one stop was not
+search on code 19 with a centre of 1.967 MHz (commit c7de45e, extracted sections and replica, the other blocks
+from their schematics). Why ngspice stepped over that one stop was not
 found.
 
 Amplitude regulation of the replica's ring
@@ -890,7 +891,8 @@ zero, and a 63 fF MIM stepped the target at the release. The loop was proportion
 retrimmed from L = 18.24 to 17.94 um.
 
 Without mismatch (``signoff sim signoff/ragtune.toml ring --corner CORNER --samples 0 --at foursigma=1`` and the
-same for tuned, commit 4e423d4, injection sized at gm/Id as before commit c269044):
+same for tuned, commit 4e423d4, injection sized at gm/Id as before commit c269044, extracted sections and replica,
+the new block, comparator, DAC and bias tree from their schematics):
 
 .. list-table::
    :header-rows: 1

@@ -273,15 +273,18 @@ side by side. Each finding is covered by a run of the CI configuration unless th
        a fast copy of the vgate generator drives the line while bias_short is high, and the vbcn diode takes
        12 uA.
      - tests/test_calibrate.py (the seven-period case), and rows startup_vgate and startup_vbcn at every corner
-       at codes 0 and 31. startup_vbcn is met. startup_vgate was met before the comparator's auto-zero was
-       merged and now misses (+7.6 to +41.6 mV in the CI run at commit 8117df7), and stays in signoff/pending.
+       at codes 0 and 31. startup_vbcn is met. startup_vgate missed after the comparator's auto-zero was
+       merged (+7.6 to +41.6 mV in the CI run at commit 8117df7). With the comparator joining vbn only after
+       bias_short falls it is met, -7.3 to +2.2 mV (signoff run on a fresh clone of commit c46fd43).
 
 Sixth review: the count against the ring's amplitude
 ----------------------------------------------------
 
 The landed circuit was run on cases that its benches did not cover (calibrate with 4-sigma replica mismatch
 injected, en high through a supply ramp, en moved within the clock period), and the replica's real part was
-measured on mismatch samples against the ring bench's injection. Status is as of the CI run at commit 190db0c, and the runs after it that the README names.
+measured on mismatch samples against the ring bench's injection. Status is as of ``signoff run signoff/ragtune.toml`` on a fresh clone of commit c46fd43, whose figures the
+whole CI run of commit fff5f95 repeated, with the sections and the replica extracted and the comparator, DAC and
+bias tree from their schematics, and the other runs that a row names.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +324,9 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - A trial without an edge restarts the search from code 16, at most three times, without a bias_short
        pulse. A dead replica still ends on code 31.
      - Rows ramp_code, ramp_done and ramp_centre on the bench calibrate_ramp at every corner, and the logic
-       testbench's late and dead cases. Met at every corner: code shift 0, done 25.3 to 28.6 us after avdd reaches 1.62 V, centre 1.974 to 2.003 MHz. The logic testbench passes.
+       testbench's late and dead cases. Met at every corner: code shift 0, done 25.3 to 28.6 us after avdd reaches 1.62 V, centre 1.974 to 2.003 MHz
+       (signoff run on a fresh clone of commit c46fd43, extracted sections and replica, the other blocks from
+       their schematics). The logic testbench passes in the same run.
    * - R6.4
      - Area and a smaller ring alone leave 0.8% of pull.
      - serious
@@ -334,7 +339,7 @@ measured on mismatch samples against the ring bench's injection. Status is as of
      - serious
      - ring_pull_4sigma is timed on the counted rising edges of rep_out, with 4-sigma decay and with 4-sigma
        growth, against the nominal replica's same trial.
-     - Row ring_pull_4sigma. Misses as R6.4.
+     - Row ring_pull_4sigma, timed on rep_out's counted rising edges in the ring bench. Misses as R6.4.
    * - R6.6
      - The ring bench's injection assumed a weak-inversion gm/Id of 38.3 /V where the loads sit at 27.4 /V, so
        it was 1.2 to 1.8 times 4 sigma of the samples at ff_cold.

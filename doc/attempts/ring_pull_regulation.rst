@@ -12,6 +12,9 @@ samples at ff_cold, and calibrate_growth at ff_cold (``signoff sim signoff/ragtu
 foursigma=1``, ``tuned --samples 0``, ``ring --corner ff_cold --samples 20``, ``calibrate_growth --corner
 ff_cold``).
 
+The runs simulated the sections and the replica extracted, and the comparator, DAC and bias tree from their
+schematics.
+
 Result: the pull with 4-sigma growth read -0.50, -0.56, -0.36, -1.04 and -0.82% at tt, ss_hot, ss_hot_lowcap,
 ss_cold and ff_cold against 0.5%, and calibrate_growth at ff_cold ended on the code of the die without growth. The
 block broke the tracking row at ss_cold (+0.69% against 0.5%), moved the second trial against the first to -0.69 to

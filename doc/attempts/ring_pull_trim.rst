@@ -10,6 +10,9 @@ three trials. Built on the scratch branch trim, commit dbfdf98.
 Run: ring bench with foursigma=1 at the five locked corners, and tuned at the five corners without mismatch
 (``signoff sim signoff/ragtune.toml ring --samples 0`` and ``tuned --samples 0``).
 
+The runs simulated the sections and the replica extracted, and the comparator, DAC and bias tree from their
+schematics.
+
 Result: the pull read -0.55% (ss_hot_lowcap) to -0.81% (ss_hot) against 0.5%, because the rule keeps the highest
 word whose ring still grows past the threshold, so every trimmed ring grows 1.2 to 1.75 times over a trial. One
 more step of damping after the search left -0.58% at tt and -0.72% at ff_cold (commit 3ff9ba3). Tracking moved to

@@ -145,6 +145,20 @@ at most 0.42 periods, largest gap at most 1.02 periods, duty 45.3 to 55.0%, shor
 125 ns, and the second trial within -0.025 to +0.020% of the first. The model at tt calibrates on codes 15 to 17 and
 centres at 1.929 to 2.010 MHz, and its image rejection lies within 0.068 dB of the transistors' on every sample.
 
+The rows judged on the nominal die or on the injected 4 sigma compare with these samples as follows. The
+injected 4-sigma growth moves calibrate's centre at ff_cold to 2.060 MHz (calibrate_growth), while the highest of
+the 50 samples centres at 2.075 MHz, so the injection does not bound the centre over mismatch: a sample adds the
+replica's tracking error against the sections (-2.44 to +0.97%) to its growth, and the injection carries growth
+and a pair offset alone. The same holds for the low phase of rep_out: 138 ns with the 4-sigma injection at
+ff_cold against 128.5 ns on the worst of the 50 samples and 135 ns on CI's 20, so the samples, not the injection,
+are the tighter case for that row. The first edge reads 0.45 periods with the injection and at most 0.42 on the
+samples, and the largest gap 1.02 periods on both. The 4-sigma pull (-2.92% at ff_cold) is rep_out against the
+nominal replica, while count_pull on the samples is rep_out against the same die's settled ring, so the two are
+different measures. The worst sample reads -1.47%.
+Tracking is judged on the nominal die (-0.47% at ff_cold, -0.39% at ss_cold), and the samples' mean lies 0.13 and
+0.11% beyond it with a sigma of 0.76 and 0.73%. The second trial against the first reads within 0.04% on both
+the nominal die and the samples.
+
 The ring bench's 4-sigma injection (foursigma=1) is sized from operating points at each corner and code, with the
 loads' gm slope against the kit's threshold term. Read by the same envelope fit as the samples (ring bench with
 envelope=1, code 12), on the nominal die with the bench's resistor of either sign, it stands against 4 sigma of
