@@ -12,8 +12,8 @@ differential signals.
 After every enable, a replica complex-pole cell built from the same unit devices and capacitors rings at
 gm_IM/C, a comparator squares the ring, and the controller ragtune_ctrl sets a 5-bit current DAC so that the
 replica rings at 2 MHz. Every tail current in the filter follows the DAC, so the sections follow the replica, and
-the centre frequency, gain and image rejection hold over process, supply and temperature. The replica and the
-comparator are powered down when calibration ends.
+the centre frequency, gain and image rejection hold after each enable over process, supply and temperature. The
+replica and the comparator are powered down when calibration ends.
 
 .. code-block:: text
 
@@ -50,7 +50,8 @@ Pins
      - reference current, sourced into the pin
    * - en
      - input
-     - enables the bias tree and the filter and starts calibration
+     - enables the bias tree and the filter and starts calibration. en must rise only after avdd has reached
+       1.62 V and iref has settled at 10 uA.
    * - clk
      - input
      - controller clock
@@ -101,11 +102,14 @@ Operating conditions
      - 1
      -
      - kOhm
-   * - Load capacitance at each output pin
+   * - Load capacitance at each output pin, at which every figure holds
      -
      - 0.5
      -
      - pF
+
+en must rise only after avdd has reached 1.62 V and iref has settled at 10 uA. The output load is part of
+cpole_hi's pole capacitance, and the replica does not see it, so another load moves the centre frequency.
 
 Every testbench that contains the filter drives its inputs through 1 kOhm from a source at 0.9 V and loads each
 output with 0.5 pF. The clock reaches the controller through 50 Ohm with 2 ns edges.
@@ -170,6 +174,9 @@ approximation trials from the MSB.
    * - done asserted, rep_en deasserted
      - one clock after the last trial
 
+The code is held from done until en falls, so a change of temperature or supply after calibration moves the
+centre frequency. en must fall and rise again to calibrate again.
+
 rep_out is sampled on both clock edges, so a count of eight periods of 2 MHz is 128 half clock periods. A trial
 keeps its bit while the replica is still slower than that target.
 
@@ -187,9 +194,10 @@ keeps its bit while the replica is still slower than that target.
    * - code 31 still slow
      - the code saturates at 31
    * - no rising edge for 2.5 us
-     - the search starts again from code 16 with bias_short left low, at most three times, so trials released
-       while the supply ramps are not read as slow. After that the trial ends as slow, and a dead replica still
-       finishes on code 31
+     - the search starts again from code 16 with bias_short left low, at most three times, so a trial released
+       during a 10 us supply ramp with en high is not read as slow. After that the trial ends as slow, and a
+       dead replica still finishes on code 31. With en high through a slower supply ramp, or while iref is still
+       rising, calibration ends on a wrong code
    * - rising edge after fewer than three low samples
      - ignored, which rejects comparator chatter
    * - en falls, or rst_n is asserted

@@ -349,3 +349,9 @@ bias tree from their schematics, and the other runs that a row names.
      - README, Fresh mismatch samples: the injection read by the same envelope fit as 40 samples at ff_cold and
        20 at ss_hot (seed 2026). The mean of decay and growth is 0.99 and 0.91 times the samples' 4 sigma. The
        earlier 1.50 at ff_cold compared a small-signal figure with the fit, which reads a ring that compresses.
+   * - R6.7
+     - A slower supply ramp or a rising iref with en high, a temperature change after done, or another pin load
+       moves the centre.
+     - minor
+     - The datasheet and the README state these conditions of use.
+     - Documents only.

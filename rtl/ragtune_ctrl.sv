@@ -24,8 +24,8 @@ module ragtune_ctrl (
     localparam logic [5:0] GAP_CLOCKS = 6'd40;
 
     // A trial with no edge within GAP_CLOCKS restarts the search from its first trial, at most RESTARTS
-    // times, so trials released while the supply and bias still ramp are not read as slow. bias_short stays
-    // low, because a pulse would leave vgate recovering for about 8 us under the next trials.
+    // times, so a trial released during a 10 us supply ramp with en high is not read as slow. bias_short
+    // stays low, because a pulse would leave vgate recovering for about 8 us under the next trials.
     localparam logic [1:0] RESTARTS = 2'd3;
 
     // A rising edge only counts after three low samples (94 ns), which rejects

@@ -3,8 +3,8 @@
 ragtune is the channel-select filter of a 2.4 GHz Bluetooth Low Energy low-IF receiver, on SKY130 at 1.8 V. It is a
 second-order Butterworth complex bandpass centred at 2 MHz with 1 MHz bandwidth, built as two current re-use gm-C
 complex-pole sections. After every enable a replica cell, a comparator and a small controller measure gm/C and set a
-5-bit current DAC that scales every tail current, so the centre frequency, gain and image rejection hold over
-process, 1.62 to 1.98 V and -40 to 85 C.
+5-bit current DAC that scales every tail current, so the centre frequency, gain and image rejection hold after each
+enable over process, 1.62 to 1.98 V and -40 to 85 C.
 
 ```
  in_i± --||--> [ cpole_lo  1.646 MHz ] --||--> [ cpole_hi  2.354 MHz ] ---> out_i±
@@ -240,8 +240,9 @@ simulate that netlist, and `signoff run signoff/ragtune_layout.toml` matches it 
 
 ragtune_ctrl holds the replica clamped for 16 clocks (1.0 us) before every trial, so every ring starts from a
 settled replica. A trial that sees no rising edge of rep_out for 40 clocks starts the search again from code 16, at
-most three times and without a bias_short pulse, so trials released while the supply or the bias still ramp are not
+most three times and without a bias_short pulse, so a trial released during a 10 us supply ramp with en high is not
 read as slow. Once the restarts are spent, a trial without an edge reads slow, and a dead replica ends on code 31.
+With en high through a slower supply ramp, or while iref is still rising, calibration ends on a wrong code.
 
 The logic bench drives ragtune_ctrl in Icarus with a ring of the replica's period at each DAC code, one run for
 each locked corner. `ragtune/logic.py` reads each corner's `periods.csv` (header `code,period_ns`, 32 rows) and
