@@ -174,8 +174,8 @@ approximation trials from the MSB.
    * - done asserted, rep_en deasserted
      - one clock after the last trial
 
-The code is held from done until en falls, so a change of temperature or supply after calibration moves the
-centre frequency. en must fall and rise again to calibrate again.
+The code is held from done until en falls or rst_n is asserted, so a change of temperature or supply after
+calibration moves the centre frequency.
 
 rep_out is sampled on both clock edges, so a count of eight periods of 2 MHz is 128 half clock periods. A trial
 keeps its bit while the replica is still slower than that target.
@@ -197,11 +197,12 @@ keeps its bit while the replica is still slower than that target.
      - the search starts again from code 16 with bias_short left low, at most three times, so a trial released
        during a 10 us supply ramp with en high is not read as slow. After that the trial ends as slow, and a
        dead replica still finishes on code 31. With en high through a slower supply ramp, or while iref is still
-       rising, calibration ends on a wrong code
+       rising, calibration can end on a wrong code
    * - rising edge after fewer than three low samples
      - ignored, which rejects comparator chatter
    * - en falls, or rst_n is asserted
-     - code 12, bias_short asserted, done deasserted; the next rise of en calibrates again
+     - code 12, bias_short asserted, done deasserted. Calibration runs again once en is high and rst_n is
+       released
 
 .. image:: calibration_tt.png
 

@@ -353,5 +353,5 @@ bias tree from their schematics, and the other runs that a row names.
      - A slower supply ramp or a rising iref with en high, a temperature change after done, or another pin load
        moves the centre.
      - minor
-     - The datasheet and the README state these conditions of use.
-     - Documents only.
+     - Datasheet and README state these limits.
+     - Whole-circuit runs outside the project. No bench.

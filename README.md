@@ -242,7 +242,7 @@ ragtune_ctrl holds the replica clamped for 16 clocks (1.0 us) before every trial
 settled replica. A trial that sees no rising edge of rep_out for 40 clocks starts the search again from code 16, at
 most three times and without a bias_short pulse, so a trial released during a 10 us supply ramp with en high is not
 read as slow. Once the restarts are spent, a trial without an edge reads slow, and a dead replica ends on code 31.
-With en high through a slower supply ramp, or while iref is still rising, calibration ends on a wrong code.
+With en high through a slower supply ramp, or while iref is still rising, calibration can end on a wrong code.
 
 The logic bench drives ragtune_ctrl in Icarus with a ring of the replica's period at each DAC code, one run for
 each locked corner. `ragtune/logic.py` reads each corner's `periods.csv` (header `code,period_ns`, 32 rows) and
